@@ -1,0 +1,679 @@
+# newswing double-height template for Magic (sky130A).
+#
+# The one place that holds the cell template and the design-rule numbers the
+# cell scripts use.  Every cell script sources this file, reads its own
+# hand-written schematic (devices, sizes, pins) and then only says where its
+# devices sit and how they are wired; every shape is painted and labelled by
+# the procs below.
+#
+# Units: micrometres everywhere (converted to Magic's internal grid by nw::um).
+# Geometry of a cell (y up):
+#
+#   5.44  ====== VGND rail (met1 0.48) ======   upper row: hd row flipped (MX)
+#         nsdm band (nFETs)
+#   4.135 - - nwell (VPWR, "VPB") top - - -
+#   2.72  ====== VPWR rail (met1 0.48) ======   shared n-well of both rows
+#   1.305 - - nwell bottom - - - - - - - - -
+#         nsdm band (nFETs)
+#   0.00  ====== VGND rail (met1 0.48) ======   lower row: hd row as is (R0)
+#
+# Two well plans:
+#   full    : the hd-style VPWR n-well band spans the whole width; every PMOS
+#             body is on VPB (dom_, rjb_, ssdv_ families).
+#   island  : PMOS devices whose body is tied to their source sit in n-well
+#             islands of their own, each with its own n-tap.  The VPWR band is
+#             kept everywhere at least nwell_space away from the islands, so a
+#             strip of it always runs through the cell and the wells of the
+#             neighbours stay connected (ssd_ family).
+# Implants are full-width hd-style bands written as Magic mask hints, carved
+# around islands, so that any two cells abut cleanly.
+#
+# Layout notes for cell scripts (each one learnt from a DRC deck):
+#  - Bands, full plan: nFET diffusion y 0.235..0.885 (lower) and 4.555..5.205
+#    (upper); pFET diffusion 1.485..2.485 and 2.955..3.955.  A gate contact
+#    shared by an nFET and a pFET column sits at y 1.16 / 4.28.
+#  - Island plan: an island's p-diffusion stays >= 0.315 from the cell's top
+#    and bottom edges (the rows above/below bring nsdm 0.19 into the cell);
+#    its n-well is at least island_edge from both cell sides; islands must
+#    leave a VPWR well strip nwell_1 high across the cell (checked).  nFETs
+#    within 0.505 of a cell side keep to the hd nFET bands.
+#  - Poly contact to p-diffusion 0.235, to n-diffusion 0.19; three gates in
+#    series at minimum pitch: outer pads jog outwards 0.06, middle pad high.
+#  - A tap butting a source: stack -endext {0.015 0} (gate 0.30 from the tap).
+#  - li1 within 0.17 of a cell side must stay 0.255 away from rail heights
+#    (hd neighbours and taps run li1 rails there); li1 reaches a rail only
+#    through nw::to_rail.
+#  - met1 cannot cross the rails; li1 (and met2) can cross the VPWR rail.
+#    Bridge li1 crossings with met1 (nw::mcon + nw::m1).
+
+namespace eval nw {
+    # ------------------------------------------------------------------
+    # Template and rule numbers (um).  Names follow the sky130 rule names
+    # where there is one.
+    # ------------------------------------------------------------------
+    variable rule [dict create \
+        site_name      nw_dbl   \
+        site_w         0.46     \
+        cell_h         5.44     \
+        rail_w         0.48     \
+        vgnd_y         {0.0 5.44} \
+        vpwr_y         2.72     \
+        li_rail_hw     0.085    \
+        nwell_y0       1.305    \
+        nwell_y1       4.135    \
+        nwell_side     0.19     \
+        psdm_y0        1.355    \
+        psdm_y1        4.085    \
+        nsdm_lo        {-0.19 1.015} \
+        nsdm_hi        {4.425 5.63}  \
+        nwell_2a       1.27     \
+        nwell_1        0.84     \
+        nwell_encl_pd  0.18     \
+        nwell_encl_tap 0.18     \
+        ndiff_nwell    0.34     \
+        impl_1         0.38     \
+        impl_encl      0.125    \
+        poly_l         0.15     \
+        poly_2         0.21     \
+        poly_endcap    0.13     \
+        licon          0.17     \
+        licon_2        0.17     \
+        diff_encl_lic  0.06     \
+        licon_gate     0.055    \
+        pc_encl        0.05     \
+        pc_encl_end    0.08     \
+        pc_diff        0.19     \
+        pc_pdiff       0.235    \
+        li_w           0.17     \
+        li_2           0.17     \
+        li_ext         0.08     \
+        mcon           0.17     \
+        m1_encl_mcon   0.03     \
+        m1_encl_mcon_e 0.06     \
+        m1_w           0.14     \
+        via1           0.15     \
+        m_encl_via     0.055    \
+        m_encl_via_e   0.085    \
+        m2_w           0.14     \
+        li_trk_x0      0.23     \
+        li_trk_px      0.46     \
+        li_trk_y0      0.17     \
+        li_trk_py      0.34     \
+        m2_trk_x0      0.23     \
+        m2_trk_px      0.46     \
+        island_edge    1.46     \
+        island_ymin    0.135    \
+        row_impl_edge  0.19     \
+        supply_pin_y   {0.68 1.87} \
+    ]
+    # supply_pin_y: y-extent of the met2 pins of V_REF and VPWRA.  They sit on
+    # met2 tracks of their own in the lower row, clear of the VGND and VPWR
+    # rail bands (rail edge + 0.44 um on both sides).
+
+    # Device kinds -> Magic types
+    variable kinds [dict create \
+        n    {fet scnfet    diff ndiff diffc ndiffc well p} \
+        nlvt {fet nfetlvt   diff ndiff diffc ndiffc well p} \
+        p    {fet scpfet    diff pdiff diffc pdiffc well n} \
+        phvt {fet scpfethvt diff pdiff diffc pdiffc well n} \
+    ]
+    variable model2kind [dict create \
+        sky130_fd_pr__nfet_01v8     n \
+        sky130_fd_pr__nfet_01v8_lvt nlvt \
+        sky130_fd_pr__pfet_01v8     p \
+        sky130_fd_pr__pfet_01v8_hvt phvt \
+    ]
+    variable cell ""
+    variable width 0
+    variable plan full
+    variable islands {}
+    variable dev
+    array set dev {}
+    variable ports {}
+    variable term
+    array set term {}
+}
+
+proc nw::r {key} { variable rule; return [dict get $rule $key] }
+proc nw::fmt {v} { return [format %.3f $v] }
+proc nw::snap {v} { return [expr {round($v*200.0)/200.0}] }
+
+proc nw::die {msg} { error $msg }
+
+# --- painting -----------------------------------------------------------
+proc nw::box {x1 y1 x2 y2} {
+    if {$x2 < $x1} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y2 < $y1} {set t $y1; set y1 $y2; set y2 $t}
+    magic::box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+}
+proc nw::paint {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; magic::paint $layer }
+proc nw::erase_box {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; magic::erase $layer }
+
+# A Manhattan path of width w through points {x y x y ...}; ends are
+# extended by w/2 so corners are square.
+proc nw::path {layer pts {w 0}} {
+    if {$w == 0} {
+        set w [expr {$layer eq "metal2" ? [r m2_w] : ($layer eq "metal1" ? [r m1_w] : [r li_w])}]
+    }
+    set h [expr {$w/2.0}]
+    set n [llength $pts]
+    if {$n == 2} { paint $layer {*}[list [expr {[lindex $pts 0]-$h}] [expr {[lindex $pts 1]-$h}] [expr {[lindex $pts 0]+$h}] [expr {[lindex $pts 1]+$h}]]; return }
+    for {set i 0} {$i+3 < $n} {incr i 2} {
+        lassign [lrange $pts $i $i+3] xa ya xb yb
+        if {$xa != $xb && $ya != $yb} { die "path on $layer not Manhattan at ($xa,$ya)-($xb,$yb) in $nw::cell" }
+        paint $layer [expr {min($xa,$xb)-$h}] [expr {min($ya,$yb)-$h}] [expr {max($xa,$xb)+$h}] [expr {max($ya,$yb)+$h}]
+    }
+}
+proc nw::li {pts {w 0}} { path locali $pts $w }
+proc nw::poly {pts {w 0.15}} { path poly $pts $w }
+proc nw::m1 {pts {w 0}} { path metal1 $pts $w }
+proc nw::m2 {pts {w 0}} { path metal2 $pts $w }
+
+# li1-met1 contact at (x,y) with its met1 enclosure (0.03 / 0.06) and li pad.
+proc nw::mcon {x y {orient h}} {
+    set c [expr {[r mcon]/2.0}]
+    paint locali [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    set a [expr {$c+[r m1_encl_mcon]}]; set b [expr {$c+[r m1_encl_mcon_e]}]
+    if {$orient eq "h"} { paint metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}] } \
+    else               { paint metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}] }
+    paint viali [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+}
+# met1-met2 via at (x,y).  Magic draws via1 as the 0.26 um square of
+# cut (0.15) plus the 0.055 metal enclosure; the metals get 0.085 more at
+# both ends along `orient` (v or h).
+proc nw::via1 {x y {orient v}} {
+    set c [expr {[r via1]/2.0 + [r m_encl_via]}]
+    set e [expr {[r via1]/2.0 + [r m_encl_via_e]}]
+    if {$orient eq "h"} {set ax $e; set ay $c} else {set ax $c; set ay $e}
+    paint metal1 [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]
+    paint metal2 [expr {$x-$ax}] [expr {$y-$ay}] [expr {$x+$ax}] [expr {$y+$ay}]
+    paint via1 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+}
+
+# Join a contact column at x (li1 from y) to the rail of net VGND or VPWR:
+# li1 to the rail centre and an mcon there.
+proc nw::to_rail {x y net} {
+    switch -- $net {
+        VPWR { set yr [r vpwr_y] }
+        VGND { set yr [expr {$y < [r cell_h]/2 ? 0.0 : [r cell_h]}] }
+        default { die "to_rail: $net is not a rail" }
+    }
+    li [list $x $y $x $yr]
+    mcon $x $yr
+}
+
+# Track helpers: x of li1/met2 track i, y of li1 track j.
+proc nw::tx {i} { return [expr {[r li_trk_x0] + $i*[r li_trk_px]}] }
+proc nw::ty {j} { return [expr {[r li_trk_y0] + $j*[r li_trk_py]}] }
+
+# --- schematic: the one place that holds devices, sizes and pins --------
+proc nw::read_schematic {file cellname} {
+    variable dev; variable ports
+    array unset dev; array set dev {}
+    if {![file readable $file]} { die "schematic $file not found for $cellname" }
+    set fh [open $file]; set txt [read $fh]; close $fh
+    # join continuation lines
+    regsub -all {\n\+} $txt { } txt
+    set in 0
+    foreach line [split $txt \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt" && [lindex $w 1] eq $cellname} { set in 1; set ports [lrange $w 2 end]; continue }
+        if {$k eq ".ends"} { set in 0; continue }
+        if {!$in} continue
+        if {[string toupper [string index $k 0]] eq "X"} {
+            set name [string range [lindex $w 0] 1 end]
+            lassign [lrange $w 1 5] d g s b model
+            set p [dict create d $d g $g s $s b $b model $model]
+            foreach kv [lrange $w 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $kv -> pk pv]} { dict set p [string tolower $pk] $pv }
+            }
+            set dev($name) $p
+        }
+    }
+    if {![llength $ports]} { die "no .subckt $cellname in $file" }
+}
+proc nw::devp {name key} {
+    variable dev
+    if {![info exists dev($name)]} { die "device $name is not in the schematic of $nw::cell" }
+    return [dict get $dev($name) $key]
+}
+
+# --- cell frame ----------------------------------------------------------
+proc nw::cell_begin {name sites plan} {
+    variable cell $name; variable width; variable islands {}; variable term
+    variable hints; variable labels {}
+    array unset term; array set term {}
+    set hints [dict create]
+    if {$plan ni {full island}} { die "unknown well plan $plan" }
+    set nw::plan $plan
+    set width [expr {$sites*[r site_w]}]
+    tech unlock *
+    load $name -silent
+    select top cell; erase *
+}
+
+# An n-well island for PMOS devices whose body is tied to their source.
+# (x1,y1)-(x2,y2) is the n-well; the n-tap sits at the given side
+# (left/right), as wide as tapw, butting the p-diffusion.
+# Returns nothing; records the island for the well and implant plan.
+proc nw::island {x1 y1 x2 y2 tapside tapw} {
+    variable islands; variable width
+    if {$nw::plan ne "island"} { die "island in a cell of plan $nw::plan" }
+    if {$x1 < [r island_edge] - 1e-6 || $x2 > $width - [r island_edge] + 1e-6} {
+        die "island $x1..$x2 closer than [r island_edge] to the cell edge in $nw::cell"
+    }
+    if {$y1 < [r island_ymin]-1e-6 || $y2 > [r cell_h]-[r island_ymin]+1e-6} {
+        die "island y $y1..$y2 in $nw::cell: its p-diffusion would meet the implant of the row above or below"
+    }
+    paint nwell $x1 $y1 $x2 $y2
+    set e [r nwell_encl_tap]
+    if {$tapside eq "left"} { set tx1 [expr {$x1+$e}]; set tx2 [expr {$x1+$e+$tapw}]; set impl_split [expr {$tx2}] } \
+    else                    { set tx2 [expr {$x2-$e}]; set tx1 [expr {$x2-$e-$tapw}]; set impl_split [expr {$tx1}] }
+    set ty1 [expr {$y1+$e}]; set ty2 [expr {$y2-$e}]
+    paint nsubdiff $tx1 $ty1 $tx2 $ty2
+    # tap contacts, one column in the middle of the tap
+    set cx [expr {($tx1+$tx2)/2.0}]
+    set ys [contacts_y $ty1 $ty2]
+    set c [expr {[r licon]/2.0}]
+    foreach y $ys { paint nsubdiffcont [expr {$cx-$c}] [expr {$y-$c}] [expr {$cx+$c}] [expr {$y+$c}] }
+    paint locali [expr {$cx-$c}] [expr {[lindex $ys 0]-$c-[r li_ext]}] [expr {$cx+$c}] [expr {[lindex $ys end]+$c+[r li_ext]}]
+    lappend islands [list $x1 $y1 $x2 $y2 $tapside $impl_split]
+    # tap contact column x, its li1 y-range, and the x where the p-diffusion
+    # butts the tap
+    return [list $cx [expr {[lindex $ys 0]-$c-[r li_ext]}] [expr {[lindex $ys end]+$c+[r li_ext]}] $impl_split]
+}
+
+# y centres of a column of licons that fits in [y1,y2] of diffusion.
+proc nw::contacts_y {y1 y2 {max 99}} {
+    set c [r licon]; set s [r licon_2]; set e [r diff_encl_lic]
+    set avail [expr {$y2-$y1-2*$e}]
+    set n [expr {int(floor(($avail+$s)/($c+$s)+1e-6))}]
+    if {$n < 1} { die "diffusion $y1..$y2 too narrow for a contact in $nw::cell" }
+    if {$n > $max} {set n $max}
+    set span [expr {$n*$c+($n-1)*$s}]
+    set y0 [expr {($y1+$y2)/2.0 - $span/2.0 + $c/2.0}]
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} { lappend ys [snap [expr {$y0+$i*($c+$s)}]] }
+    return $ys
+}
+
+# --- transistors -----------------------------------------------------------
+# A stack of series devices on one horizontal diffusion strip, poly vertical.
+#   x0     left edge of the diffusion
+#   yb     bottom edge of the diffusion
+#   items  {net dev net dev net ...}: nets are source/drain nodes from left to
+#          right (a net written as "~NET" is an uncontacted series node), devs are
+#          device names of the schematic.  All devices of a stack have the
+#          same W (from the schematic); each gate's length comes from it too.
+#   opts   -ncont N: at most N contacts per column
+#          -endext {l r}: lengthen the end contact regions (a source butting
+#          a tap keeps the gate tap_gate away from the tap)
+# Records term(<cell-local key>) = {x ybot ytop} for every contacted node as
+# "<dev>.<d|s>" and for each gate "<dev>.g" = {xc ybot ytop xleft xright}.
+# Returns the x of the right edge of the diffusion.
+proc nw::stack {x0 yb items args} {
+    variable kinds; variable model2kind; variable term
+    set ncont 99; set ext {0 0}
+    foreach {k v} $args {
+        switch -- $k {
+            -ncont {set ncont $v}
+            -endext {set ext $v}
+            default {die "stack: bad option $k"}
+        }
+    }
+    set devs {}; set nets {}
+    foreach {n d} $items { lappend nets $n; if {$d ne ""} {lappend devs $d} }
+    if {[llength $nets] != [llength $devs]+1} { die "stack $items: need net dev net ... net" }
+    set model [devp [lindex $devs 0] model]
+    if {![dict exists $model2kind $model]} { die "unknown model $model" }
+    set kind [dict get $model2kind $model]
+    set K [dict get $kinds $kind]
+    set W [devp [lindex $devs 0] w]
+    foreach d $devs {
+        set k2 [dict get $kinds [dict get $model2kind [devp $d model]]]
+        if {[dict get $k2 diff] ne [dict get $K diff] || abs([devp $d w]-$W) > 1e-9} { die "stack in $nw::cell mixes n/p or widths at $d" }
+        set fet($d) [dict get $k2 fet]
+    }
+    set yt [expr {$yb+$W}]
+    set c [r licon]; set lg [r licon_gate]; set e [r diff_encl_lic]
+    set ys [contacts_y $yb $yt $ncont]
+    set x $x0
+    set i 0
+    foreach n $nets {
+        set first [expr {$i == 0}]; set last [expr {$i == [llength $nets]-1}]
+        if {[string index $n 0] ne "~"} {
+            set lo [expr {$first ? $e : $lg}]
+            set hi [expr {$last ? $e : $lg}]
+            if {$first} { set lo [expr {$lo + [lindex $ext 0]}] }
+            if {$last}  { set hi [expr {$hi + [lindex $ext 1]}] }
+            set cx [expr {$x+$lo+$c/2.0}]
+            set xr [expr {$x+$lo+$c+$hi}]
+            paint [dict get $K diff] $x $yb $xr $yt
+            foreach y $ys { paint [dict get $K diffc] [expr {$cx-$c/2}] [expr {$y-$c/2}] [expr {$cx+$c/2}] [expr {$y+$c/2}] }
+            set l1 [expr {[lindex $ys 0]-$c/2-[r li_ext]}]; set l2 [expr {[lindex $ys end]+$c/2+[r li_ext]}]
+            paint locali [expr {$cx-$c/2}] $l1 [expr {$cx+$c/2}] $l2
+            set rec [list $cx $l1 $l2 $n]
+            if {!$first} { set term([lindex $devs $i-1].[side_of [lindex $devs $i-1] $n]) $rec }
+            if {!$last}  { set term([lindex $devs $i].[side_of [lindex $devs $i] $n]) $rec }
+            set term($n@[fmt $cx]) $rec
+            set x $xr
+        } else {
+            if {$first || $last} { die "stack ends must be contacted in $nw::cell" }
+            set nn [string range $n 1 end]
+            side_of [lindex $devs $i-1] $nn; side_of [lindex $devs $i] $nn
+            set xr [expr {$x+[r poly_2]}]
+            paint [dict get $K diff] $x $yb $xr $yt
+            set x $xr
+        }
+        if {!$last} {
+            set d [lindex $devs $i]
+            set L [devp $d l]
+            set xg2 [expr {$x+$L}]
+            paint $fet($d) $x $yb $xg2 $yt
+            paint poly $x [expr {$yb-[r poly_endcap]}] $xg2 $yb
+            paint poly $x $yt $xg2 [expr {$yt+[r poly_endcap]}]
+            set term($d.g) [list [expr {($x+$xg2)/2.0}] [expr {$yb-[r poly_endcap]}] [expr {$yt+[r poly_endcap]}] $x $xg2]
+            set term($d.yd) [list $yb $yt]
+            set x $xg2
+        }
+        incr i
+    }
+    return $x
+}
+
+# Which terminal (d or s) of device dev is net n.
+proc nw::side_of {dev n} {
+    if {[devp $dev d] eq $n} { return d }
+    if {[devp $dev s] eq $n} { return s }
+    die "net $n is neither drain nor source of $dev in $nw::cell"
+}
+
+# x, y-range of a recorded terminal
+proc nw::T {key} {
+    variable term
+    if {![info exists term($key)]} { die "no terminal $key drawn in $nw::cell" }
+    return $term($key)
+}
+proc nw::tx_of {key} { return [lindex [T $key] 0] }
+
+# Poly contact for the gate of device dev, on side t (top) or b (bottom) of
+# its diffusion, `dist` um beyond the minimum distance.  A poly strip of the
+# gate's length joins the gate to the contact pad.  dx shifts the pad
+# sideways (the poly jogs).  Returns {x y} of the contact centre.
+proc nw::gate {dev side {dist 0} {dx 0}} {
+    lassign [T $dev.g] xc gyb gyt xl xr
+    lassign [T $dev.yd] yb yt
+    set c [expr {[r licon]/2.0}]
+    set pe [r pc_encl]; set pee [r pc_encl_end]
+    variable model2kind
+    set pd [expr {[string index [dict get $model2kind [devp $dev model]] 0] eq "p" ? [r pc_pdiff] : [r pc_diff]}]
+    set off [expr {$pd + $c + $dist}]
+    if {$side eq "t"} { set yc [expr {$yt+$off+[r li_ext]}] } else { set yc [expr {$yb-$off-[r li_ext]}] }
+    set yc [snap $yc]
+    set xp [expr {$xc+$dx}]
+    # pad: licon + enclosure 0.05 sideways, 0.08 along the gate
+    set p1 [expr {$xp-$c-$pe}]; set p2 [expr {$xp+$c+$pe}]
+    set q1 [expr {$yc-$c-$pee}]; set q2 [expr {$yc+$c+$pee}]
+    paint poly $p1 $q1 $p2 $q2
+    # joining poly
+    if {$side eq "t"} {
+        paint poly $xl $gyt $xr [expr {$yc}]
+        if {$dx != 0} { paint poly [expr {min($xl,$xp-[devp $dev l]/2.0)}] [expr {$yc-[devp $dev l]/2.0}] [expr {max($xr,$xp+[devp $dev l]/2.0)}] $yc }
+    } else {
+        paint poly $xl $yc $xr $gyb
+        if {$dx != 0} { paint poly [expr {min($xl,$xp-[devp $dev l]/2.0)}] $yc [expr {max($xr,$xp+[devp $dev l]/2.0)}] [expr {$yc+[devp $dev l]/2.0}] }
+    }
+    paint polycont [expr {$xp-$c}] [expr {$yc-$c}] [expr {$xp+$c}] [expr {$yc+$c}]
+    paint locali [expr {$xp-$c}] [expr {$yc-$c-[r li_ext]}] [expr {$xp+$c}] [expr {$yc+$c+[r li_ext]}]
+    return [list $xp $yc]
+}
+
+# Join the gates of two devices whose gate columns face each other across
+# the gap between an nFET and a pFET band (same x): poly between them.
+proc nw::gate_link {d1 d2} {
+    lassign [T $d1.g] x1 a1 b1 l1 r1
+    lassign [T $d2.g] x2 a2 b2 l2 r2
+    if {abs($x1-$x2) > 1e-6} { die "gate_link $d1 $d2: columns differ ($x1 / $x2)" }
+    set ylo [expr {min($b1,$b2)}]; set yhi [expr {max($a1,$a2)}]
+    if {$b1 < $a2} { paint poly $l1 $b1 $r1 $a2 } else { paint poly $l1 $b2 $r1 $a1 }
+}
+# A poly contact with its poly pad and li1 pad centred at (x,y); the pad's
+# 0.08 poly and li overhang run along `dir` (v: vertical, h: horizontal).
+proc nw::pcont {x y {pdir v} {ldir ""}} {
+    if {$ldir eq ""} { set ldir $pdir }
+    set c [expr {[r licon]/2.0}]
+    set pe [r pc_encl]; set pee [r pc_encl_end]
+    if {$pdir eq "v"} { set px [expr {$c+$pe}]; set py [expr {$c+$pee}] } \
+    else             { set px [expr {$c+$pee}]; set py [expr {$c+$pe}] }
+    if {$ldir eq "v"} { set lx $c; set ly [expr {$c+[r li_ext]}] } \
+    else             { set lx [expr {$c+[r li_ext]}]; set ly $c }
+    paint poly [expr {$x-$px}] [expr {$y-$py}] [expr {$x+$px}] [expr {$y+$py}]
+    paint polycont [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    paint locali [expr {$x-$lx}] [expr {$y-$ly}] [expr {$x+$lx}] [expr {$y+$ly}]
+}
+
+# --- pins ------------------------------------------------------------------
+# A signal pin on li1: the rectangle x1 y1 x2 y2 is painted on li1 and is
+# the pin shape.  It must hold at least one access point: an hd li1 track
+# crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) with room for an mcon.
+proc nw::pin {name dir x1 y1 x2 y2} {
+    variable labels; variable width
+    paint locali $x1 $y1 $x2 $y2
+    set h [expr {[r mcon]/2.0}]
+    set n 0
+    for {set i 0} {[tx $i] < $width} {incr i} {
+        for {set j 0} {[ty $j] < [r cell_h]} {incr j} {
+            set x [tx $i]; set y [ty $j]
+            if {$x-$h >= $x1-1e-6 && $x+$h <= $x2+1e-6 && $y-$h >= $y1-1e-6 && $y+$h <= $y2+1e-6} { incr n }
+        }
+    }
+    if {$n < 1} { die "pin $name of $nw::cell holds no li1 track access point" }
+    lappend labels [list $name locali $x1 $y1 $x2 $y2 $dir signal]
+    return $n
+}
+# V_REF / VPWRA: a met2 pin on met2 track column i, in the lower row, clear of
+# the rail bands.  Returns the x of the track.
+proc nw::supply_pin {name i use} {
+    variable labels
+    set x [expr {[r m2_trk_x0] + $i*[r m2_trk_px]}]
+    lassign [r supply_pin_y] y1 y2
+    set h [expr {[r m2_w]/2.0}]
+    paint metal2 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+    lappend labels [list $name metal2 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 input $use]
+    return $x
+}
+
+# --- rectangle arithmetic for the implant and well plans --------------------
+proc nw::rect_minus {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    if {$bx1 >= $ax2 || $bx2 <= $ax1 || $by1 >= $ay2 || $by2 <= $ay1} { return [list $a] }
+    set out {}
+    if {$by1 > $ay1} { lappend out [list $ax1 $ay1 $ax2 $by1] }
+    if {$by2 < $ay2} { lappend out [list $ax1 $by2 $ax2 $ay2] }
+    set my1 [expr {max($ay1,$by1)}]; set my2 [expr {min($ay2,$by2)}]
+    if {$bx1 > $ax1} { lappend out [list $ax1 $my1 $bx1 $my2] }
+    if {$bx2 < $ax2} { lappend out [list $bx2 $my1 $ax2 $my2] }
+    return $out
+}
+proc nw::rects_minus {as bs} {
+    foreach b $bs {
+        set n {}
+        foreach a $as { lappend n {*}[rect_minus $a $b] }
+        set as $n
+    }
+    return $as
+}
+proc nw::hint_str {rects} {
+    set s {}
+    foreach r $rects { foreach v $r { lappend s [fmt $v]um } }
+    return [join $s " "]
+}
+
+# --- finishing a cell: wells, implants, rails, labels, properties ----------
+proc nw::cell_end {} {
+    variable width; variable islands; variable labels; variable cell
+    set w $width; set H [r cell_h]
+    set ns [r nwell_side]
+    # islands bloated by the well spacing: keep-outs of the VPWR band
+    set S [r nwell_2a]
+    set keep {}; set isl_boxes {}
+    foreach is $islands {
+        lassign $is x1 y1 x2 y2
+        lappend keep [list [expr {$x1-$S}] [expr {$y1-$S}] [expr {$x2+$S}] [expr {$y2+$S}]]
+        lappend isl_boxes [list $x1 $y1 $x2 $y2]
+    }
+    # the VPWR band must keep a strip at least nwell_1 high clear of every
+    # keep-out, from edge to edge, so the neighbours' wells stay joined
+    set free [list [list [r nwell_y0] [r nwell_y1]]]
+    foreach k $keep {
+        set nf {}
+        foreach iv $free {
+            lassign $iv a b
+            if {[lindex $k 3] <= $a || [lindex $k 1] >= $b} { lappend nf $iv; continue }
+            if {[lindex $k 1] > $a} { lappend nf [list $a [lindex $k 1]] }
+            if {[lindex $k 3] < $b} { lappend nf [list [lindex $k 3] $b] }
+        }
+        set free $nf
+    }
+    set ok 0
+    foreach iv $free { if {[lindex $iv 1]-[lindex $iv 0] >= [r nwell_1]-1e-6} { set ok 1 } }
+    if {!$ok} { die "islands of $cell leave no VPWR well strip [r nwell_1] um high across the cell" }
+    # VPWR n-well (VPB)
+    set band [list [expr {-$ns}] [r nwell_y0] [expr {$w+$ns}] [r nwell_y1]]
+    set well {}
+    foreach r [rects_minus [list $band] $keep] {
+        # arms of the band beside a keep-out narrower than the well width
+        # are dropped: the neighbour's own well covers the cell edge
+        if {[lindex $r 2]-[lindex $r 0] >= [r nwell_1]-1e-6} { lappend well $r }
+    }
+    foreach r $well { paint nwell {*}$r }
+    # implants: psdm over the VPWR band (as hd), islands split into their
+    # tap (nsdm) and p-diffusion (psdm) parts; nsdm everywhere else.
+    set pband [list 0 [r psdm_y0] $w [r psdm_y1]]
+    set psdm {}
+    foreach r [rects_minus [list $pband] $keep] {
+        if {[lindex $r 2]-[lindex $r 0] >= [r impl_1]-1e-6} { lappend psdm $r }
+    }
+    set nsdm_isl {}
+    set isl_boxes {}
+    set e [r row_impl_edge]
+    foreach is $islands {
+        lassign $is x1 y1 x2 y2 side split
+        # implants of an island stop where the rows above and below bring
+        # their nsdm (0.19 into this cell)
+        set y1 [expr {max($y1,$e)}]; set y2 [expr {min($y2,$H-$e)}]
+        lappend isl_boxes [list $x1 $y1 $x2 $y2]
+        if {$side eq "left"} { lappend nsdm_isl [list $x1 $y1 $split $y2]; lappend psdm [list $split $y1 $x2 $y2] } \
+        else                 { lappend nsdm_isl [list $split $y1 $x2 $y2]; lappend psdm [list $x1 $y1 $split $y2] }
+    }
+    lassign [r nsdm_lo] a1 a2; lassign [r nsdm_hi] b1 b2
+    if {$nw::plan eq "full"} {
+        set nsdm [list [list 0 $a1 $w $a2] [list 0 $b1 $w $b2]]
+    } else {
+        # island plan: nsdm fills the cell but for the psdm, the islands and
+        # the hd psdm band kept at both edges
+        # ... and for the hd gap between the bands in the edge columns,
+        # where tap cells bring nsdm of their own
+        set m [r impl_1]
+        set gaps [list [list 0 $a2 $m $b1] [list [expr {$w-$m}] $a2 $w $b1]]
+        set nsdm [rects_minus [list [list 0 $a1 $w $b2]] [concat $psdm $isl_boxes $gaps]]
+        # the hd gap between nsdm and psdm at the cell edges is not needed
+    }
+    set nsdm [concat $nsdm $nsdm_isl]
+    # (implant widths and spacings of the merged shapes are checked by the
+    # kit's KLayout deck on every cell between taps and in the abutment array)
+    # rails: met1 0.48 only.  No li1 rails: devices reach a rail through an
+    # li1 stub and an mcon (nw::to_rail), which keeps the li1 near the rails
+    # free for the cell's own wiring.
+    set rw [expr {[r rail_w]/2.0}]
+    foreach y [r vgnd_y] { paint metal1 0 [expr {$y-$rw}] $w [expr {$y+$rw}] }
+    set y [r vpwr_y]
+    paint metal1 0 [expr {$y-$rw}] $w [expr {$y+$rw}]
+    # a pwell marker for the VNB label (the substrate), in the lower-left
+    # corner where neither an island nor the VPWR well can be
+    paint pwell 0.05 0.05 0.45 0.3
+    # labels
+    set lid 0
+    set plist {}
+    foreach l $labels { lappend plist $l }
+    lappend plist [list VGND metal1 0 [expr {-$rw}] $w $rw inout ground]
+    lappend plist [list VGND metal1 0 [expr {$H-$rw}] $w [expr {$H+$rw}] inout ground]
+    lappend plist [list VPWR metal1 0 [expr {$y-$rw}] $w [expr {$y+$rw}] inout power]
+    lappend plist [list VPB nwell 0 [expr {$y-0.2}] $w [expr {$y+0.2}] inout power]
+    lappend plist [list VNB pwell 0.05 0.05 0.45 0.3 inout ground]
+    set seen [dict create]
+    foreach l $plist {
+        lassign $l name layer x1 y1 x2 y2 dir use
+        box $x1 $y1 $x2 $y2
+        label $name FreeSans 0.1um 0 0 0 c $layer
+        select area label; 
+        if {![dict exists $seen $name]} { dict set seen $name [incr lid] }
+        port make [dict get $seen $name]
+        port class [expr {$dir eq "input" ? "input" : ($dir eq "output" ? "output" : "bidirectional")}]
+        port use $use
+        select clear
+    }
+    property FIXED_BBOX "0um 0um [fmt $w]um [fmt $H]um"
+    property LEFclass "CORE"
+    property LEFsite [r site_name]
+    property LEFsymmetry "X Y"
+    variable hintvals [dict create MASKHINTS_NSDM $nsdm MASKHINTS_PSDM $psdm]
+    property MASKHINTS_NSDM [hint_str $nsdm]
+    property MASKHINTS_PSDM [hint_str $psdm]
+}
+
+# Every port of the schematic is a pin of the layout and the other way round.
+proc nw::check_ports {} {
+    variable labels; variable ports; variable cell
+    set have {VGND VPWR VPB VNB}
+    foreach l $labels { lappend have [lindex $l 0] }
+    set have [lsort -unique $have]
+    set want [lsort -unique $ports]
+    if {$have ne $want} { die "pins of $cell layout ($have) differ from its schematic ($want)" }
+}
+
+# Save the current cell as build/mag/<cell>.mag.  Magic's `save` drops the
+# values of the MASKHINTS_* properties, so they are written into the .mag
+# afterwards, in its internal units (taken from its magscale line).
+proc nw::save_mag {builddir} {
+    variable cell; variable hintvals
+    set builddir [file normalize $builddir]
+    file mkdir $builddir/mag
+    set here [pwd]
+    cd $builddir/mag
+    select top cell
+    save $cell
+    cd $here
+    set f $builddir/mag/$cell.mag
+    set fh [open $f]; set txt [read $fh]; close $fh
+    if {![regexp {magscale (\d+) (\d+)} $txt -> m1 m2]} { die "no magscale in $f" }
+    # um -> internal units: 1 lambda = 10 nm, internal = lambda * m1 / m2
+    set per_um [expr {100.0 * $m2 / $m1}]
+    set out {}
+    foreach line [split $txt \n] {
+        if {[regexp {^string (MASKHINTS_\w+)\s*$} $line -> k] && [dict exists $hintvals $k]} {
+            set vals {}
+            foreach v [concat {*}[dict get $hintvals $k]] { lappend vals [expr {round($v*$per_um)}] }
+            set line "string $k [join $vals { }]"
+        }
+        lappend out $line
+    }
+    set fh [open $f w]; puts -nonewline $fh [join $out \n]; close $fh
+}
+
+# GDS and LEF of a saved cell, read back from its .mag (so that what is
+# checked is what was saved).
+proc nw::write_gds_lef {builddir cellname} {
+    set builddir [file normalize $builddir]
+    foreach d {gds lef} { file mkdir $builddir/$d }
+    set here [pwd]
+    cd $builddir/mag
+    load $cellname -silent
+    select top cell
+    gds write $builddir/gds/$cellname.gds
+    lef write $builddir/lef/$cellname.lef
+    cd $here
+}
