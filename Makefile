@@ -63,3 +63,34 @@ cell: $(B)/mag/$(CELL).mag
 
 clean:
 	rm -rf $(B)
+
+# --- checks, one cell -------------------------------------------------------
+# Each check writes its result file; the recipe fails when the check fails.
+$(B)/drc/%.magic.rpt: $(B)/mag/%.mag checks/drc_magic.tcl checks/lib.tcl
+	@mkdir -p $(@D) $(B)/log
+	@CELL=$* $(MAGIC) checks/drc_magic.tcl > $(B)/log/$*.drc_magic.log 2>&1; rc=$$?; \
+	  grep -h "newswing" $(B)/log/$*.drc_magic.log >&2; \
+	  test -f $@ || { echo "newswing: Magic DRC of $* wrote no report" >&2; exit 1; }; \
+	  grep -q "^total 0$$" $@ || { rm -f $@.ok; exit 1; }
+$(B)/drc/%.tapped.gds: $(B)/drc/%.magic.rpt ;
+$(B)/drc/%.klayout.txt: $(B)/drc/%.magic.rpt checks/drc_klayout.sh
+	@checks/drc_klayout.sh $(B)/drc/$*__tapped.gds $*__tapped $(B)/drc/$*.klayout.lyrdb
+
+$(B)/ext/%.lvs.spice: $(B)/mag/%.mag checks/extract.tcl
+	@mkdir -p $(@D) $(B)/log
+	@CELL=$* $(MAGIC) checks/extract.tcl > $(B)/log/$*.extract.log 2>&1 || { grep -h newswing $(B)/log/$*.extract.log >&2; exit 1; }
+	@test -f $@ || { echo "newswing: extraction of $* wrote no netlist" >&2; exit 1; }
+$(B)/ext/%.pex.spice: $(B)/ext/%.lvs.spice ;
+
+$(B)/lvs/%.rpt: $(B)/ext/%.lvs.spice $(B)/sch/%.spice checks/lvs.sh
+	@mkdir -p $(@D)
+	@checks/lvs.sh $(B)/ext/$*.lvs.spice $(B)/sch/$*.spice $* $@.tmp && mv $@.tmp $@
+
+drc: $(B)/drc/$(CELL).klayout.txt
+lvs: $(B)/lvs/$(CELL).rpt
+
+# MOSFET-only model subsets (build/models/<corner>.spice)
+MODELS := $(B)/models/tt.spice
+$(MODELS): char/models.tcl | setup
+	@tclsh char/models.tcl $(B)/models
+models: $(MODELS)
