@@ -1,16 +1,17 @@
 # newswing -- double-height reduced-swing domino cells for SKY130.
 #
-#   make                 build every cell, view and report
-#   make test            run every check (and prove each check catches its
-#                        damaged copy); prints "N passed, N failed"
-#   make cell  CELL=x    one cell's views (build/mag, build/gds, build/lef)
-#   make drc   CELL=x    Magic drc(full) + KLayout deck, cell between hd taps
-#   make lvs   CELL=x    netgen LVS against schematics/x.spice
-#   make sim   CELL=x    extracted ngspice check at tt and ss
-#   make lefchk CELL=x   LEF against layout
+#   make                  build every cell, view and report
+#   make test             run every check on every cell, prove each check
+#                         catches its damaged copy; ends "N passed, N failed"
+#   make cell   CELL=x    one cell's views (build/mag, build/gds, build/lef)
+#   make drc    CELL=x    Magic drc(full) + KLayout deck, cell between hd taps
+#   make lvs    CELL=x    netgen LVS against the cell's hand-written schematic
+#   make sim    CELL=x    extracted-netlist ngspice check at tt and ss
+#   make lefchk CELL=x    LEF against template and layout
+#   make abut             abutment array of all cells, both DRC decks
 #
-# Folders: tech/ (template) -> cells/, schematics/, verilog/ (sources)
-#          -> checks/ -> char/ -> blocks/ -> reports/
+# Flow: tech/template.tcl -> cells/<cell>.tcl + schematics/ + verilog/
+#       -> checks/ -> char/ -> blocks/ -> reports/
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -24,6 +25,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 # every cell is cells/<cell>.tcl (build.tcl is the driver)
 CELLS   := $(sort $(filter-out build,$(basename $(notdir $(wildcard cells/*.tcl)))))
 CORNERS := tt_025C_1v80 ss_100C_1v80
+REC     := scripts/record.sh
 
 ifdef CELL
 ifeq ($(filter $(CELL),$(CELLS)),)
@@ -31,26 +33,26 @@ $(error no cell "$(CELL)": the cells are $(CELLS))
 endif
 endif
 
-.PHONY: all setup cell drc lvs sim lefchk views test clean
+.PHONY: all setup cell drc lvs sim lefchk abut views lefs test tests clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: setup views
+all: setup views lefs reports
 
 setup: $(B)/.tools-ok
 $(B)/.tools-ok: scripts/check_tools.sh
 	@scripts/check_tools.sh
-	@mkdir -p $(B) && touch $@
+	@mkdir -p $(B)/log && touch $@
 
 views: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
 
-# --- one cell ---------------------------------------------------------------
+# --- one cell's views ---------------------------------------------------------
 $(B)/mag/%.mag: cells/%.tcl $(B)/sch/%.spice tech/template.tcl cells/build.tcl checks/lib.tcl | setup
-	@mkdir -p $(B)/log
 	@CELL=$* NW_SCHEM=$(B)/sch/$*.spice $(MAGIC) cells/build.tcl > $(B)/log/$*.build.log 2>&1 \
-	  || { grep -h newswing $(B)/log/$*.build.log >&2; exit 1; }
-	@test -f $@ || { echo "newswing: building $* wrote no $@ (see $(B)/log/$*.build.log)" >&2; exit 1; }
+	  || { grep -h newswing $(B)/log/$*.build.log >&2; rm -f $@; exit 1; }
+	@test -f $(B)/gds/$*.gds -a -f $(B)/lef/$*.lef || { echo "newswing: building $* wrote no views (see $(B)/log/$*.build.log)" >&2; rm -f $@; exit 1; }
 	@echo "built $*"
+$(B)/gds/%.gds $(B)/lef/%.lef: $(B)/mag/%.mag ;
 
 # the ssdv_ schematic is the ssd_ one with every PMOS body moved to VPB
 $(B)/sch/ssdv_%.spice: schematics/ssd_%.spice scripts/ssdv_schematic.tcl
@@ -59,38 +61,79 @@ $(B)/sch/ssdv_%.spice: schematics/ssd_%.spice scripts/ssdv_schematic.tcl
 $(B)/sch/%.spice: schematics/%.spice
 	@mkdir -p $(@D) && cp $< $@
 
-cell: $(B)/mag/$(CELL).mag
-
-clean:
-	rm -rf $(B)
-
-# --- checks, one cell -------------------------------------------------------
-# Each check writes its result file; the recipe fails when the check fails.
-$(B)/drc/%.magic.rpt: $(B)/mag/%.mag checks/drc_magic.tcl checks/lib.tcl
-	@mkdir -p $(@D) $(B)/log
-	@CELL=$* $(MAGIC) checks/drc_magic.tcl > $(B)/log/$*.drc_magic.log 2>&1; rc=$$?; \
-	  grep -h "newswing" $(B)/log/$*.drc_magic.log >&2; \
-	  test -f $@ || { echo "newswing: Magic DRC of $* wrote no report" >&2; exit 1; }; \
-	  grep -q "^total 0$$" $@ || { rm -f $@.ok; exit 1; }
-$(B)/drc/%.tapped.gds: $(B)/drc/%.magic.rpt ;
-$(B)/drc/%.klayout.txt: $(B)/drc/%.magic.rpt checks/drc_klayout.sh
-	@checks/drc_klayout.sh $(B)/drc/$*__tapped.gds $*__tapped $(B)/drc/$*.klayout.lyrdb
-
 $(B)/ext/%.lvs.spice: $(B)/mag/%.mag checks/extract.tcl
-	@mkdir -p $(@D) $(B)/log
 	@CELL=$* $(MAGIC) checks/extract.tcl > $(B)/log/$*.extract.log 2>&1 || { grep -h newswing $(B)/log/$*.extract.log >&2; exit 1; }
-	@test -f $@ || { echo "newswing: extraction of $* wrote no netlist" >&2; exit 1; }
+	@test -f $@ -a -f $(B)/ext/$*.pex.spice || { echo "newswing: extraction of $* wrote no netlist" >&2; exit 1; }
 $(B)/ext/%.pex.spice: $(B)/ext/%.lvs.spice ;
 
-$(B)/lvs/%.rpt: $(B)/ext/%.lvs.spice $(B)/sch/%.spice checks/lvs.sh
-	@mkdir -p $(@D)
-	@checks/lvs.sh $(B)/ext/$*.lvs.spice $(B)/sch/$*.spice $* $@.tmp && mv $@.tmp $@
-
-drc: $(B)/drc/$(CELL).klayout.txt
-lvs: $(B)/lvs/$(CELL).rpt
-
-# MOSFET-only model subsets (build/models/<corner>.spice)
 MODELS := $(B)/models/tt.spice
 $(MODELS): char/models.tcl | setup
 	@tclsh char/models.tcl $(B)/models
-models: $(MODELS)
+
+# committed views: lef/ (tech LEF + one LEF per cell)
+lefs: lef/newswing.tlef $(foreach c,$(CELLS),lef/$(c).lef)
+lef/newswing.tlef: scripts/techlef.tcl tech/template.tcl
+	@tclsh scripts/techlef.tcl $@
+lef/%.lef: $(B)/lef/%.lef
+	@cp $< $@
+
+# --- checks: one result file per check and cell (build/tests/<id>.res) --------
+T := $(B)/tests
+$(T)/drc_magic.%.res: $(B)/mag/%.mag checks/drc_magic.tcl checks/lib.tcl checks/run.sh
+	@$(REC) drc_magic.$* checks/run.sh drc_magic $*
+$(T)/drc_klayout.%.res: $(T)/drc_magic.%.res checks/drc_klayout.sh
+	@$(REC) drc_klayout.$* checks/run.sh drc_klayout $*
+$(T)/lvs.%.res: $(B)/ext/%.lvs.spice $(B)/sch/%.spice checks/lvs.sh
+	@$(REC) lvs.$* checks/run.sh lvs $*
+$(T)/lefchk.%.res: $(B)/mag/%.mag checks/lefchk.tcl checks/pinshape.py
+	@$(REC) lefchk.$* checks/run.sh lefchk $*
+$(T)/lef_committed.%.res: $(B)/lef/%.lef
+	@$(REC) lef_committed.$* checks/run.sh lef_committed $*
+define SIMRULE
+$(T)/sim_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl checks/simlib.tcl $(MODELS)
+	@$(REC) sim_$(1).$$* checks/run.sh sim $$* $(1)
+endef
+$(foreach c,$(CORNERS),$(eval $(call SIMRULE,$(c))))
+
+CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed $(foreach c,$(CORNERS),sim_$(c))
+cell_res = $(foreach k,$(CELL_CHECKS),$(T)/$(k).$(1).res)
+
+# abutment array of every cell
+$(T)/abut_magic.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/abut.tcl
+	@$(REC) abut_magic env CELLS="$(CELLS)" $(MAGIC) checks/abut.tcl
+$(T)/abut_klayout.res: $(T)/abut_magic.res
+	@$(REC) abut_klayout checks/drc_klayout.sh $(B)/drc/abut.gds abut $(B)/drc/abut.klayout.lyrdb
+$(T)/techlef_committed.res: scripts/techlef.tcl tech/template.tcl
+	@$(REC) techlef_committed bash -c 'tclsh scripts/techlef.tcl $(B)/newswing.tlef && diff -u lef/newswing.tlef $(B)/newswing.tlef'
+
+LIB_TESTS := abut_magic abut_klayout techlef_committed
+
+# damaged copies (tests/cases): each must be caught by the check meant for it
+include tests/cases/cases.mk
+
+ALL_RES := $(foreach c,$(CELLS),$(call cell_res,$(c))) $(foreach t,$(LIB_TESTS) $(DAMAGE_TESTS),$(T)/$(t).res)
+
+# make test: every result, then the verdict (missing results count as failed)
+test:
+	@rm -rf $(T); mkdir -p $(T)
+	@$(MAKE) --no-print-directory -k tests || true
+	@scripts/summary.sh $(patsubst $(T)/%.res,%,$(ALL_RES))
+tests: $(ALL_RES)
+
+# --- single-cell user targets (fail when the check fails) ---------------------
+cell: $(B)/mag/$(CELL).mag
+drc lvs sim lefchk: | setup
+drc:    ; @$(MAKE) --no-print-directory -s $(T)/drc_magic.$(CELL).res $(T)/drc_klayout.$(CELL).res; scripts/summary.sh drc_magic.$(CELL) drc_klayout.$(CELL)
+lvs:    ; @$(MAKE) --no-print-directory -s $(T)/lvs.$(CELL).res; scripts/summary.sh lvs.$(CELL)
+sim:    ; @$(MAKE) --no-print-directory -s $(foreach c,$(CORNERS),$(T)/sim_$(c).$(CELL).res); scripts/summary.sh $(foreach c,$(CORNERS),sim_$(c).$(CELL))
+lefchk: ; @$(MAKE) --no-print-directory -s $(T)/lefchk.$(CELL).res; scripts/summary.sh lefchk.$(CELL)
+abut:   ; @$(MAKE) --no-print-directory -s $(T)/abut_magic.res $(T)/abut_klayout.res; scripts/summary.sh abut_magic abut_klayout
+
+# --- reports -------------------------------------------------------------------
+reports: reports/signoff.md
+reports/signoff.md: tests
+	@tclsh scripts/signoff_report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
+	@echo "wrote $@"
+
+clean:
+	rm -rf $(B)

@@ -5,7 +5,7 @@
 nw::cell_begin dom_and2_1 7 full
 
 # pull-down stack and its gate contacts (A, B low/high/low so pads clear)
-nw::stack 0.145 0.235 {PRE MNA ~N1 MNB ~N2 MNF VGND}
+nw::stack 0.145 0.235 {PRE MNA ~N1 MNB ~N2 MNF VGND} -ncont 1
 lassign [nw::T MNA.g] xa; lassign [nw::T MNB.g] xb; lassign [nw::T MNF.g] xf
 nw::poly [list $xa 0.81 $xa 1.16 [expr {$xa-0.06}] 1.16]
 nw::pcont [expr {$xa-0.06}] 1.16 v h
@@ -38,7 +38,7 @@ nw::li [list $xp2 0.56 $xp2 4.28 2.43 4.28]
 # output inverter in the upper row, gate column xo
 set xo 2.635
 nw::stack [expr {$xo-0.36}] 2.955 {VPWR MPO X}
-nw::stack [expr {$xo-0.36}] 4.555 {VGND MNO X}
+nw::stack [expr {$xo-0.36}] 4.555 {VGND MNO X} -ncont 1
 nw::gate_link MPO MNO
 nw::poly [list $xo 4.28 2.43 4.28]
 nw::pcont 2.43 4.28 v h

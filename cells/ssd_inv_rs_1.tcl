@@ -5,7 +5,7 @@
 nw::cell_begin ssd_inv_rs_1 10 island
 
 # clamp MNL: VPWR to the rail on met1 (keeps li1 clear beside the V_REF gate)
-nw::stack 0.145 0.235 {VPWR MNL YC}
+nw::stack 0.145 0.235 {VPWR MNL YC} -ncont 1
 set xv [nw::tx_of MNL.d]
 nw::mcon $xv 0.64 v
 nw::m1 [list $xv 0.64 $xv 2.72]

@@ -40,6 +40,8 @@
 #  - Poly contact to p-diffusion 0.235, to n-diffusion 0.19; three gates in
 #    series at minimum pitch: outer pads jog outwards 0.06, middle pad high.
 #  - A tap butting a source: stack -endext {0.015 0} (gate 0.30 from the tap).
+#  - li1 stays 0.255 away from the cell's top and bottom edges (the rows
+#    above and below bring li1 rails and mcons), except rail connections.
 #  - li1 within 0.17 of a cell side must stay 0.255 away from rail heights
 #    (hd neighbours and taps run li1 rails there); li1 reaches a rail only
 #    through nw::to_rail.
@@ -87,6 +89,7 @@ namespace eval nw {
         li_w           0.17     \
         li_2           0.17     \
         li_ext         0.08     \
+        li_edge        0.255    \
         mcon           0.17     \
         m1_encl_mcon   0.03     \
         m1_encl_mcon_e 0.06     \
@@ -190,16 +193,30 @@ proc nw::via1 {x y {orient v}} {
     paint via1 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
 }
 
-# Join a contact column at x (li1 from y) to the rail of net VGND or VPWR:
-# li1 to the rail centre and an mcon there.
+# Join a contact column at x (li1 from y) to the rail of net VGND or VPWR.
+# On the outer (VGND) rails the mcon sits on the rail centre at the nearest
+# li1 track x (0.23 + 0.46 k), as in hd cells, so that the contacts of cells
+# abutting across the rail coincide or keep their spacing; an li1 jog at
+# rail height joins it to the column.  li1 at rail height within li_2 of a
+# cell side is run out to the side (to meet the neighbour's li1 rail).
 proc nw::to_rail {x y net} {
+    variable width
     switch -- $net {
-        VPWR { set yr [r vpwr_y] }
-        VGND { set yr [expr {$y < [r cell_h]/2 ? 0.0 : [r cell_h]}] }
+        VPWR { set yr [r vpwr_y]; set xm $x }
+        VGND {
+            set yr [expr {$y < [r cell_h]/2 ? 0.0 : [r cell_h]}]
+            set k [expr {round(($x-[r li_trk_x0])/[r li_trk_px])}]
+            set xm [tx $k]
+            if {$xm > $width} { set xm [tx [expr {$k-1}]] }
+            if {$xm < 0} { set xm [tx 0] }
+        }
         default { die "to_rail: $net is not a rail" }
     }
-    li [list $x $y $x $yr]
-    mcon $x $yr
+    li [list $x $y $x $yr $xm $yr]
+    mcon $xm $yr
+    set h [expr {[r li_w]/2.0}]
+    if {min($x,$xm)-$h < [r li_2]} { paint locali 0 [expr {$yr-$h}] [expr {min($x,$xm)}] [expr {$yr+$h}] }
+    if {max($x,$xm)+$h > $width-[r li_2]} { paint locali [expr {max($x,$xm)}] [expr {$yr-$h}] $width [expr {$yr+$h}] }
 }
 
 # Track helpers: x of li1/met2 track i, y of li1 track j.
@@ -286,15 +303,26 @@ proc nw::island {x1 y1 x2 y2 tapside tapw} {
     return [list $cx [expr {[lindex $ys 0]-$c-[r li_ext]}] [expr {[lindex $ys end]+$c+[r li_ext]}] $impl_split]
 }
 
-# y centres of a column of licons that fits in [y1,y2] of diffusion.
+# y centres of a column of licons in diffusion y1..y2.  The diffusion
+# encloses each licon by 0.04, and by 0.06 on the top or the bottom side
+# (licon.5a/5c; the gate side has only 0.055).  The contacts' li1 (0.08
+# beyond the licons) keeps li_edge away from the cell's top and bottom edges,
+# where the rows above and below bring their li1 rails and mcons.
 proc nw::contacts_y {y1 y2 {max 99}} {
-    set c [r licon]; set s [r licon_2]; set e [r diff_encl_lic]
-    set avail [expr {$y2-$y1-2*$e}]
-    set n [expr {int(floor(($avail+$s)/($c+$s)+1e-6))}]
-    if {$n < 1} { die "diffusion $y1..$y2 too narrow for a contact in $nw::cell" }
-    if {$n > $max} {set n $max}
+    set c [r licon]; set s [r licon_2]
+    set clo [expr {[r li_edge] + [r li_ext]}]
+    set chi [expr {[r cell_h] - [r li_edge] - [r li_ext]}]
+    set best {}
+    foreach {elo ehi} {0.04 0.06 0.06 0.04} {
+        set lo [expr {max($y1+$elo, $clo)}]; set hi [expr {min($y2-$ehi, $chi)}]
+        set n [expr {int(floor(($hi-$lo+$s)/($c+$s)+1e-6))}]
+        if {$n > $max} {set n $max}
+        if {$n >= 1 && ($best eq "" || $n > [lindex $best 0])} { set best [list $n $lo $hi] }
+    }
+    if {$best eq ""} { die "diffusion $y1..$y2 has no room for a contact in $nw::cell" }
+    lassign $best n lo hi
     set span [expr {$n*$c+($n-1)*$s}]
-    set y0 [expr {($y1+$y2)/2.0 - $span/2.0 + $c/2.0}]
+    set y0 [expr {($lo+$hi)/2.0 - $span/2.0 + $c/2.0}]
     set ys {}
     for {set i 0} {$i < $n} {incr i} { lappend ys [snap [expr {$y0+$i*($c+$s)}]] }
     return $ys
@@ -602,19 +630,32 @@ proc nw::cell_end {} {
     lappend plist [list VGND metal1 0 [expr {-$rw}] $w $rw inout ground]
     lappend plist [list VGND metal1 0 [expr {$H-$rw}] $w [expr {$H+$rw}] inout ground]
     lappend plist [list VPWR metal1 0 [expr {$y-$rw}] $w [expr {$y+$rw}] inout power]
-    lappend plist [list VPB nwell 0 [expr {$y-0.2}] $w [expr {$y+0.2}] inout power]
+    # VPB: the widest full-width piece of the VPWR well
+    set best {}
+    foreach r $well { if {[lindex $r 0] <= 0 && [lindex $r 2] >= $w && ($best eq "" || [lindex $r 3]-[lindex $r 1] > [lindex $best 3]-[lindex $best 1])} { set best $r } }
+    if {$best eq ""} { die "no full-width VPWR well piece in $cell" }
+    lappend plist [list VPB nwell {*}$best inout power]
     lappend plist [list VNB pwell 0.05 0.05 0.45 0.3 inout ground]
     set seen [dict create]
     foreach l $plist {
         lassign $l name layer x1 y1 x2 y2 dir use
+        set class [expr {$dir eq "input" ? "input" : ($dir eq "output" ? "output" : "inout")}]
         box $x1 $y1 $x2 $y2
         label $name FreeSans 0.1um 0 0 0 c $layer
-        select area label; 
-        if {![dict exists $seen $name]} { dict set seen $name [incr lid] }
-        port make [dict get $seen $name]
-        port class [expr {$dir eq "input" ? "input" : ($dir eq "output" ? "output" : "bidirectional")}]
-        port use $use
-        select clear
+        if {![dict exists $seen $name]} {
+            dict set seen $name [incr lid]
+            port $name make $lid
+            port $name class $class
+            port $name use $use
+        } else {
+            # a second shape of the same pin (VGND): the box holds only it
+            select clear
+            select area label
+            port make [dict get $seen $name]
+            port class $class
+            port use $use
+            select clear
+        }
     }
     property FIXED_BBOX "0um 0um [fmt $w]um [fmt $H]um"
     property LEFclass "CORE"
@@ -674,6 +715,6 @@ proc nw::write_gds_lef {builddir cellname} {
     load $cellname -silent
     select top cell
     gds write $builddir/gds/$cellname.gds
-    lef write $builddir/lef/$cellname.lef
+    lef write $builddir/lef/$cellname.lef -pinonly
     cd $here
 }

@@ -1,0 +1,44 @@
+# Abutment array: every cell abuts every cell (itself included) on both
+# sides, each of the two facing each other in both left-right orientations,
+# with a pair of hd tap cells between neighbouring pairs; rows are stacked
+# directly on top of each other, every other row upside down (MX), so cells
+# also abut across the shared VGND rails.  Magic DRC drc(full) of the whole
+# array; writes build/drc/abut.gds for the KLayout deck and
+# build/drc/abut.magic.rpt.  Environment: NW_ROOT, NW_BUILD, CELLS (list).
+source $env(NW_ROOT)/checks/lib.tcl
+chk::run {
+    set build [chk::env NW_BUILD]
+    set cells [chk::env CELLS]
+    set tap   sky130_fd_sc_hd__tapvpwrvgnd_1
+    addpath [chk::env PDK_ROOT]/[chk::env PDK]/libs.ref/sky130_fd_sc_hd/mag
+    addpath $build/mag
+    foreach c $cells { if {![file exists $build/mag/$c.mag]} { chk::fail "no layout $build/mag/$c.mag" } }
+    file mkdir $build/drc
+    load abut -silent
+    select top cell; erase *
+    foreach c $cells { set w($c) [chk::cellwidth $c] }
+    set row 0
+    foreach a $cells {
+        foreach b $cells {
+            set y [expr {$row*5.44}]
+            set flip [expr {$row % 2}]
+            set x 0.0
+            foreach {oa ob} {R0 R0 R0 MY MY R0 MY MY} {
+                chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
+                set x [expr {$x+0.46}]
+                foreach c [list $a $b] o [list $oa $ob] {
+                    if {$flip} { set o [dict get {R0 MX MY R180} $o] }
+                    chk::place $c $x $y $o
+                    set x [expr {$x+$w($c)}]
+                }
+            }
+            chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
+            incr row
+        }
+    }
+    select top cell
+    gds write $build/drc/abut.gds
+    set n [chk::magic_drc $build/drc/abut.magic.rpt]
+    puts "magic drc abut ([llength $cells] cells, $row rows): $n errors"
+    if {$n > 0} { puts stderr "newswing: Magic DRC: $n errors in the abutment array (see $build/drc/abut.magic.rpt)"; exit 1 }
+}

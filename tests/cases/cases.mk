@@ -1,0 +1,44 @@
+# Damaged copies and the check meant to catch each (tests/cases/<case>.tcl).
+# A test passes when its check runs and fails on the damaged copy.
+D := $(NW_BUILD)/damaged
+DMG_DEPS := tests/damage.sh tests/cases/apply.tcl checks/run.sh
+
+$(D)/%/.ready: tests/cases/%.tcl $(DMG_DEPS)
+	@tests/damage.sh $* $(DMG_CELL_$*) $(DMG_KIND_$*) && touch $@
+
+DMG_CELL_drc_spacing := dom_and2_1
+DMG_KIND_drc_spacing := mag
+$(D)/drc_spacing/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MODELS)
+$(T)/dmg_drc_spacing_magic.res: $(D)/drc_spacing/.ready
+	@$(REC) --expect-fail dmg_drc_spacing_magic env NW_BUILD=$(D)/drc_spacing checks/run.sh drc_magic dom_and2_1
+$(T)/dmg_drc_spacing_klayout.res: $(T)/dmg_drc_spacing_magic.res
+	@$(REC) --expect-fail dmg_drc_spacing_klayout env NW_BUILD=$(D)/drc_spacing checks/run.sh drc_klayout dom_and2_1
+
+DMG_CELL_lvs_contact := dom_and2_1
+DMG_KIND_lvs_contact := mag
+$(D)/lvs_contact/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MODELS)
+$(T)/dmg_lvs_contact.res: $(D)/lvs_contact/.ready
+	@$(REC) --expect-fail dmg_lvs_contact env NW_BUILD=$(D)/lvs_contact checks/run.sh lvs dom_and2_1
+
+DMG_CELL_inner_cut := dom_and2_1
+DMG_KIND_inner_cut := mag
+$(D)/inner_cut/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MODELS)
+$(T)/dmg_inner_cut_sim.res: $(D)/inner_cut/.ready
+	@$(REC) --expect-fail dmg_inner_cut_sim env NW_BUILD=$(D)/inner_cut checks/run.sh sim dom_and2_1 tt_025C_1v80
+
+DMG_CELL_swap_clk_a := ssd_and2_1
+DMG_KIND_swap_clk_a := mag
+$(D)/swap_clk_a/.ready: $(B)/mag/ssd_and2_1.mag $(B)/sch/ssd_and2_1.spice $(MODELS)
+$(T)/dmg_swap_clk_a_lvs.res: $(D)/swap_clk_a/.ready
+	@$(REC) --expect-fail dmg_swap_clk_a_lvs env NW_BUILD=$(D)/swap_clk_a checks/run.sh lvs ssd_and2_1
+$(T)/dmg_swap_clk_a_sim.res: $(D)/swap_clk_a/.ready
+	@$(REC) --expect-fail dmg_swap_clk_a_sim env NW_BUILD=$(D)/swap_clk_a checks/run.sh sim ssd_and2_1 tt_025C_1v80
+
+DMG_CELL_lef_pin_moved := dom_and2_1
+DMG_KIND_lef_pin_moved := lef
+$(D)/lef_pin_moved/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice
+$(T)/dmg_lef_pin_moved.res: $(D)/lef_pin_moved/.ready
+	@$(REC) --expect-fail dmg_lef_pin_moved env NW_BUILD=$(D)/lef_pin_moved checks/run.sh lefchk dom_and2_1
+
+DAMAGE_TESTS := dmg_drc_spacing_magic dmg_drc_spacing_klayout dmg_lvs_contact dmg_inner_cut_sim \
+                dmg_swap_clk_a_lvs dmg_swap_clk_a_sim dmg_lef_pin_moved
