@@ -129,9 +129,18 @@ sim:    ; @$(MAKE) --no-print-directory -s $(foreach c,$(CORNERS),$(T)/sim_$(c).
 lefchk: ; @$(MAKE) --no-print-directory -s $(T)/lefchk.$(CELL).res; scripts/summary.sh lefchk.$(CELL)
 abut:   ; @$(MAKE) --no-print-directory -s $(T)/abut_magic.res $(T)/abut_klayout.res; scripts/summary.sh abut_magic abut_klayout
 
+# --- benches -------------------------------------------------------------------
+# n = 1 (V_REF one diode drop below VDD): reported, not required
+N1_SIMS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c).$(k).n1.txt))
+define N1RULE
+$(B)/sim/%.$(1).n1.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl checks/simlib.tcl $(MODELS)
+	@tclsh checks/sim.tcl $$* $(1) 1 > /dev/null 2>&1; test -f $$@ || { echo "newswing: n=1 bench of $$* at $(1) wrote nothing" >&2; exit 1; }
+endef
+$(foreach k,$(CORNERS),$(eval $(call N1RULE,$(k))))
+
 # --- reports -------------------------------------------------------------------
 reports: reports/signoff.md
-reports/signoff.md: tests
+reports/signoff.md: tests $(N1_SIMS)
 	@tclsh scripts/signoff_report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"
 

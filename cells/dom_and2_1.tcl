@@ -14,7 +14,7 @@ nw::pcont $xb 1.70 v v
 nw::poly [list $xf 0.81 $xf 1.16 1.86 1.16 1.86 1.42]
 nw::pcont [expr {$xf+0.06}] 1.16 v h
 set xg [nw::tx_of VGND@1.440]
-nw::to_rail $xg 0.5 VGND
+nw::to_rail $xg 0.45 VGND
 
 # precharge and keeper: VPWR-MPC-PRE-MPK-VPWR, MPC gate column at x=1.86
 nw::stack 1.5 1.485 {VPWR MPC PRE MPK VPWR}
@@ -26,13 +26,14 @@ lassign [nw::T MPK.g] xk
 nw::poly [list $xk 1.42 $xk 1.16 [expr {$xk+0.13}] 1.16]
 nw::pcont [expr {$xk+0.13}] 1.16 v v
 
-# PRE: met1 from the stack top (x=0.29) to the precharge drain, li1 up to
+# PRE: met1 (above the VGND strap) from the stack top (x=0.29) to the
+# precharge drain, li1 up to
 # the inverter gate
 set xp1 [nw::tx_of PRE@0.290]
 set xp2 [nw::tx_of MPC.d]
-nw::mcon $xp1 0.56
-nw::m1 [list $xp1 0.56 $xp2 0.56]
-nw::mcon $xp2 0.56
+nw::mcon $xp1 0.59 v
+nw::m1 [list $xp1 0.59 $xp1 0.88 $xp2 0.88] 0.26
+nw::mcon $xp2 0.88
 nw::li [list $xp2 0.56 $xp2 4.28 2.43 4.28]
 
 # output inverter in the upper row, gate column xo

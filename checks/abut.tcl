@@ -2,7 +2,8 @@
 # sides, each of the two facing each other in both left-right orientations,
 # with a pair of hd tap cells between neighbouring pairs; rows are stacked
 # directly on top of each other, every other row upside down (MX), so cells
-# also abut across the shared VGND rails.  Magic DRC drc(full) of the whole
+# also abut across the shared VGND rails; and each cell, upside down, has
+# itself and then the next cell directly above it.  Magic DRC drc(full) of the whole
 # array; writes build/drc/abut.gds for the KLayout deck and
 # build/drc/abut.magic.rpt.  Environment: NW_ROOT, NW_BUILD, CELLS (list).
 source $env(NW_ROOT)/checks/lib.tcl
@@ -35,6 +36,27 @@ chk::run {
             chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
             incr row
         }
+    }
+    # vertical: each cell upside down (MX) with a cell directly above it
+    # (R0) sharing the VGND rail, left edges aligned -- itself, then the
+    # next cell of the list -- as alternating double rows put them
+    foreach shift {0 1} {
+        set y [expr {$row*5.44}]
+        if {$row % 2} { incr row; set y [expr {$row*5.44}] }
+        set x 0.0
+        set n [llength $cells]
+        for {set i 0} {$i < $n} {incr i} {
+            set a [lindex $cells $i]; set b [lindex $cells [expr {($i+$shift) % $n}]]
+            foreach yy [list $y [expr {$y+5.44}]] {
+                chk::place $tap $x $yy R0; chk::place $tap $x [expr {$yy+2.72}] MX
+            }
+            set x [expr {$x+0.46}]
+            chk::place $a $x $y MX
+            chk::place $b $x [expr {$y+5.44}] R0
+            set x [expr {$x+max($w($a),$w($b))}]
+        }
+        foreach yy [list $y [expr {$y+5.44}]] { chk::place $tap $x $yy R0; chk::place $tap $x [expr {$yy+2.72}] MX }
+        incr row 2
     }
     select top cell
     gds write $build/drc/abut.gds

@@ -32,8 +32,9 @@
 #  - Bands, full plan: nFET diffusion y 0.235..0.885 (lower) and 4.555..5.205
 #    (upper); pFET diffusion 1.485..2.485 and 2.955..3.955.  A gate contact
 #    shared by an nFET and a pFET column sits at y 1.16 / 4.28.
-#  - Island plan: an island's p-diffusion stays >= 0.315 from the cell's top
-#    and bottom edges (the rows above/below bring nsdm 0.19 into the cell);
+#  - Island plan: an island's n-well stays >= island_ymin (half the n-well
+#    spacing) from the cell's top and bottom edges, since a flipped cell in
+#    the double row across the VGND rail may bring its island as close;
 #    its n-well is at least island_edge from both cell sides; islands must
 #    leave a VPWR well strip nwell_1 high across the cell (checked).  nFETs
 #    within 0.505 of a cell side keep to the hd nFET bands.
@@ -105,7 +106,7 @@ namespace eval nw {
         m2_trk_x0      0.23     \
         m2_trk_px      0.46     \
         island_edge    1.46     \
-        island_ymin    0.135    \
+        island_ymin    0.635    \
         row_impl_edge  0.19     \
         supply_pin_y   {0.68 1.87} \
     ]
@@ -193,30 +194,27 @@ proc nw::via1 {x y {orient v}} {
     paint via1 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
 }
 
-# Join a contact column at x (li1 from y) to the rail of net VGND or VPWR.
-# On the outer (VGND) rails the mcon sits on the rail centre at the nearest
-# li1 track x (0.23 + 0.46 k), as in hd cells, so that the contacts of cells
-# abutting across the rail coincide or keep their spacing; an li1 jog at
-# rail height joins it to the column.  li1 at rail height within li_2 of a
-# cell side is run out to the side (to meet the neighbour's li1 rail).
+# Join a contact column at x to the rail of net VGND or VPWR; y is a point
+# of the column's li1.
+#  VGND (the outer rails): an mcon at (x,y) and a met1 strap to the rail, so
+#   no li1 of the cell comes near its top or bottom edge, where the rows
+#   across the rail run li1 rails and contacts of their own.
+#  VPWR: li1 up or down to the rail and an mcon on it.
 proc nw::to_rail {x y net} {
-    variable width
+    set h [expr {[r mcon]/2.0 + [r m1_encl_mcon]}]
     switch -- $net {
-        VPWR { set yr [r vpwr_y]; set xm $x }
         VGND {
             set yr [expr {$y < [r cell_h]/2 ? 0.0 : [r cell_h]}]
-            set k [expr {round(($x-[r li_trk_x0])/[r li_trk_px])}]
-            set xm [tx $k]
-            if {$xm > $width} { set xm [tx [expr {$k-1}]] }
-            if {$xm < 0} { set xm [tx 0] }
+            mcon $x $y v
+            paint metal1 [expr {$x-$h}] [expr {min($y,$yr)}] [expr {$x+$h}] [expr {max($y,$yr)}]
+        }
+        VPWR {
+            set yr [r vpwr_y]
+            li [list $x $y $x $yr]
+            mcon $x $yr
         }
         default { die "to_rail: $net is not a rail" }
     }
-    li [list $x $y $x $yr $xm $yr]
-    mcon $xm $yr
-    set h [expr {[r li_w]/2.0}]
-    if {min($x,$xm)-$h < [r li_2]} { paint locali 0 [expr {$yr-$h}] [expr {min($x,$xm)}] [expr {$yr+$h}] }
-    if {max($x,$xm)+$h > $width-[r li_2]} { paint locali [expr {max($x,$xm)}] [expr {$yr-$h}] $width [expr {$yr+$h}] }
 }
 
 # Track helpers: x of li1/met2 track i, y of li1 track j.
@@ -276,20 +274,22 @@ proc nw::cell_begin {name sites plan} {
 # (x1,y1)-(x2,y2) is the n-well; the n-tap sits at the given side
 # (left/right), as wide as tapw, butting the p-diffusion.
 # Returns nothing; records the island for the well and implant plan.
-proc nw::island {x1 y1 x2 y2 tapside tapw} {
+proc nw::island {x1 y1 x2 y2 tapside tapw {tapy {}}} {
     variable islands; variable width
     if {$nw::plan ne "island"} { die "island in a cell of plan $nw::plan" }
     if {$x1 < [r island_edge] - 1e-6 || $x2 > $width - [r island_edge] + 1e-6} {
         die "island $x1..$x2 closer than [r island_edge] to the cell edge in $nw::cell"
     }
     if {$y1 < [r island_ymin]-1e-6 || $y2 > [r cell_h]-[r island_ymin]+1e-6} {
-        die "island y $y1..$y2 in $nw::cell: its p-diffusion would meet the implant of the row above or below"
+        die "island y $y1..$y2 in $nw::cell: closer than [r island_ymin] to the top or bottom edge (an island of the cell across the rail may face it)"
     }
     paint nwell $x1 $y1 $x2 $y2
     set e [r nwell_encl_tap]
     if {$tapside eq "left"} { set tx1 [expr {$x1+$e}]; set tx2 [expr {$x1+$e+$tapw}]; set impl_split [expr {$tx2}] } \
     else                    { set tx2 [expr {$x2-$e}]; set tx1 [expr {$x2-$e-$tapw}]; set impl_split [expr {$tx1}] }
-    set ty1 [expr {$y1+$e}]; set ty2 [expr {$y2-$e}]
+    # the tap spans the island, or tapy {y1 y2} (as high as the p-diffusion
+    # it butts when the island is taller than that diffusion)
+    if {[llength $tapy] == 2} { lassign $tapy ty1 ty2 } else { set ty1 [expr {$y1+$e}]; set ty2 [expr {$y2-$e}] }
     paint nsubdiff $tx1 $ty1 $tx2 $ty2
     # tap contacts, one column in the middle of the tap
     set cx [expr {($tx1+$tx2)/2.0}]
@@ -438,7 +438,9 @@ proc nw::gate {dev side {dist 0} {dx 0}} {
     set pe [r pc_encl]; set pee [r pc_encl_end]
     variable model2kind
     set pd [expr {[string index [dict get $model2kind [devp $dev model]] 0] eq "p" ? [r pc_pdiff] : [r pc_diff]}]
-    set off [expr {$pd + $c + $dist}]
+    # the pad's li1 keeps li_2 from the source/drain li1, which reaches up
+    # to 0.04 + li_ext beyond the diffusion
+    set off [expr {max($pd, 0.04 + [r li_2]) + $c + $dist}]
     if {$side eq "t"} { set yc [expr {$yt+$off+[r li_ext]}] } else { set yc [expr {$yb-$off-[r li_ext]}] }
     set yc [snap $yc]
     set xp [expr {$xc+$dx}]
@@ -446,14 +448,10 @@ proc nw::gate {dev side {dist 0} {dx 0}} {
     set p1 [expr {$xp-$c-$pe}]; set p2 [expr {$xp+$c+$pe}]
     set q1 [expr {$yc-$c-$pee}]; set q2 [expr {$yc+$c+$pee}]
     paint poly $p1 $q1 $p2 $q2
-    # joining poly
-    if {$side eq "t"} {
-        paint poly $xl $gyt $xr [expr {$yc}]
-        if {$dx != 0} { paint poly [expr {min($xl,$xp-[devp $dev l]/2.0)}] [expr {$yc-[devp $dev l]/2.0}] [expr {max($xr,$xp+[devp $dev l]/2.0)}] $yc }
-    } else {
-        paint poly $xl $yc $xr $gyb
-        if {$dx != 0} { paint poly [expr {min($xl,$xp-[devp $dev l]/2.0)}] $yc [expr {max($xr,$xp+[devp $dev l]/2.0)}] [expr {$yc+[devp $dev l]/2.0}] }
-    }
+    # joining poly: the gate column up to the pad's centre; a sideways pad
+    # is joined by a bar as high as the pad (no notch between them)
+    if {$side eq "t"} { paint poly $xl $gyt $xr $yc } else { paint poly $xl $yc $xr $gyb }
+    if {$dx != 0} { paint poly [expr {min($xl,$p1)}] $q1 [expr {max($xr,$p2)}] $q2 }
     paint polycont [expr {$xp-$c}] [expr {$yc-$c}] [expr {$xp+$c}] [expr {$yc+$c}]
     paint locali [expr {$xp-$c}] [expr {$yc-$c-[r li_ext]}] [expr {$xp+$c}] [expr {$yc+$c+[r li_ext]}]
     return [list $xp $yc]
