@@ -33,7 +33,7 @@ $(error no cell "$(CELL)": the cells are $(CELLS))
 endif
 endif
 
-.PHONY: all setup cell drc lvs sim lefchk abut views lefs test tests clean
+.PHONY: all setup cell drc lvs sim lefchk abut smoke views lefs test tests clean reports
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -54,12 +54,14 @@ $(B)/mag/%.mag: cells/%.tcl $(B)/sch/%.spice tech/template.tcl cells/build.tcl c
 	@echo "built $*"
 $(B)/gds/%.gds $(B)/lef/%.lef: $(B)/mag/%.mag ;
 
-# the ssdv_ schematic is the ssd_ one with every PMOS body moved to VPB
+# a cell's schematic: schematics/<cell>.spice; an ssdv_ cell without one of
+# its own takes the ssd_ schematic with every PMOS body moved to VPB
+HAND_SCH := $(patsubst schematics/%.spice,%,$(wildcard schematics/*.spice))
+$(foreach c,$(HAND_SCH),$(B)/sch/$(c).spice): $(B)/sch/%.spice: schematics/%.spice
+	@mkdir -p $(@D) && cp $< $@
 $(B)/sch/ssdv_%.spice: schematics/ssd_%.spice scripts/ssdv_schematic.tcl
 	@mkdir -p $(@D)
 	@tclsh scripts/ssdv_schematic.tcl $< $@
-$(B)/sch/%.spice: schematics/%.spice
-	@mkdir -p $(@D) && cp $< $@
 
 $(B)/ext/%.lvs.spice: $(B)/mag/%.mag checks/extract.tcl
 	@CELL=$* $(MAGIC) checks/extract.tcl > $(B)/log/$*.extract.log 2>&1 || { grep -h newswing $(B)/log/$*.extract.log >&2; exit 1; }
@@ -107,6 +109,19 @@ $(T)/techlef_committed.res: scripts/techlef.tcl tech/template.tcl
 	@$(REC) techlef_committed bash -c 'tclsh scripts/techlef.tcl $(B)/newswing.tlef && diff -u lef/newswing.tlef $(B)/newswing.tlef'
 
 LIB_TESTS := abut_magic abut_klayout techlef_committed
+
+# smoke block: every cell placed and routed beside hd cells (blocks/smoke)
+SMOKE_SRC := $(wildcard blocks/smoke/*.tcl) blocks/smoke/run.sh
+$(T)/smoke_pnr.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag $(B)/sch/$(c).spice) lef/newswing.tlef $(SMOKE_SRC)
+	@$(REC) smoke_pnr blocks/smoke/run.sh netlist pnr gds
+$(T)/smoke_drc.res: $(T)/smoke_pnr.res
+	@$(REC) smoke_drc blocks/smoke/run.sh drc
+$(T)/smoke_lvs.res: $(T)/smoke_pnr.res
+	@$(REC) smoke_lvs blocks/smoke/run.sh lvs
+$(T)/smoke_rails.res: $(T)/smoke_pnr.res
+	@$(REC) smoke_rails blocks/smoke/run.sh rails
+LIB_TESTS += smoke_pnr smoke_drc smoke_lvs smoke_rails
+smoke: ; @$(MAKE) --no-print-directory -s $(foreach t,pnr drc lvs rails,$(T)/smoke_$(t).res); scripts/summary.sh $(foreach t,pnr drc lvs rails,smoke_$(t))
 
 # damaged copies (tests/cases): each must be caught by the check meant for it
 include tests/cases/cases.mk

@@ -31,9 +31,10 @@ nw::pcont [expr {$xk+0.13}] 1.16 v v
 # the inverter gate
 set xp1 [nw::tx_of PRE@0.290]
 set xp2 [nw::tx_of MPC.d]
+# (met1 kept 0.17 below the CLK pin's access points at y 1.19)
 nw::mcon $xp1 0.59 v
-nw::m1 [list $xp1 0.59 $xp1 0.88 $xp2 0.88] 0.26
-nw::mcon $xp2 0.88
+nw::paint metal1 [expr {$xp1-0.115}] 0.735 [expr {$xp2+0.115}] 0.875
+nw::mcon $xp2 0.805
 nw::li [list $xp2 0.56 $xp2 4.28 2.43 4.28]
 
 # output inverter in the upper row, gate column xo

@@ -2,8 +2,9 @@
 # sides, each of the two facing each other in both left-right orientations,
 # with a pair of hd tap cells between neighbouring pairs; rows are stacked
 # directly on top of each other, every other row upside down (MX), so cells
-# also abut across the shared VGND rails; and each cell, upside down, has
-# itself and then the next cell directly above it.  Magic DRC drc(full) of the whole
+# also abut across the shared VGND rails; each cell, upside down, has
+# itself and then the next cell directly above it; and all cells sit in a
+# double row between full rows of hd cells.  Magic DRC drc(full) of the whole
 # array; writes build/drc/abut.gds for the KLayout deck and
 # build/drc/abut.magic.rpt.  Environment: NW_ROOT, NW_BUILD, CELLS (list).
 source $env(NW_ROOT)/checks/lib.tcl
@@ -57,6 +58,20 @@ chk::run {
         }
         foreach yy [list $y [expr {$y+5.44}]] { chk::place $tap $x $yy R0; chk::place $tap $x [expr {$yy+2.72}] MX }
         incr row 2
+    }
+    # every cell (R0, then mirrored) in a double row with full rows of hd
+    # cells (tap cells, 0.46 wide, so their li1 rails run the full width)
+    # across the VGND rails below and above
+    set y [expr {($row + 1)*5.44}]
+    set x 0.0
+    chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
+    set x 0.46
+    foreach c $cells { foreach o {R0 MY} { chk::place $c $x $y $o; set x [expr {$x+$w($c)}] } }
+    chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
+    set xe [expr {$x+0.46}]
+    for {set x 0.0} {$x < $xe-1e-6} {set x [expr {$x+0.46}]} {
+        chk::place $tap $x [expr {$y-2.72}] MX
+        chk::place $tap $x [expr {$y+5.44}] R0
     }
     select top cell
     gds write $build/drc/abut.gds

@@ -5,16 +5,16 @@
 *   CLK=1: MNF on; A=B=1 discharge PRE, X rises to VPWR.
 *   MPK (hvt keeper, gate X) holds PRE high against leakage while X = 0.
 *
-* Sizes (SKY130, 1.8 V; see reports/sizing.md for the runs):
-*   MNA, MNB, MNF  nfet_01v8 W=0.65 L=0.15: widest nFET the hd-style nsdm
-*                  band takes in one finger; three in series still discharge
-*                  PRE in the time the keeper allows.
-*   MPC            pfet_01v8 W=0.42 L=0.15: minimum width; precharge has the
-*                  whole CLK-low phase, so it need not be fast.
-*   MPK            pfet_01v8_hvt W=0.42 L=0.15: weak keeper, < 1/10 of the
-*                  pull-down stack, so evaluation wins at ss.
-*   MNO / MPO      output inverter nfet_01v8 W=0.65 / pfet_01v8 W=1.00,
-*                  drive comparable to sky130_fd_sc_hd__and2_1.
+* Sizes (schematic-level runs, 1.8 V, 5 fF, 50 ps edges: reports/sizing.md):
+*   MNA, MNB, MNF  nfet_01v8 0.65/0.15: widest single finger of the nFET band;
+*                  CLK->X 117 ps tt_025C_1v80, 145 ps ss_100C_1v80.
+*   MPC            pfet_01v8 0.42/0.15: PRE back to 1.80 V well inside a 5 ns
+*                  precharge at every corner; smallest CLK load.
+*   MPK            pfet_01v8_hvt 0.42/0.15: full-swing inputs still win down to
+*                  1.30 V at ss_100C (0.50 V margin); PRE holds 500 ns at ff_100C.
+*   MNO / MPO      nfet 0.65 / pfet_01v8 1.00: drive comparable to
+*                  sky130_fd_sc_hd__and2_1.
+* X is full swing.
 .subckt dom_and2_1 A B CLK X VGND VNB VPB VPWR
 XMNA PRE A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB N1 B N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -8,10 +8,26 @@
 *   the paper names: with X high at V_REF - Vthn its Vsg = VDD - (V_REF - Vthn)
 *   and it is not fully off.
 *
-* Sizes: see reports/sizing.md.
+* Sizes (schematic-level runs, 1.8 V, 5 fF, 50 ps edges: reports/sizing.md):
+*   MPC        pfet_01v8 0.42/0.15: PRE full 1.80 V in 5 ns at every corner.
+*   MPK        pfet_01v8_hvt 0.42/1.0: with L 0.15 inputs at the rjb level
+*              (1.12 V) never beat the keeper (they need 1.25-1.30 V); L 1.0
+*              evaluates from 0.95 V at tt and ss_100C.  (The hvt L 0.45-0.5
+*              bin is stronger than L 0.35: avoided.)
+*   MNA..MNF   nfet_01v8 0.65/0.15: widest single finger; CLK->X 247 ps tt,
+*              322 ps ss_100C.
+*   MPI        pfet_01v8 0.65/0.15: W 1.0 costs 1.3-1.7 fJ/cycle for < 3 % delay.
+*   MNL1       nfet_01v8 0.65/0.15: a second finger costs 3 fJ/cycle for 2 %.
+*   MNI        nfet_01v8 0.42/0.15: X low well within the precharge.
+* Stated swing of X (n = 0), checked on the extracted netlist:
+* @swing X tt_025C_1v80 1.05 1.50
+* @swing X ss_100C_1v80 1.05 1.50
+* Data inputs are also checked at the reduced-swing level of an rjb stage:
+* @vih tt_025C_1v80 1.05
+* @vih ss_100C_1v80 1.05
 .subckt rjb_and2_1 A B CLK V_REF X VGND VNB VPB VPWR
 XMPC PRE CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPK PRE X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPK PRE X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 XMNA PRE A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB N1 B N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNF N2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -95,6 +95,7 @@ namespace eval nw {
         m1_encl_mcon   0.03     \
         m1_encl_mcon_e 0.06     \
         m1_w           0.14     \
+        m1_2           0.14     \
         via1           0.15     \
         m_encl_via     0.055    \
         m_encl_via_e   0.085    \
@@ -259,7 +260,7 @@ proc nw::devp {name key} {
 # --- cell frame ----------------------------------------------------------
 proc nw::cell_begin {name sites plan} {
     variable cell $name; variable width; variable islands {}; variable term
-    variable hints; variable labels {}
+    variable hints; variable labels {}; variable pinrects {}
     array unset term; array set term {}
     set hints [dict create]
     if {$plan ni {full island}} { die "unknown well plan $plan" }
@@ -498,6 +499,8 @@ proc nw::pin {name dir x1 y1 x2 y2} {
     }
     if {$n < 1} { die "pin $name of $nw::cell holds no li1 track access point" }
     lappend labels [list $name locali $x1 $y1 $x2 $y2 $dir signal]
+    variable pinrects
+    lappend pinrects [list $name $x1 $y1 $x2 $y2]
     return $n
 }
 # V_REF / VPWRA: a met2 pin on met2 track column i, in the lower row, clear of
@@ -584,6 +587,10 @@ proc nw::cell_end {} {
         if {[lindex $r 2]-[lindex $r 0] >= [r impl_1]-1e-6} { lappend psdm $r }
     }
     set nsdm_isl {}
+    # the edge columns carry the hd psdm band whatever the islands do, so
+    # that the neighbours' implants meet what they expect
+    set m [r impl_1]
+    lappend psdm [list 0 [r psdm_y0] $m [r psdm_y1]] [list [expr {$w-$m}] [r psdm_y0] $w [r psdm_y1]]
     set isl_boxes {}
     set e [r row_impl_edge]
     foreach is $islands {
@@ -611,6 +618,36 @@ proc nw::cell_end {} {
     set nsdm [concat $nsdm $nsdm_isl]
     # (implant widths and spacings of the merged shapes are checked by the
     # kit's KLayout deck on every cell between taps and in the abutment array)
+    # no li1 within li_edge of the top and bottom edges: the hd rows across
+    # the VGND rails run li1 rails 0.085 into this cell
+    foreach yy [list [list -1 [r li_edge]] [list [expr {$H-[r li_edge]}] [expr {$H+1}]]] {
+        box -1 [lindex $yy 0] [expr {$w+1}] [lindex $yy 1]
+        select clear; select area locali
+        set hit [llength [lindex [what -list] 0]]
+        select clear
+        if {$hit} { die "li1 within [r li_edge] of the top or bottom edge of $cell (y [join $yy ..]); join VGND with nw::to_rail" }
+    }
+    # every signal pin keeps an access point a router can use: an mcon there
+    # with its met1 pad (0.29 um square, either orientation) stays met1
+    # spacing away from all met1 of the cell (rails included)
+    variable pinrects
+    set h [expr {[r mcon]/2.0}]
+    set reach [expr {$h + [r m1_encl_mcon_e] + [r m1_2]}]
+    foreach pr $pinrects {
+        lassign $pr name x1 y1 x2 y2
+        set free 0
+        for {set i 0} {[tx $i] < $w} {incr i} {
+            for {set j 0} {[ty $j] < $H} {incr j} {
+                set x [tx $i]; set y [ty $j]
+                if {!($x-$h >= $x1-1e-6 && $x+$h <= $x2+1e-6 && $y-$h >= $y1-1e-6 && $y+$h <= $y2+1e-6)} continue
+                box [expr {$x-$reach}] [expr {$y-$reach}] [expr {$x+$reach}] [expr {$y+$reach}]
+                select clear; select area metal1
+                if {![llength [lindex [what -list] 0]]} { incr free }
+                select clear
+            }
+        }
+        if {!$free} { die "pin $name of $cell: no access point clear of met1 (a router's mcon + met1 pad there would break met1 spacing)" }
+    }
     # rails: met1 0.48 only.  No li1 rails: devices reach a rail through an
     # li1 stub and an mcon (nw::to_rail), which keeps the li1 near the rails
     # free for the cell's own wiring.
