@@ -37,7 +37,10 @@ endif
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: setup views lefs reports
+# views and the committed LEFs first, then the checks the reports read
+all: setup
+	@$(MAKE) --no-print-directory views lefs
+	@$(MAKE) --no-print-directory reports
 
 setup: $(B)/.tools-ok
 $(B)/.tools-ok: scripts/check_tools.sh

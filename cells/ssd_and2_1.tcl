@@ -1,16 +1,21 @@
 # ssd_and2_1 layout: small-swing domino AND2 with PMOS bodies tied to their
 # sources (devices and sizes: schematics/ssd_and2_1.spice).  Two n-well
 # islands (body nodes XC and YC), both low in the lower row, side by side
-# (one low and one high does not fit: an island is at least nwell.1 = 0.84
-# high, and 0.84 + 1.01 leaves no 0.84 VPWR strip); the VPWR well runs as a
-# strip through the upper part of the cell (y 2.415..4.135).
+# (islands must stay island_ymin = 0.635 above the bottom edge and leave a
+# 0.84 VPWR strip: in the lower row an island spans at most y 0.635..2.025,
+# which holds one island high, not two; two islands in different rows leave
+# no strip).  The VPWR well runs as a strip through y 3.265..4.135.
+# The width is set by the islands: 1.46 + 1.935 (XC) + 1.27 + 1.51 (YC)
+# + 1.46 = 7.635 -> 17 sites.
 # Lower row, left to right: clamp MNL2, island XC (tap, XC-MPC-PRE-MPK-XC),
-#   island YC (X-MPI-YC, tap), clamp MNL1.  V_REF joins both clamp gates on
-#   met2 (y 1.7).
-# Upper row: pull-down stack VGND-MNF-MNB-MNA-PRE, then MNI.
-# li1 columns through the VPWR strip: CLK x 2.225, PRE 2.64 (-> 3.405),
-# X 4.21.  met1 bridges: XC over the PRE contact (y 0.525), PRE from the MPI
-# gate over the X link (y 1.9).
+#   island YC (X-MPI-YC, tap).
+# Upper row: pull-down stack VGND-MNF-MNB-MNA-PRE, MNI, output clamp
+#   VPWR-MNL1A-YC-MNL1B-VPWR (both fingers in one stack, YC in the middle
+#   straight above the YC island's tap).
+# li1 columns through the VPWR well: CLK x 2.225, PRE 2.64 (-> 3.405),
+# X 4.21, YC 5.975.  met1 bridge: PRE from the MPI gate to the PRE column
+# (y 2.215, over the X column).  V_REF on met2: pin on track 1, y 1.7 across,
+# up at x 6.39 to the clamp gates.
 nw::cell_begin ssd_and2_1 17 island
 
 # ---- lower row --------------------------------------------------------------
@@ -21,59 +26,43 @@ nw::mcon $xv 0.64 v
 nw::m1 [list $xv 0.64 $xv 2.72]
 set pr2 [nw::gate MNL2 t 0.02]
 
-# island XC: tap + XC-MPC-PRE-MPK-XC, gate pads on top jogged outwards
-lassign [nw::island 1.46 0.135 3.395 0.975 left 0.41] xt t1 t2 xb
-nw::stack $xb 0.345 {XC MPC PRE MPK XC} -endext {0.015 0}
-# the island is 0.84 high (nwell.1) but W is 0.42: trim the tap to the
-# p-diffusion's height (nsd.5a: tap beside a butted junction)
-lassign [nw::T MPC.yd] pyb pyt
-set e [nw::r nwell_encl_tap]
-nw::erase_box nsubdiff [expr {1.46+$e}] [expr {0.135+$e}] $xb $pyb
-nw::erase_box nsubdiff [expr {1.46+$e}] $pyt $xb [expr {0.975-$e}]
-set xcl [nw::tx_of XC@2.210]
-set xcr [nw::tx_of XC@3.070]
+# island XC (0.84 high, 0.635 above the edge): tap as high as the 0.42
+# p-diffusion it butts; gate pads on top jogged outwards (CLK left, X right)
+set yp 0.815
+set xpw [expr {$yp + [nw::devp MPC w]}]
+lassign [nw::island 1.46 0.635 3.395 1.475 left 0.41 [list $yp $xpw]] xt t1 t2 xb
+nw::stack $xb $yp {XC MPC PRE MPK XC} -endext {0.015 0}
+set xcl [nw::tx_of MPC.s]
+set xcr [nw::tx_of MPK.s]
 set xpre [nw::tx_of MPC.d]
-nw::li [list [nw::tx_of MNL2.s] 0.525 $xcl 0.525]
-nw::mcon $xcl 0.525
-nw::m1 [list $xcl 0.525 $xcr 0.525]
-nw::mcon $xcr 0.525
+# XC: clamp source, tap and both island sources on li1 at y 0.5
+set yx 0.5
+nw::li [list [nw::tx_of MNL2.s] $yx $xcr $yx]
+foreach x [list $xt $xcl $xcr] { nw::li [list $x $yx $x 0.95] }
 set xck 2.225
 set xxp 3.055
 set pc [nw::gate MPC t 0 [expr {$xck - [lindex [nw::T MPC.g] 0]}]]
 set pk [nw::gate MPK t 0 [expr {$xxp - [lindex [nw::T MPK.g] 0]}]]
 
-# island YC: X-MPI-YC + tap on the right
-lassign [nw::island 4.85 0.135 6.36 1.145 right 0.41] xt2 s1 s2 xs
-nw::stack [expr {$xs-0.735}] 0.315 {X MPI YC} -endext {0 0.015}
+# island YC: X-MPI-YC + tap on the right, as high as MPI (W 1.0)
+set yi 0.815
+set yit [expr {$yi + [nw::devp MPI w]}]
+lassign [nw::island 4.85 0.635 6.36 [expr {$yit+0.18}] right 0.41] xt2 s1 s2 xs
+nw::stack [expr {$xs-0.735}] $yi {X MPI YC} -endext {0 0.015}
 set xmx [nw::tx_of MPI.d]
-set pp [nw::gate MPI t 0 0.2]
+set xys [nw::tx_of MPI.s]
+nw::paint locali [expr {$xys-0.085}] $s1 [expr {$xt2+0.085}] $s2
+set pp [nw::gate MPI t]
 
-# clamp MNL1: YC to the island, VPWR up on met1
-nw::stack 6.7 0.235 {YC MNL1 VPWR}
-nw::li [list [nw::tx_of MPI.s] 0.64 [nw::tx_of MNL1.s] 0.64]
-set xv1 [nw::tx_of MNL1.d]
-nw::mcon $xv1 0.64 v
-nw::m1 [list $xv1 0.64 $xv1 2.72]
-set pr1 [nw::gate MNL1 t 0.02]
-
-# V_REF: met2 pin on track 1, met2 across to track 14, down to both gates
-set xr [nw::supply_pin V_REF 1 signal]
-set xr2 [nw::tx 14]
-nw::m2 [list $xr 1.7 $xr2 1.7]
-foreach {x g} [list $xr $pr2 $xr2 $pr1] {
-    nw::via1 $x 1.7
-    nw::mcon $x 1.7 v
-    nw::li [list $x 1.7 [lindex $g 0] 1.7 [lindex $g 0] [lindex $g 1]]
-}
-
-# X: MPK pad -> y 1.53 -> MPI drain; column up at xxc
+# X: MPK pad -> y of the pad -> MPI drain; column up at xxc
 set xxc 4.21
-nw::li [list $xxp [lindex $pk 1] $xxp 1.53 $xmx 1.53 $xmx 0.8]
-# PRE: MPI pad -> met1 (y 1.9) -> PRE column of island XC
-nw::li [list [lindex $pp 0] [lindex $pp 1] [lindex $pp 0] 1.9]
-nw::mcon [lindex $pp 0] 1.9
-nw::m1 [list [lindex $pp 0] 1.9 $xpre 1.9]
-nw::mcon $xpre 1.9
+set yxl [lindex $pk 1]
+nw::li [list $xxp $yxl $xmx $yxl]
+# PRE: MPI pad -> met1 (pad height) -> PRE column of island XC
+set ypp [lindex $pp 1]
+nw::mcon [lindex $pp 0] $ypp
+nw::m1 [list [lindex $pp 0] $ypp $xpre $ypp]
+nw::mcon $xpre $ypp
 
 # ---- upper row --------------------------------------------------------------
 # pull-down stack; pads below: CLK low jog left, B far, A low jog right
@@ -93,16 +82,45 @@ nw::stack 3.635 4.555 {VGND MNI X}
 nw::to_rail [nw::tx_of MNI.s] 4.9 VGND
 set pi [nw::gate MNI b 0.02 -0.2]
 
+# output clamp, two fingers: VPWR-MNL1A-YC-MNL1B-VPWR, YC over the YC tap
+set xm [expr {$xt2 - 0.575}]
+nw::stack $xm 4.555 {VPWR MNL1A YC MNL1B VPWR}
+set xva [nw::tx_of MNL1A.d]
+set xvb [nw::tx_of MNL1B.d]
+set xyc [nw::tx_of MNL1A.s]
+# YC column: island tap -> clamp middle contact
+nw::li [list $xt2 $s2 $xt2 4.8]
+# gates: one pad jogged right of MNL1B, MNL1A joined by a poly bar below
+set pr1 [nw::gate MNL1B b 0 0.2]
+lassign [nw::T MNL1A.g] - gyb gyt gl gr
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] $gr $gyb
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] [lindex [nw::T MNL1B.g] 4] [expr {[lindex $pr1 1]+0.165}]
+# VPWR: both outer contacts on met1 at y 4.88, strap down to the rail
+nw::mcon $xva 4.88 v
+nw::mcon $xvb 4.88 v
+nw::m1 [list $xva 4.88 $xvb 4.88]
+nw::m1 [list $xva 4.88 $xva 2.72]
+
+# V_REF: met2 pin on track 1, met2 at y 1.7 across and up to the clamp pad
+set xr [nw::supply_pin V_REF 1 signal]
+set xr2 [lindex $pr1 0]
+nw::m2 [list $xr 1.7 $xr2 1.7 $xr2 [lindex $pr1 1]]
+nw::via1 $xr 1.7
+nw::mcon $xr 1.7 v
+nw::li [list $xr 1.7 [lindex $pr2 0] 1.7 [lindex $pr2 0] [lindex $pr2 1]]
+nw::via1 $xr2 [lindex $pr1 1]
+nw::mcon $xr2 [lindex $pr1 1] v
+
 # CLK column: MPC pad -> MNF pad
 nw::li [list $xck [lindex $pc 1] $xck 4.18]
 # PRE column: island PRE contact -> y 3.2 -> x 3.405 -> stack PRE contact
 set xpc 3.405
 set xsp [nw::tx_of MNA.d]
-nw::li [list $xpre 0.6 $xpre 3.2 $xpc 3.2 $xpc 4.9]
+nw::li [list $xpre 0.95 $xpre 3.2 $xpc 3.2 $xpc 4.9]
 nw::paint locali [expr {$xsp-0.085}] 4.515 [expr {$xpc+0.085}] 5.0
 nw::li [list $xpc [lindex $pi 1] [lindex $pi 0] [lindex $pi 1]]
 # X column: X link -> MNI drain
-nw::li [list $xxc 1.53 $xxc 4.8]
+nw::li [list $xxc $yxl $xxc 4.8]
 
 # ---- pins -------------------------------------------------------------------
 nw::pin A   input  2.905 4.015 [expr {$xa+0.06+0.085}] 4.345

@@ -1,74 +1,113 @@
 # ssd_rcv_1 layout: reduced-swing to full-swing receiver (devices and sizes:
 # schematics/ssd_rcv_1.spice).
-# Lower row, left to right: clamp MNL (gate V_REF, met2 pin on track 1),
-# island (tap + MPI, body/source YC), MNI.  A joins the MPI and MNI gates on
-# met1 (AB runs up on li1 beneath it); the A pin is li1 at y 1.53 right of MNI.
-# Upper row (full VPWR well): output inverter MPO/MNO at the left (X pin on
-# the x = 0.23 track), cross-coupled MP1/MP2 (pFET band) and MN1/MN2 (nFET
-# band, right).  A (x 4.30) and AB (x 3.20) climb on li1 across the VPWR rail
-# to the MN1/MN2 gates; Q returns left on met1 at y 4.88, QB on li1.
-# MP1/MP2 gates: MP1 (QB) contact on top, MP2 (Q) below the pFETs on the
-# Q li1 line at y 2.555 that also feeds the inverter gate.
-nw::cell_begin ssd_rcv_1 10 island
+# Lower row, left to right: clamp VPWR-MNLA-YC-MNLB-VPWR (gates joined by
+# poly above it, V_REF met2 pin on track 2), island (tap + MPI as two fingers
+# YC-MPI-AB-MPI-YC), MNI (AB-MNI-VGND).
+#  MPI (W from the schematic) does not fit an island as one finger: an
+#  island is at most 2.025 - 0.635 = 1.39 high (VPWR strip rule), i.e.
+#  W <= 1.03.  It is drawn as two fingers of W/2 in parallel (netgen adds
+#  parallel widths).
+#  YC: clamp middle column up to y 2.1, right to the tap; the two MPI source
+#  columns joined below the diffusion (y 0.5).  VPWR of the clamp: both
+#  columns joined on met1 at y 0.6, up to the rail at x 0.29.
+#  A: MPI gates joined by poly above the diffusion, contact at x 3.3, li1 at
+#  y 1.735 to the MNI gate (x 4.30); the A pin and riser at x 4.30.
+#  AB: MPI drain to MNI drain on met1 (y 0.5); riser x 2.845 -> y 2.25 ->
+#  x 3.20.
+# Upper row (VPWR well strip y 2.865..4.135; pFETs raised to y 3.045 to keep
+# 0.18 inside it above the island's keep-out): output inverter MPO/MNO at
+# the left (X pin on the x = 0.23 track), cross-coupled MP1/MP2 (pFET band)
+# and MN1/MN2 (nFET band, right).  A (x 4.30) and AB (x 3.20) climb on li1
+# across the VPWR rail to the MN1/MN2 gates; Q returns left on met1 at
+# y 4.40, QB on li1.  MP1/MP2 gates: MP1 (QB) contact on top, MP2 (Q) below
+# the pFETs on the Q li1 line that also feeds the inverter gate.
+nw::cell_begin ssd_rcv_1 11 island
+
+# middle of a recorded contact column's li1
+proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
 
 # ---------------- lower row ----------------
-# clamp MNL: VPWR to the rail on met1
-nw::stack 0.145 0.235 {VPWR MNL YC}
-set xv [nw::tx_of MNL.d]
-nw::mcon $xv 0.64 v
-nw::m1 [list $xv 0.64 $xv 2.72]
-set pr [nw::gate MNL t]
+# clamp: VPWR columns joined on met1 and up to the rail at x 0.29
+nw::stack 0.145 0.235 {VPWR MNLA YC MNLB VPWR}
+set xv1 [nw::tx_of MNLA.d]
+set xv2 [nw::tx_of MNLB.d]
+nw::mcon $xv1 0.6 v
+nw::mcon $xv2 0.6 v
+nw::m1 [list $xv2 0.6 $xv1 0.6 $xv1 2.72]
+# V_REF: gates joined by poly above the clamp, contact under the met2 pin
+set xr [nw::supply_pin V_REF 2 signal]
+lassign [nw::T MNLA.g] gla; lassign [nw::T MNLB.g] glb
+set yr 1.3
+nw::poly [list $gla 0.95 $gla $yr $xr $yr]
+nw::poly [list $glb 0.95 $glb $yr]
+nw::pcont $xr $yr v v
+# (no notch between the contact pad and the MNLB gate column)
+nw::paint poly [expr {$glb-0.075}] [expr {$yr-0.165}] $xr [expr {$yr+0.165}]
+nw::li [list $xr $yr $xr 1.7]
+nw::mcon $xr 1.7 v
+nw::via1 $xr 1.7
 
-# island: tap + MPI; YC joins clamp, tap and MPI source
-lassign [nw::island 1.46 0.135 2.97 1.145 left 0.41] xt t1 t2 xb
-nw::stack $xb 0.315 {YC MPI AB} -endext {0.015 0}
-nw::li [list [nw::tx_of MNL.s] 0.64 [nw::tx_of MPI.s] 0.64]
-set pa [nw::gate MPI t]
+# island: tap (left) + MPI as its two fingers MPIA, MPIB (schematic).
+lassign [nw::island 1.665 0.635 3.6 1.595 left 0.41] xt t1 t2 xb
+nw::stack $xb 0.815 {YC MPIA AB MPIB YC} -endext {0.015 0}
+set xc1 [nw::tx_of YC@[nw::fmt [expr {$xb+0.16}]]]
+set xc2 [nw::tx_of YC@[nw::fmt [expr {$xb+1.02}]]]
+set xab [nw::tx_of AB@[nw::fmt [expr {$xb+0.59}]]]
+set g1 [expr {$xb+0.375}]
+set g2 [expr {$g1+0.43}]
+# YC: clamp middle column -> y 2.1 -> tap; tap to the first source column;
+# source columns joined below the diffusion
+set xyc [nw::tx_of MNLA.s]
+nw::li [list $xyc [ymid MNLA.s] $xyc 2.1 $xt 2.1 $xt 1.115 $xc1 1.115]
+nw::li [list $xc1 1.115 $xc1 0.5 $xc2 0.5 $xc2 1.115]
 
 # MNI
-nw::stack 3.31 0.315 {AB MNI VGND}
+nw::stack 3.94 0.235 {AB MNI VGND}
 set pb [nw::gate MNI t]
-nw::to_rail [nw::tx_of MNI.s] 0.4 VGND
-nw::li [list [nw::tx_of MPI.d] 0.51 [nw::tx_of MNI.d] 0.51]
+nw::to_rail [nw::tx_of MNI.s] 0.45 VGND
 
-# V_REF: met2 pin on track 1, via and mcon, li1 to the clamp gate
-set xr [nw::supply_pin V_REF 1 signal]
-nw::via1 $xr 1.7
-nw::mcon $xr 1.7 v
-nw::li [list $xr 1.7 [lindex $pr 0] 1.7 [lindex $pr 0] [lindex $pr 1]]
-
-# A: MPI gate to MNI gate on met1 at y 1.365; pin on li1 at y 1.53
-set ya 1.365
-lassign $pa xpa ypa; lassign $pb xpb ypb
-nw::mcon $xpa $ya
-nw::li [list $xpb $ypb $xpb 1.53]
-nw::mcon $xpb $ya
-nw::m1 [list $xpa $ya $xpb $ya]
+# A: MPI gates joined by poly above the diffusion, contact right of them
+set ya 1.735
+set xpa 3.3
+nw::poly [list $g1 1.5 $g1 $ya $g2 $ya $g2 1.5]
+nw::poly [list $g2 $ya $xpa $ya]
+nw::pcont $xpa $ya v v
+# (no notch between the contact pad and the second gate column)
+nw::paint poly [expr {$g2-0.075}] [expr {$ya-0.165}] $xpa [expr {$ya+0.165}]
 set xA 4.30
-nw::pin A input [expr {$xpb-0.085}] 1.445 4.455 1.615
+lassign $pb xpb ypb
+nw::li [list $xpa $ya $xA $ya $xA $ypb $xpb $ypb]
+nw::pin A input [expr {$xA-0.085}] 1.445 4.455 1.955
+
+# AB: MPI drain to MNI drain on met1 below
+set xabn [nw::tx_of MNI.d]
+nw::mcon $xab 1.115 v
+nw::mcon $xabn 0.5 h
+nw::m1 [list $xab 1.115 $xab 0.5 $xabn 0.5]
 
 # ---------------- upper row ----------------
 # output inverter, gate column x 0.505
-nw::stack 0.145 2.955 {X MPO VPWR}
+set yp 3.045
+nw::stack 0.145 $yp {X MPO VPWR}
 nw::stack 0.145 4.555 {X MNO VGND}
 nw::gate_link MPO MNO
 set pq [nw::gate MPO b]
 set xpv [nw::tx_of MPO.s]
-nw::mcon $xpv 3.28 v
-nw::m1 [list $xpv 3.28 $xpv 2.72]
+nw::mcon $xpv [ymid MPO.s] v
+nw::m1 [list $xpv [ymid MPO.s] $xpv 2.72]
 nw::to_rail [nw::tx_of MNO.s] 4.8 VGND
 set xx [nw::tx_of MPO.d]
-nw::li [list $xx 3.1 $xx 4.8]
+nw::li [list $xx [ymid MPO.d] $xx 4.8]
 
 # cross-coupled pFETs
-nw::stack 1.135 2.955 {Q MP1 VPWR MP2 QB}
+nw::stack 1.135 $yp {Q MP1 VPWR MP2 QB}
 set xq  [nw::tx_of MP1.d]
 set xqb [nw::tx_of MP2.d]
-set xv2 [nw::tx_of VPWR@[nw::fmt [expr {1.135+0.925}]]]
-nw::mcon $xv2 3.165 v
-nw::m1 [list $xv2 3.165 $xv2 2.72] 0.23
-set g1 [nw::gate MP1 t]
-set g2 [nw::gate MP2 b]
+set xvm [nw::tx_of MP1.s]
+nw::mcon $xvm [ymid MP1.s] v
+nw::m1 [list $xvm [ymid MP1.s] $xvm 2.72] 0.23
+set gp1 [nw::gate MP1 t]
+set gp2 [nw::gate MP2 b]
 
 # cross-coupled nFETs
 nw::stack 3.31 4.555 {QB MN2 VGND MN1 Q}
@@ -76,27 +115,28 @@ nw::to_rail [nw::tx_of MN1.s] 4.8 VGND
 set n2 [nw::gate MN2 b 0 -0.06]
 set n1 [nw::gate MN1 b 0 0.06]
 
-# Q: inverter gate, MP2 gate, MP1 drain (li1 y 2.555 / x xq), MN1 drain (met1)
+# Q: inverter gate, MP2 gate, MP1 drain (li1), MN1 drain (met1 at y 4.40)
 set yq [lindex $pq 1]
-nw::li [list [lindex $pq 0] $yq [lindex $g2 0] $yq]
+nw::li [list [lindex $pq 0] $yq [lindex $gp2 0] $yq]
+# (met1 at y 4.40, below the VGND straps of MNO and MN1)
+set ym 4.40
 nw::li [list $xq $yq $xq 4.88]
-nw::mcon $xq 4.88
+nw::mcon $xq $ym
 set xqn [nw::tx_of MN1.d]
-nw::mcon $xqn 4.88
-nw::m1 [list $xq 4.88 $xqn 4.88]
+nw::mcon $xqn 4.65 v
+nw::m1 [list $xq $ym $xqn $ym $xqn 4.65]
+nw::paint metal1 [expr {$xqn-0.115}] [expr {$ym-0.07}] [expr {$xqn+0.115}] 4.65
 
 # QB: MN2 drain, MP2 drain, MP1 gate (li1)
 set xqbn [nw::tx_of MN2.d]
-nw::li [list $xqbn 4.88 $xqb 4.88 $xqb 3.1]
-nw::li [list $xqb [lindex $g1 1] [lindex $g1 0] [lindex $g1 1]]
+nw::li [list $xqbn 4.88 $xqb 4.88 $xqb [ymid MP2.d]]
+nw::li [list $xqb [lindex $gp1 1] [lindex $gp1 0] [lindex $gp1 1]]
 
 # AB and A climb to the MN2 / MN1 gates
 set xAB 3.20
-nw::li [list [nw::tx_of MNI.d] 0.51 $xAB 0.51 $xAB [lindex $n2 1] [lindex $n2 0] [lindex $n2 1]]
-# fill the notch between the AB riser and the MNI drain column
-nw::paint locali $xAB 0.425 [nw::tx_of MNI.d] [lindex [nw::T MNI.d] 2]
-nw::li [list $xA 1.53 $xA [lindex $n1 1] [lindex $n1 0] [lindex $n1 1]]
+nw::li [list $xab 1.115 $xab 2.25 $xAB 2.25 $xAB [lindex $n2 1] [lindex $n2 0] [lindex $n2 1]]
+nw::li [list $xA $ya $xA [lindex $n1 1] [lindex $n1 0] [lindex $n1 1]]
 
 # X pin on the x = 0.23 track
-nw::pin X output 0.145 3.0 [expr {$xx+0.085}] 4.93
+nw::pin X output 0.145 3.2 [expr {$xx+0.085}] 4.93
 nw::cell_end

@@ -1,18 +1,21 @@
 # ssdv_and2_1 layout: proposed small-swing domino AND2 with the PMOS bodies on
 # VPB (devices and sizes: build/sch/ssdv_and2_1.spice, made from
 # schematics/ssd_and2_1.spice).
-# Lower row (as rjb_and2_1): precharge MPC and keeper MPK on the left
-# (XC-MPK-PRE-MPC-XC, the two XC sources joined on met1), pull-down stack
-# VGND-MNF-MNB-MNA-PRE on the right.  PRE runs on met1 along the stack
-# (y=0.775) and up on li1 at x=1.145, then on met1 to the inverter gates.
-# Both VGND contacts reach their rails on met1 (no li1 at the outer rails).
-# Upper row, left to right: the output inverter MPI (X-MPI-YC) over MNI
-# (X-MNI-VGND) with linked gates and X straight down at x=0.365 to the keeper
-# gate and the X pin; then the clamps YC-MNL1-VPWR-MNL2-XC sharing their VPWR
-# contact (met1 down to the rail) and one V_REF gate contact on a poly bar
-# under XC, right of the stack.  YC jogs from the MPI source to MNL1 at
-# y=3.6; XC comes down to the precharge at x=1.575; V_REF comes from the met2
-# pin (track 4) up at x=2.07, along the VPWR rail on li1 and up at x=2.69.
+# Lower row (as rjb_and2_1 had it): precharge MPC and keeper MPK on the left
+# (XC-MPK-PRE-MPC-XC, the two XC sources joined on met1 at y=1.695),
+# pull-down stack VGND-MNF-MNB-MNA-PRE on the right.  PRE runs on met1 along
+# the stack (y=0.775) and up on li1 at x=1.145 to a short li1 run under the
+# VPWR rail (y=2.635) that ends in the MPI/MNI gate contact below MPI.
+# Both VGND contacts reach their rails through nw::to_rail (mcon + met1).
+# Upper row, left to right: the output inverter MPI (X-MPI-YC, W 1.0) over
+# MNI (X-MNI-VGND) with linked gates; X runs straight down at x=0.29 to the
+# keeper gate and the X pin.  Then the clamps
+# VPWR-MNL1B-YC-MNL1A-VPWR-MNL2-XC in one strip: both VPWR contacts go down to
+# the rail on met1; YC goes down at x=1.71 and left at y=3.59 to the MPI
+# source; XC goes straight down at x=2.57, across the rail, and left at
+# y=2.30 to the precharge's right source.  The three V_REF gates share a poly
+# bar at y=4.20 with its contact right of XC (x=2.90); V_REF comes from the
+# met2 pin (track 6) at y=1.71 and goes up on li1 at x=2.90.
 nw::cell_begin ssdv_and2_1 7 full
 
 # --- lower row ---------------------------------------------------------------
@@ -23,11 +26,8 @@ nw::poly [list $xa 0.81 $xa 1.16 [expr {$xa+0.06}] 1.16]
 nw::pcont [expr {$xa+0.06}] 1.16 v h
 nw::poly [list $xb 0.81 $xb 1.70]
 nw::pcont [expr {$xb+0.06}] 1.70 v v
-# VGND on met1 straight down from the contact (no li1 at the rail, where
-# the cells and taps across the rail bring theirs)
 set xg [nw::tx_of MNF.s]
-nw::mcon $xg 0.45 h
-nw::paint metal1 [expr {$xg-0.145}] 0 [expr {$xg+0.145}] 0.565
+nw::to_rail $xg 0.42 VGND
 
 # keeper and precharge: XC-MPK-PRE-MPC-XC
 nw::stack 0.57 1.485 {XC MPK PRE MPC XC} -ncont 2
@@ -54,64 +54,62 @@ set xpp [nw::tx_of MPK.d]
 nw::mcon $xpn 0.66 h
 nw::m1 [list $xpn 0.66 $xpn 0.775 $xpp 0.775]
 nw::mcon $xpp 0.775
-nw::li [list $xpp 0.775 $xpp 3.25]
-nw::mcon $xpp 3.25 v
 
 # --- upper row ---------------------------------------------------------------
 set ybn 4.555
-# output inverter, gates linked, PRE contact right of the link
-nw::stack 0.22 2.955 {X MPI YC} -ncont 2
-nw::stack 0.22 $ybn {X MNI VGND} -ncont 1
+# output inverter, gates linked; its PRE contact sits below MPI, under the rail
+nw::stack 0.135 2.955 {X MPI YC} -ncont 2
+nw::stack 0.135 $ybn {X MNI VGND} -ncont 1
 nw::gate_link MPI MNI
-# VGND on met1 straight up from the contact (no li1 at the rail, where the
-# cells and taps across the rail bring theirs)
-set xg2 [nw::tx_of MNI.s]
-nw::mcon $xg2 4.75 v
-nw::m1 [list $xg2 4.75 $xg2 [nw::r cell_h]]
-lassign [nw::T MNI.g] xi
-set ypg 4.28
-set pp [expr {$xi+0.215}]
-nw::poly [list $xi $ypg $pp $ypg]
-nw::pcont $pp $ypg h h
+lassign [nw::T MNI.s] xg2 g1 g2
+nw::to_rail $xg2 [expr {($g1+$g2)/2.0}] VGND
+lassign [nw::T MPI.g] xi
+set pp [expr {$xi+0.125}]
+set ypg 2.635
+nw::poly [list $xi 2.85 $xi $ypg $pp $ypg]
+nw::pcont $pp $ypg v v
 
-# clamps: YC-MNL1-VPWR-MNL2-XC, V_REF contact on a poly bar right of XC
-nw::stack 1.345 $ybn {YC MNL1 VPWR MNL2 XC} -ncont 1
-lassign [nw::T MNL1.g] xl1; lassign [nw::T MNL2.g] xl2
+# PRE: li1 up from the met1 lane, under the rail over to the MPI/MNI contact
+nw::li [list $xpp 0.775 $xpp $ypg $pp $ypg]
+
+# clamps: VPWR-MNL1B-YC-MNL1A-VPWR-MNL2-XC
+nw::stack 1.125 $ybn {VPWR MNL1B YC MNL1A VPWR MNL2 XC} -ncont 1
+set ycl [expr {([lindex [nw::T MNL2.s] 1]+[lindex [nw::T MNL2.s] 2])/2.0}]
+foreach k [lsort [array names nw::term VPWR@*]] {
+    set x [lindex $nw::term($k) 0]
+    nw::mcon $x $ycl v
+    nw::m1 [list $x $ycl $x [nw::r vpwr_y]]
+}
+# V_REF: one poly bar under the three gates, contact right of XC
+lassign [nw::T MNL1B.g] xb1; lassign [nw::T MNL1A.g] xa1; lassign [nw::T MNL2.g] xl2
 set xxc [nw::tx_of MNL2.s]
 set pv [expr {$xxc+0.34}]
-nw::poly [list $xl1 4.45 $xl1 $ypg $pv $ypg]
-nw::poly [list $xl2 4.45 $xl2 $ypg]
-nw::pcont $pv $ypg v v
-set xvp [nw::tx_of MNL1.d]
-set yvp [expr {([lindex [nw::T MNL1.d] 1]+[lindex [nw::T MNL1.d] 2])/2.0}]
-nw::mcon $xvp $yvp v
-nw::m1 [list $xvp $yvp $xvp 2.72]
+set ypv 4.20
+nw::poly [list $xb1 4.45 $xb1 $ypv $pv $ypv]
+nw::poly [list $xa1 4.45 $xa1 $ypv]
+nw::poly [list $xl2 4.45 $xl2 $ypv]
+nw::pcont $pv $ypv v v
 
 # X straight down: MNI and MPI drains, keeper gate
 set xx [nw::tx_of MNI.d]
 nw::li [list $xx 4.8 $xx 1.16 $pk 1.16]
 
-# YC: MPI source up to y=3.6, over to the MNL1 source
-set xy1 [nw::tx_of MPI.s]; set xy2 [nw::tx_of MNL1.s]
-nw::li [list $xy1 3.3 $xy1 3.6 $xy2 3.6 $xy2 4.8]
+# YC: clamp sources down to y=3.59, over to the MPI source
+set xy1 [nw::tx_of MPI.s]; set xy2 [nw::tx_of MNL1A.s]
+nw::li [list $xy2 $ycl $xy2 3.59 $xy1 3.59]
 
-# XC: MNL2 source down, over to the precharge sources (x=xc2)
-nw::li [list $xxc 4.8 $xxc 3.2 $xc2 3.2 $xc2 $ycm]
+# XC: straight down across the rail, over to the precharge's right source
+nw::li [list $xxc $ycl $xxc 2.30 $xc2 2.30 $xc2 $ycm]
 
-# PRE on met1 from the li1 lane to the inverter gate contact
-nw::m1 [list $xpp 3.25 $xpp $ypg]
-nw::m1 [list $xpp $ypg $pp $ypg] 0.23
-nw::mcon $pp $ypg
-
-# V_REF: met2 pin on track 4, via and mcon, li1 up, along the rail, up to
-# the clamp gates' contact
-set xr [nw::supply_pin V_REF 4 signal]
-nw::via1 $xr 1.70
-nw::mcon $xr 1.70 v
-nw::li [list $xr 1.70 $xr 2.72 $pv 2.72 $pv $ypg]
+# V_REF: met2 pin on track 6, via and mcon at y=1.71, li1 up to the bar's
+# contact (jogging in from the cell side below the rail)
+set xr [nw::supply_pin V_REF 6 signal]
+nw::via1 $xr 1.71
+nw::mcon $xr 1.71 v
+nw::li [list $xr 1.71 $xr 2.0 $pv 2.0 $pv $ypv]
 
 # --- pins --------------------------------------------------------------------
-nw::pin A   input  2.905 1.075 3.075 1.615
+nw::pin A   input  2.905 1.075 3.075 1.455
 nw::li [list [expr {$xa+0.06}] 1.16 2.99 1.16]
 nw::pin B   input  2.33 1.445 2.615 1.955
 nw::pin CLK input  1.525 1.075 2.155 1.275

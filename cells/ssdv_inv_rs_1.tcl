@@ -1,58 +1,65 @@
 # ssdv_inv_rs_1 layout: reordered reduced-swing inverter with the MPI body on
-# VPB (devices and sizes: build/sch/ssdv_inv_rs_1.spice, made from
-# schematics/ssd_inv_rs_1.spice).
-# Lower row: clamp MNL (YC-MNL-VPWR); its VPWR contact goes up to the rail on
-# met1, its gate contact (jogged right, under that met1) takes V_REF on li1
-# from the met2 pin (track 2).  YC runs straight up on li1 at x=0.29.
-# Upper row: MPI (YC-MPI-Y) over MNI (VGND-MNI-Y), gates linked; the A contact
-# sits on the link, jogged left; Y runs straight between the drains at x=0.72.
-# VGND reaches its rail on met1 (no li1 at the outer rails).
-nw::cell_begin ssdv_inv_rs_1 3 full
+# VPB (devices and sizes: schematics/ssdv_inv_rs_1.spice).
+# Lower row: the two clamp fingers in one strip VPWR-MNLA-YC-MNLB-VPWR; both
+# VPWR contacts go up to the rail on met1; the two gates share a poly bar in
+# the gap with its contact right of the strip, where V_REF comes in on li1
+# from the met2 pin (track 3).  YC runs straight up on li1 at x=0.72.
+# Upper row: MPI (YC-MPI-Y) over MNI (VGND-MNI-Y, at the top of its band),
+# gates linked; the A contact sits on the link, jogged left; Y runs straight
+# between the drains at x=1.15.  VGND reaches its rail through nw::to_rail.
+# Width: the devices need 4 sites (the two-finger clamp strip is 1.15 um
+# long, 3 sites hold only 1.09 um of diffusion).  The cell is 7 sites because
+# `make abut` stacks every pair of cells upside down in slots as wide as the
+# wider one, with nothing in the rest of the slot: a cell 1..3 sites narrower
+# than another leaves an n-well gap of 0.08..1.00 um (< 1.27, nwell.2a) before
+# the next tap.  With dom_and2_1 at 7 sites the only widths from 4 up that
+# pass are 7 and >= 11.  Set sites to 4 once that gap is filled.
+set sites 4
+nw::cell_begin ssdv_inv_rs_1 $sites full
 
 # middle of a recorded contact column's li1
 proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
 
 # --- lower row: clamp ----------------------------------------------------------
-nw::stack 0.145 0.235 {YC MNL VPWR} -ncont 1
-set xv [nw::tx_of MNL.d]
-set yv [ymid MNL.d]
-nw::mcon $xv $yv v
-nw::m1 [list $xv $yv $xv 2.72]
-lassign [nw::T MNL.g] xl
-set pl [expr {$xl+0.125}]
-nw::poly [list $xl 0.81 $xl 1.16 $pl 1.16]
+nw::stack 0.145 0.235 {VPWR MNLA YC MNLB VPWR} -ncont 1
+foreach k [lsort [array names nw::term VPWR@*]] {
+    lassign $nw::term($k) x a b
+    set y [expr {($a+$b)/2.0}]
+    nw::mcon $x $y v
+    nw::m1 [list $x $y $x [nw::r vpwr_y]]
+}
+lassign [nw::T MNLA.g] xla; lassign [nw::T MNLB.g] xlb
+set pl 1.52
+nw::poly [list $xla 0.81 $xla 1.16 $pl 1.16]
+nw::poly [list $xlb 0.81 $xlb 1.16]
 nw::pcont $pl 1.16 v v
 
-# V_REF: met2 pin on track 2, via and mcon, li1 to the MNL gate contact
-set xr [nw::supply_pin V_REF 2 signal]
+# V_REF: met2 pin on track 3, via and mcon, li1 to the bar's contact
+set xr [nw::supply_pin V_REF 3 signal]
 nw::via1 $xr 1.16
 nw::mcon $xr 1.16 v
 nw::li [list $pl 1.16 $xr 1.16]
 
 # --- upper row: inverter ---------------------------------------------------------
-nw::stack 0.145 2.955 {YC MPI Y} -ncont 2
-nw::stack 0.145 4.555 {VGND MNI Y} -ncont 1
+nw::stack 0.575 2.955 {YC MPI Y} -ncont 2
+nw::stack 0.575 4.785 {VGND MNI Y} -ncont 1
 nw::gate_link MPI MNI
-# VGND on met1 straight up from the contact (no li1 at the rail, where
-# cells and taps across the rail bring theirs)
-set xg [nw::tx_of MNI.s]
-set yg [ymid MNI.s]
-nw::mcon $xg $yg v
-nw::m1 [list $xg $yg $xg [nw::r cell_h]]
+lassign [nw::T MNI.s] xg
+nw::to_rail $xg [ymid MNI.s] VGND
 lassign [nw::T MNI.g] xgi
 set pa [expr {$xgi-0.125}]
-# 4.20 keeps its li1 clear of the MNI contacts; a taller MPI pushes it up
-set ya [expr {max(4.20, [lindex [nw::T MPI.yd] 1]+0.32)}]
+set ya 4.28
 nw::pcont $pa $ya v v
+nw::paint poly [expr {$pa-0.135}] [expr {$ya-0.075}] $xgi [expr {$ya+0.075}]
 
 # YC straight up from the clamp to the MPI source
-set xyc [nw::tx_of MNL.s]
-nw::li [list $xyc [ymid MNL.s] $xyc [ymid MPI.s]]
+set xyc [nw::tx_of MNLA.s]
+nw::li [list $xyc [ymid MNLA.s] $xyc [ymid MPI.s]]
 # Y straight between the drains
 set xy [nw::tx_of MPI.d]
 nw::li [list $xy [ymid MPI.d] $xy [ymid MNI.d]]
 
 # --- pins ------------------------------------------------------------------------
-nw::pin A input 0.145 [expr {$ya-0.165}] [expr {$pa+0.085}] [expr {$ya+0.165}]
-nw::pin Y output [expr {$xy-0.115}] 3.145 [expr {$xy+0.085}] 3.655
+nw::pin A input 0.605 [expr {$ya-0.165}] [expr {$pa+0.085}] [expr {$ya+0.165}]
+nw::pin Y output [expr {$xy-0.085}] 3.145 [expr {$xy+0.085}] 3.655
 nw::cell_end

@@ -54,7 +54,15 @@ chk::run {
             set x [expr {$x+0.46}]
             chk::place $a $x $y MX
             chk::place $b $x [expr {$y+5.44}] R0
-            set x [expr {$x+max($w($a),$w($b))}]
+            # the narrower of the two is followed by tap cells up to the
+            # slot's end, so no row has a gap
+            set ws [expr {max($w($a),$w($b))}]
+            foreach c [list $a $b] yy [list $y [expr {$y+5.44}]] {
+                for {set xf [expr {$x+$w($c)}]} {$xf < $x+$ws-1e-6} {set xf [expr {$xf+0.46}]} {
+                    chk::place $tap $xf $yy R0; chk::place $tap $xf [expr {$yy+2.72}] MX
+                }
+            }
+            set x [expr {$x+$ws}]
         }
         foreach yy [list $y [expr {$y+5.44}]] { chk::place $tap $x $yy R0; chk::place $tap $x [expr {$yy+2.72}] MX }
         incr row 2
@@ -66,14 +74,22 @@ chk::run {
     set x 0.0
     chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
     set x 0.46
-    foreach c $cells { foreach o {R0 MY} { chk::place $c $x $y $o; set x [expr {$x+$w($c)}] } }
-    chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
-    set xe [expr {$x+0.46}]
+    foreach c $cells {
+        foreach o {R0 MY} { chk::place $c $x $y $o; set x [expr {$x+$w($c)}] }
+        # taps between the cells keep every diffusion within latch-up reach
+        chk::place $tap $x $y R0; chk::place $tap $x [expr {$y+2.72}] MX
+        set x [expr {$x+0.46}]
+    }
+    set xe $x
     for {set x 0.0} {$x < $xe-1e-6} {set x [expr {$x+0.46}]} {
         chk::place $tap $x [expr {$y-2.72}] MX
         chk::place $tap $x [expr {$y+5.44}] R0
     }
     select top cell
+    # subcells are written as they are: no hierarchical interaction shapes
+    # of Magic's own in the array (a block is assembled the same way)
+    cif *hier write disable
+    cif *array write disable
     gds write $build/drc/abut.gds
     set n [chk::magic_drc $build/drc/abut.magic.rpt]
     puts "magic drc abut ([llength $cells] cells, $row rows): $n errors"

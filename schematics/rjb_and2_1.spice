@@ -19,9 +19,11 @@
 *   MPI        pfet_01v8 0.65/0.15: W 1.0 costs 1.3-1.7 fJ/cycle for < 3 % delay.
 *   MNL1       nfet_01v8 0.65/0.15: a second finger costs 3 fJ/cycle for 2 %.
 *   MNI        nfet_01v8 0.42/0.15: X low well within the precharge.
-* Stated swing of X (n = 0), checked on the extracted netlist:
-* @swing X tt_025C_1v80 1.05 1.50
-* @swing X ss_100C_1v80 1.05 1.50
+* Stated swing of X (n = 0), checked on the extracted netlist: low end =
+* the level 5 ns into a phase, high end = the resting level after a long idle
+* (the clamp's subthreshold current alone), both rounded outwards to 0.05 V:
+* @swing X tt_025C_1v80 1.05 1.45
+* @swing X ss_100C_1v80 1.05 1.55
 * Data inputs are also checked at the reduced-swing level of an rjb stage:
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05

@@ -23,9 +23,11 @@
 *   MPI        pfet_01v8 1.0/0.15: |Vgs| is only YC ~ 1.1 V; 0.65 -> 1.0 cuts
 *              CLK->X 696 -> 593 ps (tt) for +0.5 fJ/cycle.
 *   MNI        nfet_01v8 0.42/0.15: X low < 0.02 V.
-* Stated swing of X (n = 0), checked on the extracted netlist:
-* @swing X tt_025C_1v80 1.05 1.50
-* @swing X ss_100C_1v80 1.05 1.50
+* Stated swing of X (n = 0), checked on the extracted netlist: low end =
+* the level 5 ns into a phase, high end = the resting level after a long idle
+* (the clamp's subthreshold current alone), both rounded outwards to 0.05 V:
+* @swing X tt_025C_1v80 1.05 1.45
+* @swing X ss_100C_1v80 1.05 1.55
 * Data inputs are also checked at the reduced-swing level of an ssd stage:
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05

@@ -10,21 +10,25 @@
 * Sizes (schematic-level runs, 1.8 V, 5 fF, 50 ps edges: reports/sizing.md):
 *   MNLA/B     nfet_01v8 2 x 0.65/0.15 (two fingers): Y reaches 1.14 V in 5 ns
 *              at tt and ss_100C.
-*   MPI        pfet_01v8_hvt 1.2/0.15: with a reduced-swing input |Vgs| is
+*   MPIA/B     pfet_01v8_hvt 2 x 0.6/0.15 (two fingers: an island holds at most
+*              1.03 um of p-diffusion in one finger): with a reduced-swing input |Vgs| is
 *              ~0.2 V; hvt cuts the static current from 0.85 / 4.9 nA
 *              (pfet_01v8) to 0.00 / 0.08 nA (tt / ss_100C).  (Beyond the
 *              mission's device list, which names hvt for keepers and headers:
 *              chosen for the no-static-current property the cell exists for.)
 *   MNI        nfet_01v8 0.42/0.15: Y falls in 140 ps (tt), 217 ps (ss_100C).
-* Stated swing of Y (n = 0), checked on the extracted netlist:
-* @swing Y tt_025C_1v80 1.05 1.50
-* @swing Y ss_100C_1v80 1.05 1.50
+* Stated swing of Y (n = 0), checked on the extracted netlist: low end =
+* the level 5 ns into a phase, high end = the resting level after a long idle
+* (the clamp's subthreshold current alone), both rounded outwards to 0.05 V:
+* @swing Y tt_025C_1v80 1.05 1.45
+* @swing Y ss_100C_1v80 1.05 1.55
 * A is also checked at the reduced-swing level of an ssd stage:
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05
 .subckt ssd_inv_rs_1 A V_REF Y VGND VNB VPB VPWR
 XMNLA VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNLB VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPI Y A YC YC sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15
+XMPIA Y A YC YC sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
+XMPIB Y A YC YC sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 XMNI Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

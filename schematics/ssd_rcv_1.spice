@@ -9,7 +9,8 @@
 * Sizes (schematic-level runs, 1.8 V, 5 fF, 50 ps edges: reports/sizing.md):
 *   MNLA/B     nfet_01v8 2 x 0.65/0.15 (two fingers): AB rises faster,
 *              A fall -> X fall 842 -> 784 ps (tt).
-*   MPI        pfet_01v8_hvt 1.2/0.15: static VPWR current with A at the ssd
+*   MPIA/B     pfet_01v8_hvt 2 x 0.6/0.15 (two fingers: an island holds at most
+*              1.03 um of p-diffusion in one finger): static VPWR current with A at the ssd
 *              level 0.67 / 4.0 nA (pfet_01v8) -> -0.02 / 0.06 nA (tt / ss_100C).
 *   MNI        nfet_01v8 0.42/0.15: 0.65 does not lower the working level.
 *   MN1, MN2   nfet_01v8 0.65/0.15: widest single finger; works from A = 0.90 V
@@ -24,7 +25,8 @@
 .subckt ssd_rcv_1 A V_REF X VGND VNB VPB VPWR
 XMNLA VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNLB VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPI AB A YC YC sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15
+XMPIA AB A YC YC sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
+XMPIB AB A YC YC sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 XMNI AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 Q A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2 QB AB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -13,9 +13,11 @@
 *              0.23 / 1.46 nA (tt / ss_100C); hvt would slow the Y rise to
 *              1.85 ns; 1.0 is the widest pFET of the full-plan band.
 *   MNI        nfet_01v8 0.42/0.15: as ssd_inv_rs_1.
-* Stated swing of Y (n = 0), checked on the extracted netlist:
-* @swing Y tt_025C_1v80 1.05 1.50
-* @swing Y ss_100C_1v80 1.05 1.50
+* Stated swing of Y (n = 0), checked on the extracted netlist: low end =
+* the level 5 ns into a phase, high end = the resting level after a long idle
+* (the clamp's subthreshold current alone), both rounded outwards to 0.05 V:
+* @swing Y tt_025C_1v80 1.05 1.45
+* @swing Y ss_100C_1v80 1.05 1.55
 * A is also checked at the reduced-swing level of an ssd stage:
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05

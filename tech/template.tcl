@@ -87,6 +87,7 @@ namespace eval nw {
         pc_encl_end    0.08     \
         pc_diff        0.19     \
         pc_pdiff       0.235    \
+        pc_side        0.235    \
         li_w           0.17     \
         li_2           0.17     \
         li_ext         0.08     \
@@ -626,6 +627,15 @@ proc nw::cell_end {} {
         set hit [llength [lindex [what -list] 0]]
         select clear
         if {$hit} { die "li1 within [r li_edge] of the top or bottom edge of $cell (y [join $yy ..]); join VGND with nw::to_rail" }
+    }
+    # poly contacts keep their npc (0.1 around them) half the npc spacing
+    # (0.135) from the cell sides, so abutting cells never meet there
+    foreach xx [list [list -1 [r pc_side]] [list [expr {$w-[r pc_side]}] [expr {$w+1}]]] {
+        box [lindex $xx 0] -1 [lindex $xx 1] [expr {$H+1}]
+        select clear; select area polycont
+        set hit [llength [lindex [what -list] 0]]
+        select clear
+        if {$hit} { die "poly contact within [r pc_side] of a side of $cell (its npc would meet the neighbour's)" }
     }
     # every signal pin keeps an access point a router can use: an mcon there
     # with its met1 pad (0.29 um square, either orientation) stays met1

@@ -28,19 +28,21 @@ chk::run {
         set txt [edit_text $orig]
         if {$txt eq $orig} { chk::fail "damage $case changed nothing in $cell" }
         set fh [open $out/mag/$cell.mag w]; puts -nonewline $fh $txt; close $fh
-        return
+    } else {
+        # work on a copy: with parallel checks, other Magic processes hold
+        # the build's .mag open (and Magic's file lock makes it read-only)
+        file copy -force [chk::env NW_BUILD]/mag/$cell.mag $out/mag/$cell.mag
+        cd $out/mag
+        load $cell -silent
+        select top cell
+        damage
+        # keep the implant hints of the original (Magic's save drops them)
+        save $cell
+        set fh [open [chk::env NW_BUILD]/mag/$cell.mag]; set orig [read $fh]; close $fh
+        set fh [open $out/mag/$cell.mag]; set txt [read $fh]; close $fh
+        foreach k {MASKHINTS_NSDM MASKHINTS_PSDM} {
+            if {[regexp -line "^string $k .*\$" $orig line]} { regsub -line "^string $k\\s*\$" $txt $line txt }
+        }
+        set fh [open $out/mag/$cell.mag w]; puts -nonewline $fh $txt; close $fh
     }
-    cd $out/mag
-    addpath [chk::env NW_BUILD]/mag
-    load $cell -silent
-    select top cell
-    damage
-    # keep the implant hints of the original (Magic's save drops them)
-    save $cell
-    set fh [open [chk::env NW_BUILD]/mag/$cell.mag]; set orig [read $fh]; close $fh
-    set fh [open $out/mag/$cell.mag]; set txt [read $fh]; close $fh
-    foreach k {MASKHINTS_NSDM MASKHINTS_PSDM} {
-        if {[regexp -line "^string $k .*\$" $orig line]} { regsub -line "^string $k\\s*\$" $txt $line txt }
-    }
-    set fh [open $out/mag/$cell.mag w]; puts -nonewline $fh $txt; close $fh
 }
