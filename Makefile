@@ -17,6 +17,10 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 export PDK_ROOT PDK
+# one thread per tool run: make -j gives the parallelism (ngspice's OpenMP
+# threads otherwise spin against each other on a small machine)
+export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := PASSIVE
 export NW_ROOT  := $(CURDIR)
 export NW_BUILD := $(CURDIR)/build
 B          := build
@@ -111,7 +115,11 @@ $(T)/abut_klayout.res: $(T)/abut_magic.res
 $(T)/techlef_committed.res: scripts/techlef.tcl tech/template.tcl
 	@$(REC) techlef_committed bash -c 'tclsh scripts/techlef.tcl $(B)/newswing.tlef && diff -u lef/newswing.tlef $(B)/newswing.tlef'
 
-LIB_TESTS := abut_magic abut_klayout techlef_committed
+# no cell is a kit cell: KLayout XOR of diff, poly and met1
+$(T)/kit_xor.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/kitxor.py
+	@$(REC) kit_xor python3 checks/kitxor.py $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+
+LIB_TESTS := abut_magic abut_klayout techlef_committed kit_xor
 
 # smoke block: every cell placed and routed beside hd cells (blocks/smoke)
 SMOKE_SRC := $(wildcard blocks/smoke/*.tcl) blocks/smoke/run.sh

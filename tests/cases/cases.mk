@@ -42,3 +42,11 @@ $(T)/dmg_lef_pin_moved.res: $(D)/lef_pin_moved/.ready
 
 DAMAGE_TESTS := dmg_drc_spacing_magic dmg_drc_spacing_klayout dmg_lvs_contact dmg_inner_cut_sim \
                 dmg_swap_clk_a_lvs dmg_swap_clk_a_sim dmg_lef_pin_moved
+
+# a kit cell copied into a double-height frame: the kit XOR must find it
+KIT_GDS = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+$(D)/kit_copy/copied_inv_4.gds: tests/cases/kit_copy.py
+	@mkdir -p $(@D) && python3 tests/cases/kit_copy.py $(KIT_GDS) $@
+$(T)/dmg_kit_copy.res: $(D)/kit_copy/copied_inv_4.gds checks/kitxor.py
+	@$(REC) --expect-fail dmg_kit_copy python3 checks/kitxor.py $(KIT_GDS) $<
+DAMAGE_TESTS += dmg_kit_copy
