@@ -1,0 +1,6 @@
+// ssdv_or2_1 -- proposed small-swing domino OR2, PMOS bodies on VPWR.
+// PRE and X swing 0 .. V_REF - Vthn.  CLK low: X = 0; CLK high: X = A | B.
+`timescale 1ns/1ps
+module ssdv_or2_1 (input A, input B, input CLK, input V_REF, output X);
+  assign X = CLK & (A | B);
+endmodule
