@@ -104,8 +104,14 @@ $(T)/sim_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/si
 endef
 $(foreach c,$(CORNERS),$(eval $(call SIMRULE,$(c))))
 
-CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed $(foreach c,$(CORNERS),sim_$(c))
-cell_res = $(foreach k,$(CELL_CHECKS),$(T)/$(k).$(1).res)
+# cells without logic (the V_REF generators, "@vref" in their schematic) get
+# a DC test instead of the logic simulation
+VREF_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -ls '^\*\s*@vref' schematics/$(c).spice 2>/dev/null),$(c)))
+$(T)/vref_dc.%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice checks/vref.tcl checks/simlib.tcl $(MODELS)
+	@$(REC) vref_dc.$* checks/run.sh vref_dc $*
+CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed
+SIM_CHECKS  = $(if $(filter $(1),$(VREF_CELLS)),vref_dc,$(foreach c,$(CORNERS),sim_$(c)))
+cell_res = $(foreach k,$(CELL_CHECKS) $(call SIM_CHECKS,$(1)),$(T)/$(k).$(1).res)
 
 # abutment array of every cell
 $(T)/abut_magic.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/abut.tcl
@@ -151,13 +157,13 @@ cell: $(B)/mag/$(CELL).mag
 drc lvs sim lefchk: | setup
 drc:    ; @$(MAKE) --no-print-directory -s $(T)/drc_magic.$(CELL).res $(T)/drc_klayout.$(CELL).res; scripts/summary.sh drc_magic.$(CELL) drc_klayout.$(CELL)
 lvs:    ; @$(MAKE) --no-print-directory -s $(T)/lvs.$(CELL).res; scripts/summary.sh lvs.$(CELL)
-sim:    ; @$(MAKE) --no-print-directory -s $(foreach c,$(CORNERS),$(T)/sim_$(c).$(CELL).res); scripts/summary.sh $(foreach c,$(CORNERS),sim_$(c).$(CELL))
+sim:    ; @$(MAKE) --no-print-directory -s $(foreach k,$(call SIM_CHECKS,$(CELL)),$(T)/$(k).$(CELL).res); scripts/summary.sh $(foreach k,$(call SIM_CHECKS,$(CELL)),$(k).$(CELL))
 lefchk: ; @$(MAKE) --no-print-directory -s $(T)/lefchk.$(CELL).res; scripts/summary.sh lefchk.$(CELL)
 abut:   ; @$(MAKE) --no-print-directory -s $(T)/abut_magic.res $(T)/abut_klayout.res; scripts/summary.sh abut_magic abut_klayout
 
 # --- benches -------------------------------------------------------------------
 # n = 1 (V_REF one diode drop below VDD): reported, not required
-N1_SIMS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c).$(k).n1.txt))
+N1_SIMS := $(foreach c,$(filter-out $(VREF_CELLS),$(CELLS)),$(foreach k,$(CORNERS),$(B)/sim/$(c).$(k).n1.txt))
 define N1RULE
 $(B)/sim/%.$(1).n1.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl checks/simlib.tcl $(MODELS)
 	@tclsh checks/sim.tcl $$* $(1) 1 > /dev/null 2>&1; test -f $$@ || { echo "newswing: n=1 bench of $$* at $(1) wrote nothing" >&2; exit 1; }

@@ -1,6 +1,6 @@
 #!/bin/bash
 # Run one sign-off check on one cell; exit 0 = pass, 1 = fail, 2 = cannot run.
-#   checks/run.sh drc_magic|drc_klayout|lvs|sim|lefchk|lef_committed CELL [CORNER]
+#   checks/run.sh drc_magic|drc_klayout|lvs|sim|vref_dc|lefchk|lef_committed CELL [CORNER]
 # Environment: NW_ROOT, NW_BUILD, PDK_ROOT, PDK (set by the Makefile).
 set -u
 check=$1; cell=$2; corner=${3:-}
@@ -23,6 +23,8 @@ case $check in
     "$NW_ROOT/checks/lvs.sh" "$B/ext/$cell.lvs.spice" "$B/sch/$cell.spice" "$cell" "$B/lvs/$cell.rpt" ;;
   sim)
     tclsh "$NW_ROOT/checks/sim.tcl" "$cell" "$corner" 0 ;;
+  vref_dc)
+    tclsh "$NW_ROOT/checks/vref.tcl" "$cell" ;;
   lefchk)
     tclsh "$NW_ROOT/checks/lefchk.tcl" "$cell" ;;
   lef_committed)

@@ -23,6 +23,7 @@ proc width {cell} {
 }
 proc swing {cell corner n} {
     set t [slurp $::B/sim/$cell.$corner.n$n.txt]
+    if {$t eq "" && [file exists $::B/sim/$cell.dc.txt]} { return "no logic: DC test below" }
     if {$t eq ""} { return "not run" }
     set parts {}
     foreach {- o lo hi} [regexp -all -inline -line {^swing (\S+) high (\S+) \.\. (\S+) V} $t] { lappend parts "$o $lo..$hi" }
@@ -75,13 +76,27 @@ foreach c $argv {
     }
 }
 
+set dc [lsort [glob -nocomplain $B/sim/*.dc.txt]]
+if {[llength $dc]} {
+    puts "\n## V_REF generators: DC test on the extracted netlist\n"
+    puts "| cell | result |"
+    puts "|---|---|"
+    foreach f $dc {
+        set c [file rootname [file rootname [file tail $f]]]
+        foreach l [split [string trim [slurp $f]] \n] { puts "| $c | $l |" }
+    }
+}
+
 puts "\n## Check times (s, this build)\n"
-set checks [list drc_magic drc_klayout lvs lefchk {*}[lmap k $corners {set k sim_$k}]]
+set checks [list drc_magic drc_klayout lvs lefchk {*}[lmap k $corners {set k sim_$k}] vref_dc]
 puts "| cell | [join $checks { | }] |"
 puts "|---|[string repeat ---| [llength $checks]]"
 foreach c $argv {
     set row {}
-    foreach k $checks { lassign [res $k.$c] v s; lappend row [expr {$v eq "PASS" ? $s : "$v $s"}] }
+    foreach k $checks {
+        lassign [res $k.$c] v s
+        lappend row [expr {$v eq "PASS" ? $s : ($v eq "not run" ? "-" : "$v $s")}]
+    }
     puts "| $c | [join $row { | }] |"
 }
 
