@@ -335,7 +335,8 @@ proc nw::contacts_y {y1 y2 {max 99}} {
 #   x0     left edge of the diffusion
 #   yb     bottom edge of the diffusion
 #   items  {net dev net dev net ...}: nets are source/drain nodes from left to
-#          right (a net written as "~NET" is an uncontacted series node), devs are
+#          right (a net written as "~NET" is an uncontacted series node,
+#          "~NET/LEN" one LEN um long), devs are
 #          device names of the schematic.  All devices of a stack have the
 #          same W (from the schematic); each gate's length comes from it too.
 #   opts   -ncont N: at most N contacts per column
@@ -392,9 +393,12 @@ proc nw::stack {x0 yb items args} {
             set x $xr
         } else {
             if {$first || $last} { die "stack ends must be contacted in $nw::cell" }
-            set nn [string range $n 1 end]
+            # ~NET or ~NET/LEN: LEN um of uncontacted diffusion (default
+            # the poly spacing), e.g. to make room for the gate contacts
+            lassign [split [string range $n 1 end] /] nn len
+            if {$len eq ""} { set len [r poly_2] }
             side_of [lindex $devs $i-1] $nn; side_of [lindex $devs $i] $nn
-            set xr [expr {$x+[r poly_2]}]
+            set xr [expr {$x+$len}]
             paint [dict get $K diff] $x $yb $xr $yt
             set x $xr
         }
