@@ -170,8 +170,16 @@ $(B)/sim/%.$(1).n1.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks
 endef
 $(foreach k,$(CORNERS),$(eval $(call N1RULE,$(k))))
 
+# the n sweep (reports/n_sweep.md): chains of extracted cells, n = 0, 1, 2
+NSWEEP_CELLS := ssd_and2_1 ssdv_and2_1 rjb_and2_1 ssd_rcv_1
+reports/n_sweep.md: char/nsweep.tcl checks/simlib.tcl $(MODELS) \
+    $(foreach c,$(NSWEEP_CELLS),$(B)/ext/$(c).pex.spice) \
+    $(foreach c,ssd_clkdly_1 ssd_vref_n1,$(B)/sch/$(c).spice $(if $(filter $(c),$(CELLS)),$(B)/ext/$(c).pex.spice))
+	@tclsh char/nsweep.tcl
+	@echo "wrote $@"
+
 # --- reports -------------------------------------------------------------------
-reports: reports/signoff.md
+reports: reports/signoff.md reports/n_sweep.md
 reports/signoff.md: tests $(N1_SIMS)
 	@tclsh scripts/signoff_report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"
