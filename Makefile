@@ -37,14 +37,15 @@ $(error no cell "$(CELL)": the cells are $(CELLS))
 endif
 endif
 
-.PHONY: all setup cell drc lvs sim lefchk abut smoke views lefs test tests clean reports
+.PHONY: all setup cell drc lvs sim lefchk abut smoke views lefs libs corners datasheets test tests clean reports
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 # views and the committed LEFs first, then the checks the reports read
 all: setup
 	@$(MAKE) --no-print-directory views lefs
-	@$(MAKE) --no-print-directory reports
+	@$(MAKE) --no-print-directory libs
+	@$(MAKE) --no-print-directory reports datasheets
 
 setup: $(B)/.tools-ok
 $(B)/.tools-ok: scripts/check_tools.sh
@@ -86,6 +87,25 @@ lef/newswing.tlef: scripts/techlef.tcl tech/template.tcl
 lef/%.lef: $(B)/lef/%.lef
 	@cp $< $@
 
+# --- Liberty: our own characterizer (char/lib) on each extracted cell -------
+# one results file per cell and corner (build/char/<corner>/<cell>.res.tcl),
+# merged into build/lib/newswing__<corner>.lib; lib/ holds the committed copy
+LIBNAME      := newswing
+MORE_CORNERS := ff_n40C_1v80 tt_n40C_1v80 tt_125C_1v80 ss_n40C_1v80 ss_125C_1v80
+CHAR_SRC     := char/lib/characterize.tcl checks/simlib.tcl
+define CHARRULE
+$(B)/char/$(1)/%.res.tcl: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v $(B)/lef/%.lef $(CHAR_SRC) $(MODELS)
+	@mkdir -p $(B)/char/$(1) && tclsh char/lib/characterize.tcl -jobs 1 -cell $(1) $$@ $$* > $(B)/log/$$*.char.$(1).log 2>&1 \
+	  || { tail -n 3 $(B)/log/$$*.char.$(1).log >&2; echo "newswing: characterizing $$* at $(1) failed" >&2; rm -f $$@; exit 1; }
+$(B)/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).res.tcl)
+	@tclsh char/lib/characterize.tcl -merge $(1) $$@ $$^ > /dev/null
+endef
+$(foreach k,$(CORNERS) $(MORE_CORNERS),$(eval $(call CHARRULE,$(k))))
+lib/%.lib: $(B)/lib/%.lib
+	@mkdir -p lib && cp $< $@ && echo "wrote $@"
+libs:    $(foreach k,$(CORNERS),lib/$(LIBNAME)__$(k).lib)
+corners: $(foreach k,$(MORE_CORNERS),lib/$(LIBNAME)__$(k).lib)
+
 # --- checks: one result file per check and cell (build/tests/<id>.res) --------
 T := $(B)/tests
 $(T)/drc_magic.%.res: $(B)/mag/%.mag checks/drc_magic.tcl checks/lib.tcl checks/run.sh
@@ -104,12 +124,20 @@ $(T)/sim_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/si
 endef
 $(foreach c,$(CORNERS),$(eval $(call SIMRULE,$(c))))
 
+# one arc of each cell re-simulated independently against the regenerated
+# Liberty (which lib_committed.<corner> requires to equal the committed one)
+define ARCRULE
+$(T)/libarc_$(1).%.res: $(B)/lib/$(LIBNAME)__$(1).lib $(B)/ext/%.pex.spice checks/libarc.tcl char/lib/libparse.tcl checks/simlib.tcl $(MODELS)
+	@$$(REC) libarc_$(1).$$* tclsh checks/libarc.tcl $$* $(1) $(B)/lib/$(LIBNAME)__$(1).lib
+endef
+$(foreach c,$(CORNERS),$(eval $(call ARCRULE,$(c))))
+
 # cells without logic (the V_REF generators, "@vref" in their schematic) get
 # a DC test instead of the logic simulation
 VREF_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -ls '^\*\s*@vref' schematics/$(c).spice 2>/dev/null),$(c)))
 $(T)/vref_dc.%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice checks/vref.tcl checks/simlib.tcl $(MODELS)
 	@$(REC) vref_dc.$* checks/run.sh vref_dc $*
-CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed
+CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed $(foreach c,$(CORNERS),libarc_$(c))
 SIM_CHECKS  = $(if $(filter $(1),$(VREF_CELLS)),vref_dc,$(foreach c,$(CORNERS),sim_$(c)))
 cell_res = $(foreach k,$(CELL_CHECKS) $(call SIM_CHECKS,$(1)),$(T)/$(k).$(1).res)
 
@@ -126,6 +154,18 @@ $(T)/kit_xor.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/kitxor.py
 	@$(REC) kit_xor python3 checks/kitxor.py $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 
 LIB_TESTS := abut_magic abut_klayout techlef_committed kit_xor
+
+# the committed Liberty equals the regenerated one; OpenSTA reads it cleanly
+define LIBTESTS
+$(T)/lib_committed.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib
+	@$$(REC) lib_committed.$(1) bash -c '[ -f lib/$(LIBNAME)__$(1).lib ] || { echo "lib/$(LIBNAME)__$(1).lib is not committed"; exit 1; }; diff -u lib/$(LIBNAME)__$(1).lib $$<'
+$(T)/sta_read.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib checks/sta_read.sh checks/sta_read.tcl
+	@$$(REC) sta_read.$(1) checks/sta_read.sh $(B)/lib/$(LIBNAME)__$(1).lib
+$(T)/sta_chain.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib checks/sta_chain.sh checks/sta_chain.tcl tests/cases/domino_chain.v
+	@$$(REC) sta_chain.$(1) checks/sta_chain.sh $(B)/lib/$(LIBNAME)__$(1).lib
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIBTESTS,$(c))))
+LIB_TESTS += $(foreach c,$(CORNERS),lib_committed.$(c) sta_read.$(c) sta_chain.$(c))
 
 # smoke block: every cell placed and routed beside hd cells (blocks/smoke)
 SMOKE_SRC := $(wildcard blocks/smoke/*.tcl) blocks/smoke/run.sh
@@ -179,7 +219,20 @@ reports/n_sweep.md: char/nsweep.tcl checks/simlib.tcl $(MODELS) \
 	@echo "wrote $@"
 
 # --- reports -------------------------------------------------------------------
-reports: reports/signoff.md reports/n_sweep.md
+reports: reports/signoff.md reports/n_sweep.md reports/vs_hd.md
+
+# our AND2 and full-adder halves against the kit's static cells, one bench
+VSHD_CELLS := dom_and2_1 rjb_and2_1 ssd_and2_1 ssdv_and2_1 ssd_clkdly_1 \
+              $(foreach f,dom rjb ssd ssdv,$(f)_fa_carry_1 $(f)_fa_sum_1)
+reports/vs_hd.md: char/vs_hd.tcl checks/simlib.tcl $(MODELS) $(foreach c,$(VSHD_CELLS),$(B)/ext/$(c).pex.spice $(B)/lef/$(c).lef)
+	@tclsh char/vs_hd.tcl $@
+
+# one datasheet per cell from the shipped Liberty and the sign-off results
+DS_LIBS := $(foreach k,$(CORNERS),lib/$(LIBNAME)__$(k).lib)
+datasheets: tests $(DS_LIBS) scripts/datasheet.tcl
+	@mkdir -p datasheets
+	@for c in $(CELLS); do tclsh scripts/datasheet.tcl $$c datasheets/$$c.md $(DS_LIBS) || exit 1; done
+	@echo "wrote datasheets/ ($(words $(CELLS)) cells)"
 reports/signoff.md: tests $(N1_SIMS)
 	@tclsh scripts/signoff_report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"

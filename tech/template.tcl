@@ -767,3 +767,79 @@ proc nw::write_gds_lef {builddir cellname} {
     lef write $builddir/lef/$cellname.lef -pinonly
     cd $here
 }
+
+# --- ssd_fa cells: a p-diffusion that steps down in width ------------------
+# ssd_fa_sum_1 / ssd_fa_carry_1 (and their ssdv_ twins): the precharge pFET
+# MPC (W 1.0) and the keeper MPK (W 0.42) share their drain contact in one
+# island.  nw::stack draws one width only; this proc continues a wider stack
+# with a narrower series stack past the wider one's last contact column, in
+# one diffusion that steps down in width there.
+#   key    the wider stack's last terminal (e.g. MPC.d).  Draw that stack
+#          with -endext {x -0.02}, so that its diffusion ends 0.04 (the
+#          licon enclosure) past that contact column.
+#   yb     bottom of the narrower diffusion; it must lie inside the wider
+#          one's y range, over at least one of that column's contacts.
+#   items  {dev net dev net ...}: the devices and nodes that follow the
+#          shared node, as in nw::stack (all of one width from the schematic).
+# The first narrow gate keeps poly-to-diffusion 0.075 (poly.4) from the end
+# of the wider diffusion; a gate contact beside that diffusion must keep
+# pc_pdiff from it (nw::gate with a sideways jog).  Records terminals as
+# nw::stack does; returns the right edge of the narrow diffusion.
+proc nw::ssdfa_step {key yb items} {
+    variable kinds; variable model2kind; variable term
+    lassign [T $key] cx l1 l2 net0
+    set devs {}; set nets [list $net0]
+    foreach {d n} $items { lappend devs $d; lappend nets $n }
+    if {[llength $devs] < 1 || [llength $nets] != [llength $devs]+1} { die "ssdfa_step $items: need dev net dev net ..." }
+    set K [dict get $kinds [dict get $model2kind [devp [lindex $devs 0] model]]]
+    set W [devp [lindex $devs 0] w]
+    foreach d $devs {
+        set k2 [dict get $kinds [dict get $model2kind [devp $d model]]]
+        if {[dict get $k2 diff] ne [dict get $K diff] || abs([devp $d w]-$W) > 1e-9} { die "ssdfa_step in $nw::cell mixes n/p or widths at $d" }
+        set fet($d) [dict get $k2 fet]
+    }
+    set yt [expr {$yb+$W}]
+    if {$yb < $l1 - 1e-6 || $yt > $l2 + 1e-6} { die "ssdfa_step in $nw::cell: narrow diffusion $yb..$yt is not beside the contacts of $key" }
+    set c [r licon]; set lg [r licon_gate]; set e [r diff_encl_lic]
+    set ys [contacts_y $yb $yt]
+    # end of the wider diffusion, first gate 0.075 beyond it
+    set xw [expr {$cx + $c/2.0 + 0.04}]
+    set x [expr {$xw + 0.075}]
+    paint [dict get $K diff] [expr {$cx - $c/2.0}] $yb $x $yt
+    set term([lindex $devs 0].[side_of [lindex $devs 0] $net0]) [T $key]
+    set n [llength $nets]
+    for {set i 1} {$i < $n} {incr i} {
+        set d [lindex $devs $i-1]
+        set L [devp $d l]
+        paint $fet($d) $x $yb [expr {$x+$L}] $yt
+        paint poly $x [expr {$yb-[r poly_endcap]}] [expr {$x+$L}] $yb
+        paint poly $x $yt [expr {$x+$L}] [expr {$yt+[r poly_endcap]}]
+        set term($d.g) [list [expr {$x+$L/2.0}] [expr {$yb-[r poly_endcap]}] [expr {$yt+[r poly_endcap]}] $x [expr {$x+$L}]]
+        set term($d.yd) [list $yb $yt]
+        set x [expr {$x+$L}]
+        set net [lindex $nets $i]
+        set last [expr {$i == $n-1}]
+        if {[string index $net 0] ne "~"} {
+            set hi [expr {$last ? $e : $lg}]
+            set ccx [expr {$x+$lg+$c/2.0}]
+            set xr [expr {$x+$lg+$c+$hi}]
+            paint [dict get $K diff] $x $yb $xr $yt
+            foreach y $ys { paint [dict get $K diffc] [expr {$ccx-$c/2}] [expr {$y-$c/2}] [expr {$ccx+$c/2}] [expr {$y+$c/2}] }
+            set la [expr {[lindex $ys 0]-$c/2-[r li_ext]}]; set lb [expr {[lindex $ys end]+$c/2+[r li_ext]}]
+            paint locali [expr {$ccx-$c/2}] $la [expr {$ccx+$c/2}] $lb
+            set rec [list $ccx $la $lb $net]
+            set term($d.[side_of $d $net]) $rec
+            if {!$last} { set term([lindex $devs $i].[side_of [lindex $devs $i] $net]) $rec }
+            set term($net@[fmt $ccx]) $rec
+            set x $xr
+        } else {
+            if {$last} { die "ssdfa_step: the last node must be contacted in $nw::cell" }
+            lassign [split [string range $net 1 end] /] nn len
+            if {$len eq ""} { set len [r poly_2] }
+            side_of $d $nn; side_of [lindex $devs $i] $nn
+            paint [dict get $K diff] $x $yb [expr {$x+$len}] $yt
+            set x [expr {$x+$len}]
+        }
+    }
+    return $x
+}

@@ -23,7 +23,10 @@ proc subckt {cell sizes} {
     global ROOT
     set src $cell
     regsub {^ssdv_} $cell {ssd_} src
-    set fh [open $ROOT/schematics/$src.spice]; set txt [read $fh]; close $fh
+    # a library cell's schematic, else a study-only one (char/sizing/study)
+    set f $ROOT/schematics/$src.spice
+    if {![file exists $f]} { set f $ROOT/char/sizing/study/$src.spice }
+    set fh [open $f]; set txt [read $fh]; close $fh
     set out {}
     foreach line [split $txt \n] {
         if {[string match {\**} $line] || [string trim $line] eq ""} continue

@@ -50,3 +50,42 @@ $(D)/kit_copy/copied_inv_4.gds: tests/cases/kit_copy.py
 $(T)/dmg_kit_copy.res: $(D)/kit_copy/copied_inv_4.gds checks/kitxor.py
 	@$(REC) --expect-fail dmg_kit_copy python3 checks/kitxor.py $(KIT_GDS) $<
 DAMAGE_TESTS += dmg_kit_copy
+
+# Liberty: one delay table halved (the re-simulated arc must catch it), and a
+# misspelt timing_type (OpenSTA's read must catch it)
+TT_LIB := $(B)/lib/newswing__tt_025C_1v80.lib
+$(D)/lib_halved/newswing.lib: $(TT_LIB) tests/cases/lib_halved.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_halved.tcl $< $@ ssd_and2_1
+$(T)/dmg_lib_halved.res: $(D)/lib_halved/newswing.lib $(B)/ext/ssd_and2_1.pex.spice checks/libarc.tcl
+	@$(REC) --expect-fail dmg_lib_halved env NW_BUILD=$(B) tclsh checks/libarc.tcl ssd_and2_1 tt_025C_1v80 $<
+$(D)/lib_bad_attr/newswing.lib: $(TT_LIB) tests/cases/lib_bad_attr.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_bad_attr.tcl $< $@
+$(T)/dmg_lib_bad_attr.res: $(D)/lib_bad_attr/newswing.lib checks/sta_read.sh
+	@$(REC) --expect-fail dmg_lib_bad_attr checks/sta_read.sh $<
+DAMAGE_TESTS += dmg_lib_halved dmg_lib_bad_attr
+
+# ssd_vref_n1: the V_REF capacitor shrunk below 5 x MB1's source/drain
+# capacitance: the V_REF DC test's capacitor ratio must fail
+DMG_CELL_vref_cap_shrunk := ssd_vref_n1
+DMG_KIND_vref_cap_shrunk := mag
+$(D)/vref_cap_shrunk/.ready: $(B)/mag/ssd_vref_n1.mag $(B)/sch/ssd_vref_n1.spice $(MODELS)
+$(T)/dmg_vref_cap_shrunk.res: $(D)/vref_cap_shrunk/.ready checks/vref.tcl
+	@$(REC) --expect-fail dmg_vref_cap_shrunk env NW_BUILD=$(D)/vref_cap_shrunk checks/run.sh vref_dc ssd_vref_n1
+DAMAGE_TESTS += dmg_vref_cap_shrunk
+
+# ssd_fa_sum_1: the keeper MPK's gate poly cut (its gate floats, no longer on
+# S): LVS must catch it.  (The extracted simulation does not: the floating
+# gate settles near XC - 0.25 V, so the keeper is merely off, and a 5 ns
+# evaluate loses nothing; only PRE's hold over a long evaluate suffers.)
+DMG_CELL_keeper_cut := ssd_fa_sum_1
+DMG_KIND_keeper_cut := mag
+$(D)/keeper_cut/.ready: $(B)/mag/ssd_fa_sum_1.mag $(B)/sch/ssd_fa_sum_1.spice $(MODELS)
+$(T)/dmg_keeper_cut_lvs.res: $(D)/keeper_cut/.ready
+	@$(REC) --expect-fail dmg_keeper_cut_lvs env NW_BUILD=$(D)/keeper_cut checks/run.sh lvs ssd_fa_sum_1
+DAMAGE_TESTS += dmg_keeper_cut_lvs
+
+# the adder halves with their clocks swapped: OpenSTA's check of CON against
+# the sum half's CLK must fail
+$(T)/dmg_sta_swapped_clk.res: $(TT_LIB) checks/sta_chain.sh checks/sta_chain.tcl tests/cases/domino_chain_swapped_clk.v
+	@$(REC) --expect-fail dmg_sta_swapped_clk checks/sta_chain.sh $< tests/cases/domino_chain_swapped_clk.v
+DAMAGE_TESTS += dmg_sta_swapped_clk

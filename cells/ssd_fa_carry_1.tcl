@@ -1,0 +1,181 @@
+# ssd_fa_carry_1 layout: small-swing domino full-adder carry half with PMOS
+# bodies tied to their sources (devices and sizes:
+# schematics/ssd_fa_carry_1.spice).  The precharge node CON is also an
+# output (the reduced-swing complement for ssd_fa_sum_1).  Island well plan
+# as ssd_and2_1: two n-well islands (XC, YC) side by side low in the lower
+# row, the VPWR well strip through y 3.265..4.135.
+# Width: 1.46 + 1.995 (XC) + 1.27 + 1.51 (YC) + 1.585 = 7.82 -> 17 sites;
+# the islands and their spacings set it.  The lower row is ssd_fa_sum_1's
+# (same island devices: MPC W 1.0 and the keeper MPK W 0.42 in one stepped
+# diffusion, nw::ssdfa_step) but for the clamp MNL2, which has two fingers
+# here and no room left of the XC island (1.46 - 0.34 = 1.12 < 1.15).
+# Lower row, left to right: island XC (tap, XC-MPC-CON, step, -MPK-XC),
+#   island YC (CO-MPI-YC, tap), MNI (CO-MNI-VGND) in the hd nFET band at the
+#   right edge.
+# Upper row: clamp VPWR-MNL2A-XC-MNL2B-VPWR (XC column x 0.72 down to the
+#   island's XC line at y 0.5), the pull-down strip
+#   VGND-MNF-NF-MNA2-N2-MNB2-NF-MNB1-MNA1-CON-MNC-N2, the output clamp
+#   VPWR-MNL1A-YC-MNL1B-VPWR (YC straight above the YC island's tap).
+#   B1/B2 nest around the strip's middle NF contact (poly block, contact in
+#   it) and A1/A2 around them (poly U below, contact hanging below it); MNC's
+#   contact is jogged right, clear of the CON column.  NF and N2 are joined
+#   on met1 above the gate contacts (y 4.945 and 4.62).
+# li1 through the VPWR well: XC x 0.72, CLK x 2.3 (MPC pad straight up to
+# the MNF pad), CON x 4.24 (strip -> y 2.64 -> island CON column x 2.64),
+# YC x 5.85.  CON on met1 at y 2.215: island CON column -> MPI gate -> MNI
+# gate.  CO: MPK pad -> MPI drain at y 1.635, down and along y 0.45 to MNI.
+# V_REF on met2: pin on track 1, y 1.7 across, up at x 1.135 to the MNL2
+# gates and at x 6.265 to the MNL1 gates.
+nw::cell_begin ssd_fa_carry_1 17 island
+
+# ---- lower row --------------------------------------------------------------
+# island XC: tap, XC-MPC-CON (W 1.0), then MPK (W 0.42, bottom-aligned) in
+# the narrower part of the same diffusion
+set yp 0.815
+set ypt [expr {$yp + [nw::devp MPC w]}]
+lassign [nw::island 1.46 0.635 3.455 [expr {$ypt+0.18}] left 0.41] xt t1 t2 xb
+nw::stack $xb $yp {XC MPC CON} -endext {0.015 -0.02}
+nw::ssdfa_step MPC.d $yp {MPK XC}
+set xcl [nw::tx_of MPC.s]
+set xcr [nw::tx_of MPK.s]
+set xcon [nw::tx_of MPC.d]
+# XC: clamp column (from the upper row), tap and both island sources on li1
+# at y 0.5
+set yx 0.5
+set xxc 0.72
+nw::li [list $xxc $yx $xcr $yx]
+foreach x [list $xt $xcl $xcr] { nw::li [list $x $yx $x 0.95] }
+# MPC (CLK) pad on top, jogged left of the CON column; MPK (CO) pad on top of
+# the narrow part, jogged right to keep pc_pdiff from the wide part
+set xck 2.3
+set pc [nw::gate MPC t 0 [expr {$xck - [lindex [nw::T MPC.g] 0]}]]
+set pk [nw::gate MPK t 0 0.17]
+
+# island YC: CO-MPI-YC + tap on the right, as high as MPI (W 1.0)
+set yi 0.815
+set yit [expr {$yi + [nw::devp MPI w]}]
+lassign [nw::island 4.725 0.635 6.235 [expr {$yit+0.18}] right 0.41] xt2 s1 s2 xs
+nw::stack [expr {$xs-0.735}] $yi {CO MPI YC} -endext {0 0.015}
+set xmo [nw::tx_of MPI.d]
+set xys [nw::tx_of MPI.s]
+nw::paint locali [expr {$xys-0.085}] $s1 [expr {$xt2+0.085}] $s2
+set pp [nw::gate MPI t]
+
+# MNI in the hd nFET band at the right edge: CO-MNI-VGND, gate pad on top
+nw::stack 6.575 0.235 {CO MNI VGND}
+set xmi [nw::tx_of MNI.d]
+set xmg [nw::tx_of MNI.s]
+lassign [nw::T MNI.d] - mi1 mi2
+nw::to_rail $xmg [expr {($mi1+$mi2)/2.0}] VGND
+set pi [nw::gate MNI t]
+
+# CO: MPK pad -> MPI drain (y of the pad); MPI drain column down to y 0.45
+# and along to the MNI drain
+set yco [lindex $pk 1]
+nw::li [list [lindex $pk 0] $yco $xmo $yco]
+set ysl 0.45
+nw::li [list $xmo $yco $xmo $ysl $xmi $ysl]
+
+# CON on met1 at y 2.215: island CON column -> MPI pad -> MNI pad
+set ypm 2.215
+set ycn 2.64
+nw::li [list $xcon 1.0 $xcon $ycn]
+nw::mcon $xcon $ypm
+nw::mcon [lindex $pp 0] $ypm
+nw::li [list [lindex $pi 0] [lindex $pi 1] [lindex $pi 0] $ypm]
+nw::mcon [lindex $pi 0] $ypm
+nw::m1 [list $xcon $ypm [lindex $pi 0] $ypm]
+
+# ---- upper row --------------------------------------------------------------
+# clamp MNL2, two fingers: VPWR-MNL2A-XC-MNL2B-VPWR; VPWR on met1 at y 4.88
+# and down to the rail; gates joined by a poly bar below, pad right of MNL2B
+nw::stack 0.145 4.555 {VPWR MNL2A XC MNL2B VPWR}
+set xv1 [nw::tx_of MNL2A.d]
+set xv2 [nw::tx_of MNL2B.d]
+if {abs([nw::tx_of MNL2A.s] - $xxc) > 1e-6} { nw::die "XC column of ssd_fa_carry_1 moved" }
+nw::li [list $xxc 4.8 $xxc $yx]
+set pr2 [nw::gate MNL2B b 0 0.2]
+lassign [nw::T MNL2A.g] - gyb gyt gl gr
+nw::paint poly $gl [expr {[lindex $pr2 1]+0.015}] $gr $gyb
+nw::paint poly $gl [expr {[lindex $pr2 1]+0.015}] [lindex [nw::T MNL2B.g] 4] [expr {[lindex $pr2 1]+0.165}]
+nw::mcon $xv1 4.88 v
+nw::mcon $xv2 4.88 v
+nw::m1 [list $xv1 4.88 $xv2 4.88]
+nw::m1 [list $xv1 4.88 $xv1 2.72]
+
+# pull-down strip
+nw::stack 2.015 4.555 {VGND MNF NF MNA2 N2 MNB2 NF MNB1 ~N1 MNA1 CON MNC N2}
+nw::to_rail [nw::tx_of MNF.s] 4.9 VGND
+lassign [nw::T MNA2.g] - - - a2l a2r
+lassign [nw::T MNB2.g] - - - b2l b2r
+lassign [nw::T MNB1.g] - - - b1l b1r
+lassign [nw::T MNA1.g] - - - a1l a1r
+set gy [lindex [nw::T MNA1.g] 1]
+set xnf1 [nw::tx_of MNF.d]
+set xnf2 [nw::tx_of MNB2.s]
+set xn21 [nw::tx_of MNA2.d]
+set xn22 [nw::tx_of MNC.s]
+set xcu [nw::tx_of MNA1.d]
+# CLK: MNF pad jogged onto the CLK column
+set pf [nw::gate MNF b 0 [expr {$xck - [lindex [nw::T MNF.g] 0]}]]
+# B: poly block under B2..B1 (below the middle NF contact), contact in it
+set xbi [expr {($b2r + $b1l)/2.0}]
+nw::paint poly $b2l 4.015 $b1r $gy
+nw::pcont $xbi 4.18 v v
+nw::li [list $xbi 4.18 $xbi 3.91]
+# A: A2, A1 down to a bar below the B block; contact hanging below the bar
+set ya 3.73
+nw::paint poly $a2l $ya $a2r $gy
+nw::paint poly $a1l $ya $a1r $gy
+nw::paint poly $a2l [expr {$ya-0.075}] $a1r [expr {$ya+0.075}]
+set xap 2.99
+nw::pcont $xap 3.58 v v
+# MNC (CI): contact below it jogged right onto track x 4.83, clear of CON
+set xcip 4.83
+set pci [nw::gate MNC b 0 [expr {$xcip - [lindex [nw::T MNC.g] 0]}]]
+nw::li [list $xcip 4.18 $xcip 3.91]
+# NF and N2 on met1
+foreach x [list $xnf1 $xnf2] { nw::mcon $x 4.945 }
+nw::m1 [list $xnf1 4.945 $xnf2 4.945]
+foreach x [list $xn21 $xn22] { nw::mcon $x 4.62 }
+nw::m1 [list $xn21 4.62 $xn22 4.62]
+
+# output clamp, two fingers: VPWR-MNL1A-YC-MNL1B-VPWR, YC over the YC tap
+set xm [expr {$xt2 - 0.575}]
+nw::stack $xm 4.555 {VPWR MNL1A YC MNL1B VPWR}
+set xva [nw::tx_of MNL1A.d]
+set xvb [nw::tx_of MNL1B.d]
+nw::li [list $xt2 $s2 $xt2 4.8]
+set pr1 [nw::gate MNL1B b 0 0.2]
+lassign [nw::T MNL1A.g] - gyb gyt gl gr
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] $gr $gyb
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] [lindex [nw::T MNL1B.g] 4] [expr {[lindex $pr1 1]+0.165}]
+nw::mcon $xva 4.88 v
+nw::mcon $xvb 4.88 v
+nw::m1 [list $xva 4.88 $xvb 4.88]
+nw::m1 [list $xva 4.88 $xva 2.72]
+
+# V_REF: met2 pin on track 1, met2 at y 1.7 across, up to both clamp pads
+set xr [nw::supply_pin V_REF 1 signal]
+set xr1 [lindex $pr2 0]
+set xr2 [lindex $pr1 0]
+nw::m2 [list $xr 1.7 $xr2 1.7 $xr2 [lindex $pr1 1]]
+nw::m2 [list $xr1 1.7 $xr1 [lindex $pr2 1]]
+foreach p [list $pr2 $pr1] {
+    nw::via1 {*}$p
+    nw::mcon [lindex $p 0] [lindex $p 1] v
+}
+
+# CLK column: MPC pad straight up to the MNF pad
+nw::li [list $xck [lindex $pc 1] $xck [lindex $pf 1]]
+# CON: strip contact down to y 2.64 and over to the island CON column
+nw::li [list $xcu 4.8 $xcu $ycn $xcon $ycn]
+
+# ---- pins -------------------------------------------------------------------
+nw::pin A   input  [expr {$xap-0.085}] 3.415 [expr {$xap+0.085}] 3.745
+nw::pin B   input  [expr {$xbi-0.085}] 3.825 [expr {$xbi+0.085}] 4.345
+nw::pin CI  input  [expr {$xcip-0.085}] 3.825 [expr {$xcip+0.085}] 4.345
+nw::pin CLK input  1.985 3.485 [expr {$xck+0.085}] 3.655
+nw::pin CON output [expr {$xcu-0.085}] 3.485 4.455 3.655
+nw::pin CO  output 4.285 1.445 4.455 1.72
+nw::cell_end

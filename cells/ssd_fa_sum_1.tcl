@@ -1,0 +1,184 @@
+# ssd_fa_sum_1 layout: small-swing domino full-adder sum half with PMOS
+# bodies tied to their sources (devices and sizes:
+# schematics/ssd_fa_sum_1.spice).  Island well plan as ssd_and2_1: two n-well
+# islands (XC, YC) side by side low in the lower row, the VPWR well strip
+# through y 3.265..4.135.
+# Width: 1.46 + 1.995 (XC) + 1.27 + 1.51 (YC) + 1.585 = 7.82 -> 17 sites;
+# the islands and their spacings set it (the XC island holds MPC, W 1.0, and
+# the keeper MPK, W 0.42, in one diffusion that steps down in width at their
+# shared PRE contact: nw::ssdfa_step; two separate diffusions would need
+# 18 sites).
+# Lower row, left to right: clamp MNL2, island XC (tap, XC-MPC-PRE, step,
+#   -MPK-XC), island YC (S-MPI-YC, tap), MNI (S-MNI-VGND) in the hd nFET band
+#   at the right edge.
+# Upper row: foot VGND-MNF-NF, the pull-down strip
+#   PRE-MNA1-MNB1-MNC1-NF-MNC2-N3-MNB2-NF-MNA2-N3-MNK-PRE, the output clamp
+#   VPWR-MNL1A-YC-MNL1B-VPWR (YC straight above the YC island's tap).
+#   The strip's gates nest around its middle NF contact: C1/C2, B1/B2 and
+#   A1/A2 are joined by poly U's below it (C at the top, B, then A lowest),
+#   each with one gate contact; MNK's contact sits below MNK.  NF (three
+#   contacts) and N3 (two) are joined on met1 above the gate contacts
+#   (y 4.945 and 4.62).
+# li1 through the VPWR well: CLK x 0.69 (MPC pad -> MNF pad), PRE x 1.38
+# (strip's left end -> y 2.64 -> island PRE column x 2.64), PRE x 4.6 (strip's
+# right end -> met1 at y 2.215), YC x 5.85.  PRE on met1 at y 2.215: island
+# PRE column -> MPI gate -> MNI gate.  S: MPK pad -> MPI drain at y 1.635,
+# down and along y 0.45 to MNI.  V_REF on met2: pin on track 1, y 1.7 across,
+# up at x 6.265 to the clamp gates.
+nw::cell_begin ssd_fa_sum_1 17 island
+
+# ---- lower row --------------------------------------------------------------
+# clamp MNL2: VPWR up to the rail on met1, gate V_REF on top
+nw::stack 0.145 0.235 {VPWR MNL2 XC}
+set xv [nw::tx_of MNL2.d]
+nw::mcon $xv 0.64 v
+nw::m1 [list $xv 0.64 $xv 2.72]
+set pr2 [nw::gate MNL2 t 0.02]
+
+# island XC: tap, XC-MPC-PRE (W 1.0), then MPK (W 0.42, bottom-aligned) in
+# the narrower part of the same diffusion
+set yp 0.815
+set ypt [expr {$yp + [nw::devp MPC w]}]
+lassign [nw::island 1.46 0.635 3.455 [expr {$ypt+0.18}] left 0.41] xt t1 t2 xb
+nw::stack $xb $yp {XC MPC PRE} -endext {0.015 -0.02}
+nw::ssdfa_step MPC.d $yp {MPK XC}
+set xcl [nw::tx_of MPC.s]
+set xcr [nw::tx_of MPK.s]
+set xpre [nw::tx_of MPC.d]
+# XC: clamp source, tap and both island sources on li1 at y 0.5
+set yx 0.5
+nw::li [list [nw::tx_of MNL2.s] $yx $xcr $yx]
+foreach x [list $xt $xcl $xcr] { nw::li [list $x $yx $x 0.95] }
+# MPC (CLK) pad on top, jogged left of the PRE column; MPK (S) pad on top of
+# the narrow part, jogged right to keep pc_pdiff from the wide part
+set xck 2.3
+set pc [nw::gate MPC t 0 [expr {$xck - [lindex [nw::T MPC.g] 0]}]]
+set pk [nw::gate MPK t 0 0.17]
+
+# island YC: S-MPI-YC + tap on the right, as high as MPI (W 1.0)
+set yi 0.815
+set yit [expr {$yi + [nw::devp MPI w]}]
+lassign [nw::island 4.725 0.635 6.235 [expr {$yit+0.18}] right 0.41] xt2 s1 s2 xs
+nw::stack [expr {$xs-0.735}] $yi {S MPI YC} -endext {0 0.015}
+set xms [nw::tx_of MPI.d]
+set xys [nw::tx_of MPI.s]
+nw::paint locali [expr {$xys-0.085}] $s1 [expr {$xt2+0.085}] $s2
+set pp [nw::gate MPI t]
+
+# MNI in the hd nFET band at the right edge: S-MNI-VGND, gate pad on top
+nw::stack 6.575 0.235 {S MNI VGND}
+set xmi [nw::tx_of MNI.d]
+set xmg [nw::tx_of MNI.s]
+lassign [nw::T MNI.d] - mi1 mi2
+nw::to_rail $xmg [expr {($mi1+$mi2)/2.0}] VGND
+set pi [nw::gate MNI t]
+
+# S: MPK pad -> MPI drain (y of the pad); MPI drain column down to y 0.45
+# and along to the MNI drain
+set ys [lindex $pk 1]
+nw::li [list [lindex $pk 0] $ys $xms $ys]
+set ysl 0.45
+nw::li [list $xms $ys $xms $ysl $xmi $ysl]
+
+# PRE on met1 at y 2.215: island PRE column -> MPI pad -> MNI pad
+set ypm 2.215
+nw::li [list $xpre 1.0 $xpre 2.64]
+nw::mcon $xpre $ypm
+nw::mcon [lindex $pp 0] $ypm
+nw::li [list [lindex $pi 0] [lindex $pi 1] [lindex $pi 0] $ypm]
+nw::mcon [lindex $pi 0] $ypm
+nw::m1 [list $xpre $ypm [lindex $pi 0] $ypm]
+
+# ---- upper row --------------------------------------------------------------
+# foot: VGND-MNF-NF, CLK pad below jogged onto the CLK column
+set xclk 0.69
+nw::stack 0.245 4.555 {VGND MNF NF}
+nw::to_rail [nw::tx_of MNF.s] 4.9 VGND
+set pf [nw::gate MNF b 0 [expr {$xclk - [lindex [nw::T MNF.g] 0]}]]
+set xnf0 [nw::tx_of MNF.d]
+
+# pull-down strip
+nw::stack 1.235 4.555 {PRE MNA1 ~N1 MNB1 ~N2 MNC1 NF MNC2 N3 MNB2 NF MNA2 N3 MNK PRE}
+lassign [nw::T MNA1.g] - - - a1l a1r
+lassign [nw::T MNB1.g] - - - b1l b1r
+lassign [nw::T MNC1.g] - - - c1l c1r
+lassign [nw::T MNC2.g] - - - c2l c2r
+lassign [nw::T MNB2.g] - - - b2l b2r
+lassign [nw::T MNA2.g] - - - a2l a2r
+set gy [lindex [nw::T MNA1.g] 1]
+set xpl [nw::tx_of MNA1.d]
+set xpr [nw::tx_of MNK.d]
+set xnf1 [nw::tx_of MNC1.s]
+set xnf2 [nw::tx_of MNB2.s]
+set xn31 [nw::tx_of MNC2.d]
+set xn32 [nw::tx_of MNK.s]
+# C: poly block under C1..C2 (below the middle NF contact), contact in it
+set xci [expr {($c1r + $c2l)/2.0}]
+nw::paint poly $c1l 4.015 $c2r $gy
+nw::pcont $xci 4.18 v v
+nw::li [list $xci 4.18 $xci 3.91]
+# B: B1, B2 down to a bar below the C block; contact hanging below the bar
+set yb 3.73
+nw::paint poly $b1l $yb $b1r $gy
+nw::paint poly $b2l $yb $b2r $gy
+nw::paint poly $b1l [expr {$yb-0.075}] $b2r [expr {$yb+0.075}]
+set xbp 2.07
+nw::pcont $xbp 3.58 v v
+# A: A1, A2 down to a bar below the B contact; contact hanging below it
+set ya 3.13
+nw::paint poly $a1l $ya $a1r $gy
+nw::paint poly $a2l $ya $a2r $gy
+nw::paint poly $a1l [expr {$ya-0.075}] $a2r [expr {$ya+0.075}]
+set xap 2.99
+nw::pcont $xap 2.93 v v
+nw::li [list $xap 2.93 $xap 3.57]
+# MNK (CON): contact right below it
+set pkk [nw::gate MNK b]
+# NF and N3 on met1
+foreach x [list $xnf0 $xnf1 $xnf2] { nw::mcon $x 4.945 }
+nw::m1 [list $xnf0 4.945 $xnf2 4.945]
+foreach x [list $xn31 $xn32] { nw::mcon $x 4.62 }
+nw::m1 [list $xn31 4.62 $xn32 4.62]
+
+# output clamp, two fingers: VPWR-MNL1A-YC-MNL1B-VPWR, YC over the YC tap
+set xm [expr {$xt2 - 0.575}]
+nw::stack $xm 4.555 {VPWR MNL1A YC MNL1B VPWR}
+set xva [nw::tx_of MNL1A.d]
+set xvb [nw::tx_of MNL1B.d]
+nw::li [list $xt2 $s2 $xt2 4.8]
+set pr1 [nw::gate MNL1B b 0 0.2]
+lassign [nw::T MNL1A.g] - gyb gyt gl gr
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] $gr $gyb
+nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] [lindex [nw::T MNL1B.g] 4] [expr {[lindex $pr1 1]+0.165}]
+nw::mcon $xva 4.88 v
+nw::mcon $xvb 4.88 v
+nw::m1 [list $xva 4.88 $xvb 4.88]
+nw::m1 [list $xva 4.88 $xva 2.72]
+
+# V_REF: met2 pin on track 1, met2 at y 1.7 across and up to the clamp pad
+set xr [nw::supply_pin V_REF 1 signal]
+set xr2 [lindex $pr1 0]
+nw::m2 [list $xr 1.7 $xr2 1.7 $xr2 [lindex $pr1 1]]
+nw::via1 $xr 1.7
+nw::mcon $xr 1.7 v
+nw::li [list $xr 1.7 [lindex $pr2 0] 1.7 [lindex $pr2 0] [lindex $pr2 1]]
+nw::via1 $xr2 [lindex $pr1 1]
+nw::mcon $xr2 [lindex $pr1 1] v
+
+# CLK column: MPC pad -> y of the pad -> x 0.69 -> MNF pad
+nw::li [list [lindex $pc 0] [lindex $pc 1] $xclk [lindex $pc 1] $xclk [lindex $pf 1]]
+# PRE: strip's left end down to y 2.64 and over to the island PRE column;
+# strip's right end right along y 4.85 and down at x 4.6 to the PRE met1
+nw::li [list $xpl 4.8 $xpl 2.64 $xpre 2.64]
+set xpd 4.6
+nw::li [list $xpr 4.85 $xpd 4.85 $xpd $ypm]
+nw::mcon $xpd $ypm
+
+# ---- pins -------------------------------------------------------------------
+nw::pin A   input  [expr {$xap-0.085}] 3.485 [expr {$xap+0.085}] 3.655
+nw::pin B   input  [expr {$xbp-0.085}] 3.415 [expr {$xbp+0.085}] 3.745
+nw::pin CI  input  [expr {$xci-0.085}] 3.825 [expr {$xci+0.085}] 4.345
+nw::pin CON input  3.825 3.825 [expr {[lindex $pkk 0]+0.085}] 4.345
+nw::pin CLK input  [expr {$xclk-0.085}] 3.485 [expr {$xclk+0.085}] 3.995
+nw::pin S   output 4.285 1.445 4.455 1.72
+nw::cell_end

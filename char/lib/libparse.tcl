@@ -1,0 +1,129 @@
+# A small Liberty reader for the tests of char/lib (not for the characterizer):
+#   lib::read FILE      -> tree: {group TYPE ARGS BODY}, BODY a list of
+#                          {attr NAME VALUE} | {complex NAME ARGS} | {group ...}
+#   lib::groups NODE TYPE         child groups of one type
+#   lib::attr NODE NAME ?default? simple attribute (quotes stripped)
+#   lib::complex NODE NAME        args of a complex attribute (first one)
+#   lib::table NODE               {index_1 index_2 values} of a table group,
+#                                 the template's indices where the table has none
+#   lib::bilinear TABLE x y       bilinear interpolation (clamped to the grid)
+#   lib::test_arc CELLGROUP       the arc the tests re-simulate: {pin timing
+#                                 table-name} -- the rising_edge arc from CLK of
+#                                 a domino cell, else the first combinational arc
+#   lib::test_point TABLE         {slew load i j}: 30 % of the way from grid point
+#                                 (1,1) to (2,2), off the grid; (i, j) = nearest point
+namespace eval lib { variable templates {} }
+
+proc lib::read {file} {
+    set fh [open $file]; set txt [::read $fh]; close $fh
+    regsub -all {/\*.*?\*/} $txt { } txt
+    regsub -all {//[^\n]*} $txt { } txt
+    regsub -all {\\\n} $txt { } txt
+    set toks [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $txt]
+    set pos 0
+    set body [stmts $toks pos]
+    set root [lindex $body 0]
+    variable templates {}
+    foreach g [lindex $root 3] {
+        if {[lindex $g 0] eq "group" && [lindex $g 1] in {lu_table_template power_lut_template}} {
+            dict set templates [lindex $g 2 0] $g
+        }
+    }
+    return $root
+}
+proc lib::unq {s} { return [string trim $s \"] }
+proc lib::stmts {toks posv} {
+    upvar $posv pos
+    set out {}
+    while {$pos < [llength $toks]} {
+        set t [lindex $toks $pos]
+        if {$t eq "\}"} { incr pos; return $out }
+        if {$t eq ";"} { incr pos; continue }
+        set name $t; incr pos
+        set n [lindex $toks $pos]
+        if {$n eq ":"} {
+            incr pos; set v {}
+            while {[lindex $toks $pos] ne ";" && [lindex $toks $pos] ne "\}"} { lappend v [lindex $toks $pos]; incr pos }
+            lappend out [list attr $name [unq [join $v " "]]]
+        } elseif {$n eq "("} {
+            incr pos; set args {}
+            while {[lindex $toks $pos] ne ")"} {
+                set a [lindex $toks $pos]; incr pos
+                if {$a ne ","} { lappend args [unq $a] }
+            }
+            incr pos
+            if {[lindex $toks $pos] eq "\{"} {
+                incr pos
+                lappend out [list group $name $args [stmts $toks pos]]
+            } else { lappend out [list complex $name $args] }
+        } else { error "liberty parse: unexpected '$n' after '$name'" }
+    }
+    return $out
+}
+proc lib::groups {node type} {
+    set out {}
+    foreach s [lindex $node 3] { if {[lindex $s 0] eq "group" && [lindex $s 1] eq $type} { lappend out $s } }
+    return $out
+}
+proc lib::group {node type name} {
+    foreach g [groups $node $type] { if {[lindex $g 2 0] eq $name} { return $g } }
+    return {}
+}
+proc lib::attr {node name {def ""}} {
+    foreach s [lindex $node 3] { if {[lindex $s 0] eq "attr" && [lindex $s 1] eq $name} { return [lindex $s 2] } }
+    return $def
+}
+proc lib::complex {node name} {
+    foreach s [lindex $node 3] { if {[lindex $s 0] eq "complex" && [lindex $s 1] eq $name} { return [lindex $s 2] } }
+    return {}
+}
+proc lib::nums {s} { return [lmap x [split $s ,] {string trim $x}] }
+proc lib::table {node} {
+    variable templates
+    set t [lindex $node 2 0]
+    set i1 [complex $node index_1]; set i2 [complex $node index_2]
+    if {$i1 eq "" && [dict exists $templates $t]} { set i1 [complex [dict get $templates $t] index_1] }
+    if {$i2 eq "" && [dict exists $templates $t]} { set i2 [complex [dict get $templates $t] index_2] }
+    set vals [lmap r [complex $node values] {nums $r}]
+    return [list [nums [lindex $i1 0]] [nums [lindex $i2 0]] $vals]
+}
+# linear position of x in axis: {i f}, x = a(i) + f (a(i+1) - a(i)), clamped
+proc lib::locate {axis x} {
+    set n [llength $axis]
+    for {set i 0} {$i < $n - 2} {incr i} { if {$x <= [lindex $axis [expr {$i+1}]]} break }
+    set a [lindex $axis $i]; set b [lindex $axis [expr {$i+1}]]
+    set f [expr {($x - $a) / double($b - $a)}]
+    return [list $i [expr {max(0.0, min(1.0, $f))}]]
+}
+proc lib::bilinear {tab x y} {
+    lassign $tab i1 i2 v
+    lassign [locate $i1 $x] i fx
+    lassign [locate $i2 $y] j fy
+    set v00 [lindex $v $i $j];             set v01 [lindex $v $i [expr {$j+1}]]
+    set v10 [lindex $v [expr {$i+1}] $j];  set v11 [lindex $v [expr {$i+1}] [expr {$j+1}]]
+    return [expr {(1-$fx)*(1-$fy)*$v00 + (1-$fx)*$fy*$v01 + $fx*(1-$fy)*$v10 + $fx*$fy*$v11}]
+}
+proc lib::test_arc {cell} {
+    set clk ""
+    foreach p [groups $cell pin] { if {[attr $p clock] eq "true"} { set clk [lindex $p 2 0] } }
+    foreach want [list rising_edge combinational] {
+        foreach p [groups $cell pin] {
+            if {[attr $p direction] ne "output"} continue
+            foreach t [groups $p timing] {
+                set tt [attr $t timing_type combinational]
+                if {$tt ne $want} continue
+                if {$want eq "rising_edge" && [attr $t related_pin] ne $clk} continue
+                foreach n {cell_rise cell_fall} {
+                    if {[llength [groups $t $n]]} { return [list $p $t $n] }
+                }
+            }
+        }
+    }
+    return {}
+}
+proc lib::test_point {tab} {
+    lassign $tab i1 i2
+    set s [expr {[lindex $i1 1] + 0.3*([lindex $i1 2] - [lindex $i1 1])}]
+    set c [expr {[lindex $i2 1] + 0.3*([lindex $i2 2] - [lindex $i2 1])}]
+    return [list $s $c 1 1]
+}

@@ -20,12 +20,30 @@ Site nw_dbl: 0.46 x 5.44 um.
 | cell | width (sites) | area (um2) | Magic DRC | KLayout DRC | LVS | LEF check |
 |---|---|---|---|---|---|---|
 | dom_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| dom_fa_carry_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| dom_fa_sum_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
 | rjb_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| rjb_fa_carry_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| rjb_fa_sum_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
 | ssd_and2_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| ssd_and2_2 | 18 | 45.04 | 0 | 0 | PASS | PASS |
+| ssd_and3_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| ssd_clkdly_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| ssd_fa_carry_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| ssd_fa_sum_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
 | ssd_inv_rs_1 | 11 | 27.53 | 0 | 0 | PASS | PASS |
+| ssd_or2_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
 | ssd_rcv_1 | 11 | 27.53 | 0 | 0 | PASS | PASS |
+| ssd_rcv_4 | 11 | 27.53 | 0 | 0 | PASS | PASS |
+| ssd_vref_n0 | 12 | 30.03 | 0 | 0 | PASS | PASS |
+| ssd_vref_n1 | 14 | 35.03 | 0 | 0 | PASS | PASS |
 | ssdv_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| ssdv_and2_2 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| ssdv_and3_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| ssdv_fa_carry_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
+| ssdv_fa_sum_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
 | ssdv_inv_rs_1 | 4 | 10.01 | 0 | 0 | PASS | PASS |
+| ssdv_or2_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
 
 ## Extracted simulation: logic and swing
 
@@ -36,46 +54,135 @@ the band the cell's schematic header states (the check enforces it).
 |---|---|---|---|---|
 | dom_and2_1 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
 | dom_and2_1 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
+| dom_fa_carry_1 | tt_025C_1v80 | full swing | pass, CON 1.799..1.800; CO 1.800..1.800 | pass, CON 1.799..1.800; CO 1.800..1.800 |
+| dom_fa_carry_1 | ss_100C_1v80 | full swing | pass, CON 1.799..1.800; CO 1.800..1.800 | pass, CON 1.799..1.800; CO 1.800..1.800 |
+| dom_fa_sum_1 | tt_025C_1v80 | full swing | pass, S 1.800..1.800 | pass, S 1.800..1.800 |
+| dom_fa_sum_1 | ss_100C_1v80 | full swing | pass, S 1.800..1.800 | pass, S 1.800..1.800 |
 | rjb_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.104..1.108 | FAIL, X 0.607..0.611 |
 | rjb_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.105..1.111 | FAIL, X 0.652..0.657 |
+| rjb_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45 | pass, CON 1.799..1.800; CO 1.100..1.108 | FAIL, CON 1.799..1.800; CO 0.603..0.611 |
+| rjb_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.50 | pass, CON 1.799..1.800; CO 1.097..1.111 | FAIL, CON 1.799..1.800; CO 0.644..0.657 |
+| rjb_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.100..1.108 | FAIL, S 0.603..0.611 |
+| rjb_fa_sum_1 | ss_100C_1v80 | S 1.05..1.50 | pass, S 1.096..1.111 | FAIL, S 0.643..0.657 |
 | ssd_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.114..1.118 | FAIL, X 0.057..0.791 |
 | ssd_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.121..1.126 | FAIL, X 0.419..0.808 |
+| ssd_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.133..1.137 | FAIL, X 0.131..0.810 |
+| ssd_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.142..1.148 | FAIL, X 0.626..0.828 |
+| ssd_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.112..1.117 | FAIL, X 0.078..0.825 |
+| ssd_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.118..1.126 | FAIL, X 0.417..0.847 |
+| ssd_clkdly_1 | tt_025C_1v80 | full swing | pass, CLKD 1.800..1.800 | pass, CLKD 1.800..1.800 |
+| ssd_clkdly_1 | ss_100C_1v80 | full swing | pass, CLKD 1.800..1.800 | pass, CLKD 1.800..1.800 |
+| ssd_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.072..1.581; CO 1.110..1.119 | FAIL, CON -0.375..1.088; CO 0.069..0.838 |
+| ssd_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.076..1.643; CO 1.114..1.127 | FAIL, CON -0.034..1.189; CO 0.400..0.868 |
+| ssd_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.110..1.119 | FAIL, S 0.088..0.890 |
+| ssd_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.115..1.127 | FAIL, S 0.439..0.876 |
 | ssd_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.105..1.418 | FAIL, Y -0.092..0.948 |
 | ssd_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.113..1.479 | FAIL, Y 0.026..1.048 |
+| ssd_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.116..1.118 | FAIL, X 0.075..0.800 |
+| ssd_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.124..1.127 | FAIL, X 0.442..0.860 |
 | ssd_rcv_1 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
 | ssd_rcv_1 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
+| ssd_rcv_4 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
+| ssd_rcv_4 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
+| ssd_vref_n0 | tt_025C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
+| ssd_vref_n0 | ss_100C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
+| ssd_vref_n1 | tt_025C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
+| ssd_vref_n1 | ss_100C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
 | ssdv_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.104..1.107 | FAIL, X -0.014..0.793 |
 | ssdv_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.112..1.117 | FAIL, X 0.101..0.854 |
+| ssdv_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.128..1.132 | FAIL, X 0.030..0.814 |
+| ssdv_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.137..1.142 | FAIL, X 0.226..0.872 |
+| ssdv_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.101..1.107 | FAIL, X -0.001..0.847 |
+| ssdv_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.109..1.117 | FAIL, X 0.102..0.898 |
+| ssdv_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.013..1.511; CO 1.099..1.109 | FAIL, CON -0.469..1.038; CO 0.031..0.834 |
+| ssdv_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.040..1.595; CO 1.105..1.118 | FAIL, CON -0.366..1.159; CO 0.119..0.910 |
+| ssdv_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.102..1.109 | FAIL, S 0.041..0.879 |
+| ssdv_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.110..1.119 | FAIL, S 0.144..0.957 |
 | ssdv_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.107..1.423 | FAIL, Y 0.025..0.972 |
 | ssdv_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.116..1.508 | FAIL, Y 0.164..1.114 |
+| ssdv_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.106..1.108 | FAIL, X 0.013..0.789 |
+| ssdv_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.115..1.118 | FAIL, X 0.113..0.863 |
+
+## V_REF generators: DC test on the extracted netlist
+
+| cell | result |
+|---|---|
+| ssd_vref_n0 | dc tt_025C_1v80 V_REF 1.800 V with 48 clamp gates, stated 1.75..1.85: ok |
+| ssd_vref_n0 | capratio tt_025C_1v80: no diode device (n = 0), not applicable |
+| ssd_vref_n0 | dc ss_100C_1v80 V_REF 1.800 V with 48 clamp gates, stated 1.75..1.85: ok |
+| ssd_vref_n0 | capratio ss_100C_1v80: no diode device (n = 0), not applicable |
+| ssd_vref_n0 | dc ff_n40C_1v80 V_REF 1.800 V with 48 clamp gates, stated 1.75..1.85: ok |
+| ssd_vref_n0 | capratio ff_n40C_1v80: no diode device (n = 0), not applicable |
+| ssd_vref_n0 | dc ss_n40C_1v80 V_REF 1.800 V with 48 clamp gates, stated 1.75..1.85: ok |
+| ssd_vref_n0 | capratio ss_n40C_1v80: no diode device (n = 0), not applicable |
+| ssd_vref_n0 | dc ff_100C_1v80 V_REF 1.800 V with 48 clamp gates, stated 1.75..1.85: ok |
+| ssd_vref_n0 | capratio ff_100C_1v80: no diode device (n = 0), not applicable |
+| ssd_vref_n0 | result PASS |
+| ssd_vref_n1 | dc tt_025C_1v80 V_REF 1.429 V with 48 clamp gates, stated 1.40..1.45: ok |
+| ssd_vref_n1 | capratio tt_025C_1v80: C(cap) 39.91 fF / Csd(X3) 0.530 fF = 75.3, rule >= 5: ok |
+| ssd_vref_n1 | dc ss_100C_1v80 V_REF 1.484 V with 48 clamp gates, stated 1.45..1.50: ok |
+| ssd_vref_n1 | capratio ss_100C_1v80: C(cap) 39.73 fF / Csd(X3) 0.610 fF = 65.1, rule >= 5: ok |
+| ssd_vref_n1 | dc ff_n40C_1v80 V_REF 1.372 V with 48 clamp gates, stated 1.35..1.40: ok |
+| ssd_vref_n1 | capratio ff_n40C_1v80: C(cap) 40.08 fF / Csd(X3) 0.440 fF = 91.0, rule >= 5: ok |
+| ssd_vref_n1 | dc ss_n40C_1v80 V_REF 1.272 V with 48 clamp gates, stated 1.25..1.30: ok |
+| ssd_vref_n1 | capratio ss_n40C_1v80: C(cap) 39.85 fF / Csd(X3) 0.611 fF = 65.2, rule >= 5: ok |
+| ssd_vref_n1 | dc ff_100C_1v80 V_REF 1.586 V with 48 clamp gates, stated 1.55..1.60: ok |
+| ssd_vref_n1 | capratio ff_100C_1v80: C(cap) 39.93 fF / Csd(X3) 0.440 fF = 90.7, rule >= 5: ok |
+| ssd_vref_n1 | result PASS |
 
 ## Check times (s, this build)
 
-| cell | drc_magic | drc_klayout | lvs | lefchk | sim_tt_025C_1v80 | sim_ss_100C_1v80 |
-|---|---|---|---|---|---|---|
-| dom_and2_1 | 0.8 | 4.8 | 0.0 | 0.2 | 3.6 | 5.7 |
-| rjb_and2_1 | 0.7 | 5.1 | 0.0 | 0.2 | 5.6 | 9.7 |
-| ssd_and2_1 | 0.8 | 5.4 | 0.0 | 0.2 | 8.9 | 4.4 |
-| ssd_inv_rs_1 | 0.8 | 4.1 | 0.0 | 0.2 | 1.0 | 0.4 |
-| ssd_rcv_1 | 0.7 | 4.5 | 0.0 | 0.2 | 1.2 | 0.9 |
-| ssdv_and2_1 | 0.7 | 4.1 | 0.0 | 0.2 | 3.2 | 3.9 |
-| ssdv_inv_rs_1 | 0.8 | 3.9 | 0.0 | 0.2 | 1.0 | 0.7 |
+| cell | drc_magic | drc_klayout | lvs | lefchk | sim_tt_025C_1v80 | sim_ss_100C_1v80 | vref_dc |
+|---|---|---|---|---|---|---|---|
+| dom_and2_1 | 1.5 | 5.7 | 0.0 | 0.3 | 1.8 | 1.8 | - |
+| dom_fa_carry_1 | 1.2 | 6.1 | 0.0 | 0.4 | 8.4 | 8.5 | - |
+| dom_fa_sum_1 | 1.8 | 15.8 | 0.0 | 1.9 | 46.0 | 77.1 | - |
+| rjb_and2_1 | 1.4 | 10.9 | 0.0 | 0.4 | 3.5 | 3.6 | - |
+| rjb_fa_carry_1 | 1.3 | 5.9 | 0.0 | 0.4 | 19.3 | 19.4 | - |
+| rjb_fa_sum_1 | 1.2 | 4.1 | 0.0 | 0.3 | 75.1 | 88.7 | - |
+| ssd_and2_1 | 1.8 | 7.7 | 0.0 | 0.6 | 5.4 | 4.9 | - |
+| ssd_and2_2 | 1.3 | 10.7 | 0.0 | 0.3 | 5.3 | 5.4 | - |
+| ssd_and3_1 | 1.3 | 8.5 | 0.0 | 0.3 | 21.6 | 21.7 | - |
+| ssd_clkdly_1 | 1.1 | 3.3 | 0.0 | 0.3 | 0.3 | 0.3 | - |
+| ssd_fa_carry_1 | 1.3 | 5.6 | 0.0 | 0.3 | 23.1 | 22.8 | - |
+| ssd_fa_sum_1 | 1.4 | 5.0 | 0.0 | 0.3 | 98.7 | 116.9 | - |
+| ssd_inv_rs_1 | 1.4 | 8.2 | 0.0 | 0.3 | 0.5 | 0.5 | - |
+| ssd_or2_1 | 1.3 | 7.8 | 0.0 | 0.3 | 4.4 | 4.7 | - |
+| ssd_rcv_1 | 1.4 | 8.0 | 0.0 | 0.3 | 0.9 | 0.9 | - |
+| ssd_rcv_4 | 1.0 | 3.5 | 0.0 | 0.2 | 2.7 | 5.8 | - |
+| ssd_vref_n0 | 0.9 | 13.1 | 1.5 | 0.6 | - | - | 0.5 |
+| ssd_vref_n1 | 3.2 | 11.0 | 0.1 | 1.1 | - | - | 3.2 |
+| ssdv_and2_1 | 2.2 | 8.1 | 0.0 | 0.5 | 5.8 | 5.7 | - |
+| ssdv_and2_2 | 2.0 | 8.1 | 0.0 | 0.5 | 6.8 | 6.7 | - |
+| ssdv_and3_1 | 1.9 | 8.1 | 0.0 | 0.5 | 26.0 | 24.8 | - |
+| ssdv_fa_carry_1 | 1.3 | 5.6 | 0.0 | 0.3 | 23.5 | 23.0 | - |
+| ssdv_fa_sum_1 | 1.6 | 5.5 | 0.0 | 0.4 | 127.1 | 129.9 | - |
+| ssdv_inv_rs_1 | 1.7 | 8.1 | 0.0 | 0.4 | 0.6 | 0.6 | - |
+| ssdv_or2_1 | 1.9 | 7.7 | 0.0 | 0.4 | 5.9 | 5.7 | - |
 
 ## Library checks and damaged copies
 
 | test | result | time (s) |
 |---|---|---|
-| abut_klayout | PASS | 4.8 |
-| abut_magic | PASS | 6.0 |
-| dmg_drc_spacing_klayout | PASS | 2.7 |
-| dmg_drc_spacing_magic | PASS | 0.8 |
-| dmg_inner_cut_sim | PASS | 1.0 |
-| dmg_lef_pin_moved | PASS | 0.4 |
+| abut_klayout | PASS | 29.9 |
+| abut_magic | PASS | 155.7 |
+| dmg_drc_spacing_klayout | PASS | 6.1 |
+| dmg_drc_spacing_magic | PASS | 2.1 |
+| dmg_inner_cut_sim | PASS | 2.4 |
+| dmg_keeper_cut_lvs | PASS | 0.0 |
+| dmg_kit_copy | PASS | 0.7 |
+| dmg_lef_pin_moved | PASS | 0.5 |
+| dmg_lib_bad_attr | PASS | 0.0 |
+| dmg_lib_halved | PASS | 0.9 |
 | dmg_lvs_contact | PASS | 0.0 |
-| dmg_swap_clk_a_lvs | PASS | 0.0 |
-| dmg_swap_clk_a_sim | PASS | 2.1 |
-| smoke_drc | PASS | 3.9 |
-| smoke_lvs | PASS | 4.2 |
-| smoke_pnr | PASS | 17.9 |
-| smoke_rails | PASS | 1.4 |
+| dmg_sta_noclkdly | PASS | 0.2 |
+| dmg_sta_swapped_clk | PASS | 0.0 |
+| dmg_swap_clk_a_lvs | PASS | 0.1 |
+| dmg_swap_clk_a_sim | PASS | 4.2 |
+| dmg_vref_cap_shrunk | PASS | 0.5 |
+| kit_xor | PASS | 0.9 |
+| smoke_drc | PASS | 8.1 |
+| smoke_lvs | PASS | 37.0 |
+| smoke_pnr | PASS | 31.6 |
+| smoke_rails | PASS | 21.3 |
 | techlef_committed | PASS | 0.0 |

@@ -509,3 +509,25 @@ Open points for the lead:
 4. Finger modelling. The `explore` grid/cand tables model "2 fingers" as a single w=1.3 device; the rec runs
    use two parallel 0.65 devices. The MPC × MPI width grid (n=0, VIN 1.1 V, tt/ss_100C/ss_n40C) is in
    `build/sizing/explore/grid/`, and the clamp-finger candidates are in `build/sizing/explore/cand/`.
+
+## 7. nfet_01v8_lvt pull-down option (not in this release)
+
+Study: `ssd_and2_1` with its data devices MNA, MNB in nfet_01v8_lvt
+(`char/sizing/study/ssd_and2l_1.spice`; `tclsh char/sizing/issue3.tcl lvt lvthold`).
+Schematic level, n = 0, 1.8 V, 5 fF, 62.5 ps ramps, 10 ns cycle, every vector pair;
+"lowest input" = the lowest data-input high at which every vector still evaluates right.
+
+| pull-down (MNA, MNB, MNF) | tt_025C | ss_100C | ff_100C | ss_n40C | CLK->X at 1.05 V inputs, tt / ss_100C |
+|---|---|---|---|---|---|
+| nfet_01v8 0.65 (ssd_and2_1) | 0.80 V | 0.80 V | 0.85 V | fails | 572 / 574 ps |
+| lvt 0.65 (MNF nfet_01v8 0.65) | 0.75 V | 0.75 V | 0.70 V | fails | 499 / 502 ps |
+| lvt 0.50 (MNF nfet_01v8 0.50) | 0.75 V | 0.80 V | 0.75 V | fails | 535 / 566 ps |
+
+At n = 1 neither works at any corner (reports/n_sweep.md). The drawn lvt cell (W 0.65,
+DRC- and LVS-clean alone) failed the abutment array: Magic writes lvtn 0.18 around an
+lvt gate, which brings it 0.055 um from the top cell edge, so a copy flipped across
+the VGND rail leaves 0.11 um of lvtn spacing (lvtn.2 needs 0.38); the upper nFET band
+cannot move down (diffusion to the VPWR n-well 0.34). A gate that fits (W <= 0.515) buys
+0.05 V at tt and ff_100C and nothing at ss_100C. That is too little to ship a cell for:
+the lvt option waits for the next release (as the mission plans), with its own row
+position for the lvt stack.
