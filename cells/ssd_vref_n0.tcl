@@ -58,7 +58,7 @@ nw::li [list [lindex $pg 0] [lindex $pg 1] $xg [lindex $pg 1] $xg 0.9]
 set xb 3.20
 nw::pcont $xb 1.16 v h
 nw::li [list $xb 1.16 $xv 1.16 $xv [ymid MB0.d]]
-nw::supply_pin V_REF 7 signal
+nw::supply_pin V_REF 7 signal output
 nw::mcon $xv 1.40 v
 nw::via1 $xv 1.40
 set xu 4.40

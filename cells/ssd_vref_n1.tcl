@@ -51,7 +51,7 @@ nw::to_rail $xpv [ymid MB1.d] VPWR
 # diffusion); the lower one runs on to the trunk
 nw::paint poly $xl1 0.96 [expr {$xt+0.135}] 1.11
 nw::paint poly $xl1 4.33 $xr2 4.48
-set xv [nw::supply_pin V_REF 7 signal]
+set xv [nw::supply_pin V_REF 7 signal output]
 nw::pcont $xv 1.16 v v
 nw::li [list $xv 1.16 $xv 1.40]
 nw::mcon $xv 1.40 v

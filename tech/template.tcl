@@ -509,14 +509,15 @@ proc nw::pin {name dir x1 y1 x2 y2} {
     return $n
 }
 # V_REF / VPWRA: a met2 pin on met2 track column i, in the lower row, clear of
-# the rail bands.  Returns the x of the track.
-proc nw::supply_pin {name i use} {
+# the rail bands; dir input for a supply the cell takes, output for the V_REF
+# generators that make it.  Returns the x of the track.
+proc nw::supply_pin {name i use {dir input}} {
     variable labels
     set x [expr {[r m2_trk_x0] + $i*[r m2_trk_px]}]
     lassign [r supply_pin_y] y1 y2
     set h [expr {[r m2_w]/2.0}]
     paint metal2 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
-    lappend labels [list $name metal2 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 input $use]
+    lappend labels [list $name metal2 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 $dir $use]
     return $x
 }
 

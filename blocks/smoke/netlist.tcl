@@ -8,7 +8,8 @@
 #     i_<cell>_<pin> through a sky130_fd_sc_hd__buf_1;
 #   - CLK: block port CLK through one sky130_fd_sc_hd__clkbuf_1 to every cell;
 #   - V_REF and VPWRA (the extra supplies): straight to block ports of the
-#     same name (block pins for now);
+#     same name (block pins for now); a V_REF generator's V_REF output goes
+#     to a block output port of its own, o_<cell>_V_REF;
 #   - every output: a sky130_fd_sc_hd__buf_1 load driving block port
 #     o_<cell>_<pin>.
 # The cell list and the ports are cross-checked with verilog/<cell>.v.
@@ -88,7 +89,13 @@ foreach c $cells {
     foreach p $lpins {
         lassign $p n d u
         if {$n in $supplies} continue
-        if {$n in $extra_supplies} {
+        if {$n in $extra_supplies && $d eq "OUTPUT"} {
+            # a V_REF generator: its level leaves on a block pin of its own
+            # (never onto the V_REF net the clamp gates share)
+            set port o_${c}_$n
+            lappend ports $port; lappend pdecl "  output $port;"
+            lappend conns ".$n\($port\)"
+        } elseif {$n in $extra_supplies} {
             if {$n ni $used_extra} { lappend used_extra $n }
             lappend conns ".$n\($n\)"
         } elseif {$n eq "CLK"} {

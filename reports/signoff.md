@@ -134,55 +134,55 @@ the band the cell's schematic header states (the check enforces it).
 
 | cell | drc_magic | drc_klayout | lvs | lefchk | sim_tt_025C_1v80 | sim_ss_100C_1v80 | vref_dc |
 |---|---|---|---|---|---|---|---|
-| dom_and2_1 | 1.5 | 5.7 | 0.0 | 0.3 | 1.8 | 1.8 | - |
-| dom_fa_carry_1 | 1.2 | 6.1 | 0.0 | 0.4 | 8.4 | 8.5 | - |
-| dom_fa_sum_1 | 1.8 | 15.8 | 0.0 | 1.9 | 46.0 | 77.1 | - |
-| rjb_and2_1 | 1.4 | 10.9 | 0.0 | 0.4 | 3.5 | 3.6 | - |
-| rjb_fa_carry_1 | 1.3 | 5.9 | 0.0 | 0.4 | 19.3 | 19.4 | - |
-| rjb_fa_sum_1 | 1.2 | 4.1 | 0.0 | 0.3 | 75.1 | 88.7 | - |
-| ssd_and2_1 | 1.8 | 7.7 | 0.0 | 0.6 | 5.4 | 4.9 | - |
-| ssd_and2_2 | 1.3 | 10.7 | 0.0 | 0.3 | 5.3 | 5.4 | - |
-| ssd_and3_1 | 1.3 | 8.5 | 0.0 | 0.3 | 21.6 | 21.7 | - |
-| ssd_clkdly_1 | 1.1 | 3.3 | 0.0 | 0.3 | 0.3 | 0.3 | - |
-| ssd_fa_carry_1 | 1.3 | 5.6 | 0.0 | 0.3 | 23.1 | 22.8 | - |
-| ssd_fa_sum_1 | 1.4 | 5.0 | 0.0 | 0.3 | 98.7 | 116.9 | - |
-| ssd_inv_rs_1 | 1.4 | 8.2 | 0.0 | 0.3 | 0.5 | 0.5 | - |
-| ssd_or2_1 | 1.3 | 7.8 | 0.0 | 0.3 | 4.4 | 4.7 | - |
-| ssd_rcv_1 | 1.4 | 8.0 | 0.0 | 0.3 | 0.9 | 0.9 | - |
-| ssd_rcv_4 | 1.0 | 3.5 | 0.0 | 0.2 | 2.7 | 5.8 | - |
-| ssd_vref_n0 | 0.9 | 13.1 | 1.5 | 0.6 | - | - | 0.5 |
-| ssd_vref_n1 | 3.2 | 11.0 | 0.1 | 1.1 | - | - | 3.2 |
-| ssdv_and2_1 | 2.2 | 8.1 | 0.0 | 0.5 | 5.8 | 5.7 | - |
-| ssdv_and2_2 | 2.0 | 8.1 | 0.0 | 0.5 | 6.8 | 6.7 | - |
-| ssdv_and3_1 | 1.9 | 8.1 | 0.0 | 0.5 | 26.0 | 24.8 | - |
-| ssdv_fa_carry_1 | 1.3 | 5.6 | 0.0 | 0.3 | 23.5 | 23.0 | - |
-| ssdv_fa_sum_1 | 1.6 | 5.5 | 0.0 | 0.4 | 127.1 | 129.9 | - |
-| ssdv_inv_rs_1 | 1.7 | 8.1 | 0.0 | 0.4 | 0.6 | 0.6 | - |
-| ssdv_or2_1 | 1.9 | 7.7 | 0.0 | 0.4 | 5.9 | 5.7 | - |
+| dom_and2_1 | 1.4 | 6.4 | 0.0 | 0.4 | 1.8 | 1.8 | - |
+| dom_fa_carry_1 | 1.5 | 5.0 | 0.0 | 0.4 | 9.6 | 9.6 | - |
+| dom_fa_sum_1 | 1.5 | 5.3 | 0.0 | 0.4 | 49.1 | 49.1 | - |
+| rjb_and2_1 | 1.5 | 6.0 | 0.0 | 0.4 | 4.1 | 4.3 | - |
+| rjb_fa_carry_1 | 1.6 | 5.8 | 0.0 | 0.4 | 21.3 | 20.9 | - |
+| rjb_fa_sum_1 | 1.6 | 6.3 | 0.0 | 0.4 | 103.0 | 104.0 | - |
+| ssd_and2_1 | 1.6 | 6.2 | 0.0 | 0.4 | 5.0 | 5.0 | - |
+| ssd_and2_2 | 1.7 | 6.6 | 0.0 | 0.4 | 5.8 | 5.7 | - |
+| ssd_and3_1 | 1.4 | 6.5 | 0.0 | 0.3 | 23.8 | 23.8 | - |
+| ssd_clkdly_1 | 1.9 | 6.1 | 0.0 | 0.4 | 0.5 | 0.6 | - |
+| ssd_fa_carry_1 | 2.2 | 6.4 | 0.0 | 0.5 | 27.3 | 26.0 | - |
+| ssd_fa_sum_1 | 1.5 | 6.7 | 0.0 | 0.4 | 127.5 | 130.6 | - |
+| ssd_inv_rs_1 | 1.7 | 6.7 | 0.0 | 0.5 | 0.6 | 0.6 | - |
+| ssd_or2_1 | 1.4 | 6.9 | 0.0 | 0.3 | 4.4 | 4.4 | - |
+| ssd_rcv_1 | 1.4 | 6.7 | 0.0 | 0.4 | 0.9 | 0.9 | - |
+| ssd_rcv_4 | 1.5 | 6.8 | 0.0 | 0.3 | 1.2 | 1.2 | - |
+| ssd_vref_n0 | 1.3 | 6.6 | 0.0 | 0.4 | - | - | 0.7 |
+| ssd_vref_n1 | 1.4 | 6.5 | 0.0 | 0.3 | - | - | 0.6 |
+| ssdv_and2_1 | 1.3 | 7.0 | 0.0 | 0.3 | 4.2 | 4.2 | - |
+| ssdv_and2_2 | 1.4 | 7.3 | 0.0 | 0.3 | 5.6 | 5.7 | - |
+| ssdv_and3_1 | 1.4 | 7.9 | 0.0 | 0.3 | 21.8 | 21.5 | - |
+| ssdv_fa_carry_1 | 1.5 | 8.4 | 0.0 | 0.4 | 26.5 | 25.9 | - |
+| ssdv_fa_sum_1 | 1.8 | 10.1 | 0.0 | 0.4 | 134.4 | 133.4 | - |
+| ssdv_inv_rs_1 | 1.5 | 10.1 | 0.0 | 0.4 | 0.6 | 0.6 | - |
+| ssdv_or2_1 | 1.6 | 10.0 | 0.0 | 0.4 | 6.1 | 6.3 | - |
 
 ## Library checks and damaged copies
 
 | test | result | time (s) |
 |---|---|---|
-| abut_klayout | PASS | 29.9 |
-| abut_magic | PASS | 155.7 |
-| dmg_drc_spacing_klayout | PASS | 6.1 |
-| dmg_drc_spacing_magic | PASS | 2.1 |
-| dmg_inner_cut_sim | PASS | 2.4 |
-| dmg_keeper_cut_lvs | PASS | 0.0 |
+| abut_klayout | PASS | 55.3 |
+| abut_magic | PASS | 220.9 |
+| dmg_drc_spacing_klayout | PASS | 7.6 |
+| dmg_drc_spacing_magic | PASS | 2.7 |
+| dmg_inner_cut_sim | PASS | 3.0 |
+| dmg_keeper_cut_lvs | PASS | 0.1 |
 | dmg_kit_copy | PASS | 0.7 |
-| dmg_lef_pin_moved | PASS | 0.5 |
-| dmg_lib_bad_attr | PASS | 0.0 |
-| dmg_lib_halved | PASS | 0.9 |
+| dmg_lef_pin_moved | PASS | 0.7 |
+| dmg_lib_bad_attr | PASS | 0.1 |
+| dmg_lib_halved | PASS | 1.6 |
 | dmg_lvs_contact | PASS | 0.0 |
 | dmg_sta_noclkdly | PASS | 0.2 |
-| dmg_sta_swapped_clk | PASS | 0.0 |
-| dmg_swap_clk_a_lvs | PASS | 0.1 |
-| dmg_swap_clk_a_sim | PASS | 4.2 |
-| dmg_vref_cap_shrunk | PASS | 0.5 |
-| kit_xor | PASS | 0.9 |
-| smoke_drc | PASS | 8.1 |
-| smoke_lvs | PASS | 37.0 |
-| smoke_pnr | PASS | 31.6 |
-| smoke_rails | PASS | 21.3 |
+| dmg_sta_swapped_clk | PASS | 0.2 |
+| dmg_swap_clk_a_lvs | PASS | 0.0 |
+| dmg_swap_clk_a_sim | PASS | 7.4 |
+| dmg_vref_cap_shrunk | PASS | 1.2 |
+| kit_xor | PASS | 1.2 |
+| smoke_drc | PASS | 16.5 |
+| smoke_lvs | PASS | 59.1 |
+| smoke_pnr | PASS | 52.7 |
+| smoke_rails | PASS | 36.9 |
 | techlef_committed | PASS | 0.0 |
