@@ -55,7 +55,7 @@ $(B)/.tools-ok: scripts/check_tools.sh
 views: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
 
 # --- one cell's views ---------------------------------------------------------
-$(B)/mag/%.mag: cells/%.tcl $(B)/sch/%.spice tech/template.tcl cells/build.tcl checks/lib.tcl | setup
+$(B)/mag/%.mag: cells/%.tcl $(wildcard cells/parts/*.tcl) $(B)/sch/%.spice tech/template.tcl cells/build.tcl checks/lib.tcl | setup
 	@CELL=$* NW_SCHEM=$(B)/sch/$*.spice $(MAGIC) cells/build.tcl > $(B)/log/$*.build.log 2>&1 \
 	  || { grep -h newswing $(B)/log/$*.build.log >&2; rm -f $@; exit 1; }
 	@test -f $(B)/gds/$*.gds -a -f $(B)/lef/$*.lef || { echo "newswing: building $* wrote no views (see $(B)/log/$*.build.log)" >&2; rm -f $@; exit 1; }

@@ -124,25 +124,9 @@ nw::pcont $pk $ypkg v v
 nw::li [list $pk $ypkg $xx1 $ypkg $xx1 $yx]
 nw::paint locali 1.465 3.61 [expr {$xx1+0.085}] 3.995
 
-# YN on met1: MNL1 drain to MPI drain
-set xy1 [nw::tx_of MNL1.d]
-lassign [nw::T MNL1.d] - y1a y1b
-set yy1 [expr {($y1a+$y1b)/2.0}]
-set xy2 [nw::tx_of MPI.d]
-nw::mcon $xy1 $yy1 h
-nw::mcon $xy2 3.27 v
-nw::m1 [list $xy1 $yy1 $xy2 $yy1 $xy2 3.27]
-
-# V_REF: met2 pin on track 3, met2 up to the MNL1 gate pad (jogged left)
-lassign [nw::T MNL1.g] xl
-set pl [expr {$xl-0.21}]
-set ypl 4.28
-nw::poly [list $xl 4.45 $xl $ypl $pl $ypl]
-nw::pcont $pl $ypl v h
-set xr [nw::supply_pin V_REF 3 signal]
-nw::m2 [list $xr 1.0 $xr $ypl $pl $ypl]
-nw::via1 $pl $ypl h
-nw::mcon $pl $ypl v
+# YN and V_REF (met2 pin on track 3): cells/parts/rjb_fa_clamp.tcl
+set vref_track 3
+source [file join [file dirname [info script]] parts rjb_fa_clamp.tcl]
 
 # --- pins --------------------------------------------------------------------
 nw::pin CLK input  0.145 1.075 [expr {$pck+0.085}] 1.275

@@ -29,62 +29,11 @@
 nw::cell_begin ssd_fa_carry_1 17 island
 
 # ---- lower row --------------------------------------------------------------
-# island XC: tap, XC-MPC-CON (W 1.0), then MPK (W 0.42, bottom-aligned) in
-# the narrower part of the same diffusion
-set yp 0.815
-set ypt [expr {$yp + [nw::devp MPC w]}]
-lassign [nw::island 1.46 0.635 3.455 [expr {$ypt+0.18}] left 0.41] xt t1 t2 xb
-nw::stack $xb $yp {XC MPC CON} -endext {0.015 -0.02}
-nw::ssdfa_step MPC.d $yp {MPK XC}
-set xcl [nw::tx_of MPC.s]
-set xcr [nw::tx_of MPK.s]
-set xcon [nw::tx_of MPC.d]
-# XC: clamp column (from the upper row), tap and both island sources on li1
-# at y 0.5
-set yx 0.5
+# islands XC, YC and MNI: as ssd_fa_sum_1 (cells/parts/ssd_fa_lower.tcl);
+# the XC line starts at the clamp's column x 0.72 (clamp in the upper row)
 set xxc 0.72
-nw::li [list $xxc $yx $xcr $yx]
-foreach x [list $xt $xcl $xcr] { nw::li [list $x $yx $x 0.95] }
-# MPC (CLK) pad on top, jogged left of the CON column; MPK (CO) pad on top of
-# the narrow part, jogged right to keep pc_pdiff from the wide part
-set xck 2.3
-set pc [nw::gate MPC t 0 [expr {$xck - [lindex [nw::T MPC.g] 0]}]]
-set pk [nw::gate MPK t 0 0.17]
-
-# island YC: CO-MPI-YC + tap on the right, as high as MPI (W 1.0)
-set yi 0.815
-set yit [expr {$yi + [nw::devp MPI w]}]
-lassign [nw::island 4.725 0.635 6.235 [expr {$yit+0.18}] right 0.41] xt2 s1 s2 xs
-nw::stack [expr {$xs-0.735}] $yi {CO MPI YC} -endext {0 0.015}
-set xmo [nw::tx_of MPI.d]
-set xys [nw::tx_of MPI.s]
-nw::paint locali [expr {$xys-0.085}] $s1 [expr {$xt2+0.085}] $s2
-set pp [nw::gate MPI t]
-
-# MNI in the hd nFET band at the right edge: CO-MNI-VGND, gate pad on top
-nw::stack 6.575 0.235 {CO MNI VGND}
-set xmi [nw::tx_of MNI.d]
-set xmg [nw::tx_of MNI.s]
-lassign [nw::T MNI.d] - mi1 mi2
-nw::to_rail $xmg [expr {($mi1+$mi2)/2.0}] VGND
-set pi [nw::gate MNI t]
-
-# CO: MPK pad -> MPI drain (y of the pad); MPI drain column down to y 0.45
-# and along to the MNI drain
-set yco [lindex $pk 1]
-nw::li [list [lindex $pk 0] $yco $xmo $yco]
-set ysl 0.45
-nw::li [list $xmo $yco $xmo $ysl $xmi $ysl]
-
-# CON on met1 at y 2.215: island CON column -> MPI pad -> MNI pad
-set ypm 2.215
-set ycn 2.64
-nw::li [list $xcon 1.0 $xcon $ycn]
-nw::mcon $xcon $ypm
-nw::mcon [lindex $pp 0] $ypm
-nw::li [list [lindex $pi 0] [lindex $pi 1] [lindex $pi 0] $ypm]
-nw::mcon [lindex $pi 0] $ypm
-nw::m1 [list $xcon $ypm [lindex $pi 0] $ypm]
+set pre CON; set out CO; set xcstart $xxc
+source [file join [file dirname [info script]] parts ssd_fa_lower.tcl]
 
 # ---- upper row --------------------------------------------------------------
 # clamp MNL2, two fingers: VPWR-MNL2A-XC-MNL2B-VPWR; VPWR on met1 at y 4.88
@@ -169,7 +118,7 @@ foreach p [list $pr2 $pr1] {
 # CLK column: MPC pad straight up to the MNF pad
 nw::li [list $xck [lindex $pc 1] $xck [lindex $pf 1]]
 # CON: strip contact down to y 2.64 and over to the island CON column
-nw::li [list $xcu 4.8 $xcu $ycn $xcon $ycn]
+nw::li [list $xcu 4.8 $xcu $ycn $xpre $ycn]
 
 # ---- pins -------------------------------------------------------------------
 nw::pin A   input  [expr {$xap-0.085}] 3.415 [expr {$xap+0.085}] 3.745

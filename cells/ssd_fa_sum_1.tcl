@@ -35,59 +35,9 @@ nw::mcon $xv 0.64 v
 nw::m1 [list $xv 0.64 $xv 2.72]
 set pr2 [nw::gate MNL2 t 0.02]
 
-# island XC: tap, XC-MPC-PRE (W 1.0), then MPK (W 0.42, bottom-aligned) in
-# the narrower part of the same diffusion
-set yp 0.815
-set ypt [expr {$yp + [nw::devp MPC w]}]
-lassign [nw::island 1.46 0.635 3.455 [expr {$ypt+0.18}] left 0.41] xt t1 t2 xb
-nw::stack $xb $yp {XC MPC PRE} -endext {0.015 -0.02}
-nw::ssdfa_step MPC.d $yp {MPK XC}
-set xcl [nw::tx_of MPC.s]
-set xcr [nw::tx_of MPK.s]
-set xpre [nw::tx_of MPC.d]
-# XC: clamp source, tap and both island sources on li1 at y 0.5
-set yx 0.5
-nw::li [list [nw::tx_of MNL2.s] $yx $xcr $yx]
-foreach x [list $xt $xcl $xcr] { nw::li [list $x $yx $x 0.95] }
-# MPC (CLK) pad on top, jogged left of the PRE column; MPK (S) pad on top of
-# the narrow part, jogged right to keep pc_pdiff from the wide part
-set xck 2.3
-set pc [nw::gate MPC t 0 [expr {$xck - [lindex [nw::T MPC.g] 0]}]]
-set pk [nw::gate MPK t 0 0.17]
-
-# island YC: S-MPI-YC + tap on the right, as high as MPI (W 1.0)
-set yi 0.815
-set yit [expr {$yi + [nw::devp MPI w]}]
-lassign [nw::island 4.725 0.635 6.235 [expr {$yit+0.18}] right 0.41] xt2 s1 s2 xs
-nw::stack [expr {$xs-0.735}] $yi {S MPI YC} -endext {0 0.015}
-set xms [nw::tx_of MPI.d]
-set xys [nw::tx_of MPI.s]
-nw::paint locali [expr {$xys-0.085}] $s1 [expr {$xt2+0.085}] $s2
-set pp [nw::gate MPI t]
-
-# MNI in the hd nFET band at the right edge: S-MNI-VGND, gate pad on top
-nw::stack 6.575 0.235 {S MNI VGND}
-set xmi [nw::tx_of MNI.d]
-set xmg [nw::tx_of MNI.s]
-lassign [nw::T MNI.d] - mi1 mi2
-nw::to_rail $xmg [expr {($mi1+$mi2)/2.0}] VGND
-set pi [nw::gate MNI t]
-
-# S: MPK pad -> MPI drain (y of the pad); MPI drain column down to y 0.45
-# and along to the MNI drain
-set ys [lindex $pk 1]
-nw::li [list [lindex $pk 0] $ys $xms $ys]
-set ysl 0.45
-nw::li [list $xms $ys $xms $ysl $xmi $ysl]
-
-# PRE on met1 at y 2.215: island PRE column -> MPI pad -> MNI pad
-set ypm 2.215
-nw::li [list $xpre 1.0 $xpre 2.64]
-nw::mcon $xpre $ypm
-nw::mcon [lindex $pp 0] $ypm
-nw::li [list [lindex $pi 0] [lindex $pi 1] [lindex $pi 0] $ypm]
-nw::mcon [lindex $pi 0] $ypm
-nw::m1 [list $xpre $ypm [lindex $pi 0] $ypm]
+# islands XC, YC and MNI: as ssd_fa_carry_1 (cells/parts/ssd_fa_lower.tcl)
+set pre PRE; set out S; set xcstart [nw::tx_of MNL2.s]
+source [file join [file dirname [info script]] parts ssd_fa_lower.tcl]
 
 # ---- upper row --------------------------------------------------------------
 # foot: VGND-MNF-NF, CLK pad below jogged onto the CLK column

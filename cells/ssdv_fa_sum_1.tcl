@@ -110,32 +110,8 @@ nw::paint metal1 [expr {$xr-0.13}] 1.71 [expr {$xvr+0.145}] 2.22
 # keeper MPK above MPC, 0.14 right of it (its hvtp keeps the hvtp spacing
 # 0.38 from the cell side, where the hd neighbours bring theirs); S contact
 # above it
-nw::stack 0.28 2.955 {XC MPK PRE} -ncont 1
-lassign [nw::T MPK.g] xk
-set xkx [nw::tx_of MPK.s]; set xkp [nw::tx_of MPK.d]
-nw::poly [list $xk 3.40 $xk 3.70]
-nw::pcont $xk 3.70 v v
-# XC and PRE cross the rail on li1 (XC jogs right above the PRE lane)
-nw::li [list $xxc 2.40 $xxc 2.95 $xkx 2.95 $xkx 3.10]
-nw::li [list $xpc 2.40 $xpc 2.55 $xkp 2.55 $xkp 3.10]
-
-# output inverter
-nw::stack 1.27 2.955 {S MPI YC} -ncont 2
-nw::stack 1.27 4.555 {S MNI VGND} -ncont 1
-nw::gate_link MPI MNI
-lassign [nw::T MNI.s] xgi gi1 gi2
-nw::to_rail $xgi [expr {($gi1+$gi2)/2.0}] VGND
-lassign [nw::T MPI.g] xi
-set pp [expr {$xi+0.125}]
-set ypg 2.635
-nw::poly [list $xi 2.85 $xi $ypg $pp $ypg]
-nw::pcont $pp $ypg v v
-nw::li [list $xkp 2.55 $pp 2.55]
-
-# S: MPI/MNI drains, MPK's gate
-set xs [nw::tx_of MPI.d]
-nw::li [list $xs 3.70 $xs 4.75]
-nw::li [list $xk 3.70 $xs 3.70]
+set pre PRE; set out S
+source [file join [file dirname [info script]] parts ssdv_fa_upper.tcl]
 
 # clamps
 nw::stack 2.26 4.555 {XC MNL2 VPWR MNL1A YC MNL1B VPWR} -ncont 1
