@@ -98,6 +98,13 @@ proc f_fa {v} {
     return [dict create S [expr {$a^$b^$c}] CO [expr {($a&&$b)||($c&&($a||$b))}]]
 }
 
+# PWL source text from {t v ...} with t in ns
+proc pwl_ns {pts} {
+    set xs {}
+    foreach {t v} $pts { lappend xs [format %.4fn $t] $v }
+    return "PWL([join $xs { }])"
+}
+
 # ---- one bench deck -------------------------------------------------------------
 # spec: dict with name, ins (data input nets, MSB first), outs {net level ...}
 # (level = full | rs), domino 0/1, f (function proc), netlist (text of the
@@ -172,9 +179,9 @@ proc bench {corner spec} {
     foreach {o lv} [dict get $spec outs] { puts $fh "Cl_$o [string tolower $o] 0 ${CL}f" }
     foreach i $ins {
         set pts [dict get $pw $i]
-        puts $fh "V$i [string tolower $i] 0 PWL([join $pts { }])" ;# times in ns, see .option below
+        puts $fh "V$i [string tolower $i] 0 [pwl_ns $pts]"
     }
-    if {$domino} { puts $fh "Vclk clk 0 PWL([join $clk { }])" }
+    if {$domino} { puts $fh "Vclk clk 0 [pwl_ns $clk]" }
     puts $fh ".tran 20p [format %.6g $tstop]n\n.control\nrun"
     # energy: supplies, clock, data sources, over [t0, tstop]
     set from [format %.6g [expr {$t0 - 0.5}]]n
@@ -209,28 +216,17 @@ proc bench {corner spec} {
     }
     puts $fh ".endc\n.end"
     close $fh
-    # PWL times above are in ns: scale them
-    set txt [slurp $f]
-    set out {}
-    foreach line [split $txt \n] {
-        if {[regexp {^(V\S+ \S+ 0 )PWL\((.*)\)$} $line -> head body]} {
-            set xs {}
-            foreach {t v} $body { lappend xs [format %.4fn $t] $v }
-            set line "${head}PWL([join $xs { }])"
-        }
-        lappend out $line
-    }
-    set fh [open $f w]; puts -nonewline $fh [join $out \n]; close $fh
     return [list $f $spec $samples $ev $vdd]
 }
 
+# a measured value from an ngspice log, "" if it failed
+proc val {log n} {
+    if {[regexp -nocase "\\m$n\\s*=\\s*(\\S+)" $log -> v] && [string is double -strict $v]} { return $v }
+    return ""
+}
 proc results {job} {
     lassign $job f spec samples ev vdd
     set log [slurp $f.log]
-    proc val {log n} {
-        if {[regexp -nocase "\\m$n\\s*=\\s*(\\S+)" $log -> v] && [string is double -strict $v]} { return $v }
-        return ""
-    }
     set r [dict create ok 1]
     set evpwr [val $log q_vpwr]; set evref [val $log q_vref]
     if {$evpwr eq ""} { sim::die "vs_hd: no energy measured in $f.log" 1 }

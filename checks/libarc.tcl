@@ -65,7 +65,7 @@ if {$func eq ""} { sim::die "libarc: output $out of $cell has no function" 2 }
 proc fval {func asg} {
     set e $func
     foreach {p v} $asg { regsub -all "\\m$p\\M" $e $v e }
-    set e [string map {! ! & && | || * && + || ' ""} $e]
+    set e [string map {& && | || * && + || ' ""} $e]
     return [expr "$e ? 1 : 0"]
 }
 # direction of the output on this table, and of the related pin

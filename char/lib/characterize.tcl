@@ -765,7 +765,6 @@ proc ch::lib_cell {info r vdd} {
         append L "    }\n"
     }
     if {$kind eq "vref"} { return "$L  \}\n" }
-    set d [dict get $info drive]
     set pwr [expr {"VPWRA" in [dict get $info pg] && "VPWR" ni [dict get $info pg] ? "VPWRA" : "VPWR"}]
     set lv [dict get $info level]
     # inputs
