@@ -22,14 +22,51 @@ export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 export OMP_WAIT_POLICY := PASSIVE
 export NW_ROOT  := $(CURDIR)
-export NW_BUILD := $(CURDIR)/build
-B          := build
+# the build tree; B=<dir> gives a separate one (e.g. to run two builds at once)
+B          ?= build
+export NW_BUILD := $(abspath $(B))
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # every cell is cells/<cell>.tcl (build.tcl is the driver)
 CELLS   := $(sort $(filter-out build,$(basename $(notdir $(wildcard cells/*.tcl)))))
+# the sequential and power-gating cells ("* @pg <kind>" in their schematic)
+# are simulated by checks/simseq.tcl instead of checks/sim.tcl and have no
+# Liberty yet; LIB_CELLS are the cells the characterizer handles
+PG_CELLS  := $(foreach c,$(CELLS),$(if $(shell grep -ls '^\*\s*@pg' schematics/$(c).spice 2>/dev/null),$(c)))
+LIB_CELLS := $(filter-out $(PG_CELLS),$(CELLS))
 CORNERS := tt_025C_1v80 ss_100C_1v80
+# every corner the kit models that the library is signed off at: tt, ss, ff,
+# sf, fs x -40 / 25 / 125 C at 1.80 V, the sign-off ss 100 C, and ss 125 C at
+# 1.62 V (low-supply stress).  make test: CORNERS for every cell, and
+# TEST_CORNERS for TEST_CELLS (an AND2, a full-adder half pair, the
+# receivers, the inverter of each family that has one) and the domino
+# chain; make corners: all of them (reports/corners.md).
+ALL_CORNERS  := $(foreach p,tt ss ff sf fs,$(foreach t,n40C 025C 125C,$(p)_$(t)_1v80)) ss_100C_1v80 ss_125C_1v62
+TEST_CORNERS := ss_n40C_1v80 fs_n40C_1v80 sf_n40C_1v80 ff_125C_1v80
+TEST_CELLS   := ssd_and2_1 ssd_fa_sum_1 ssd_fa_carry_1 ssd_rcv_1 ssd_rcv_4 ssd_inv_rs_1 ssdv_inv_rs_1
+ifneq ($(filter command line environment,$(origin CORNERS) $(origin ALL_CORNERS) $(origin TEST_CORNERS)),)
+$(error the corner lists are fixed (CORNERS, ALL_CORNERS, TEST_CORNERS); one corner is CORNER=<corner> with make sim, levels, chain or corners)
+endif
+# CORNER=<corner>: the one corner of `make sim`, `make levels`, `make chain`
+# and `make corners`; a name the kit does not model, or another goal, is refused
+CORNER_GOALS := sim levels chain corners
+ifdef CORNER
+CORNER_ERR := $(shell echo 'source checks/simlib.tcl; sim::corner {$(CORNER)}' | PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh 2>&1)
+ifneq ($(CORNER_ERR),)
+$(error $(CORNER_ERR))
+endif
+ifneq ($(words $(CORNER)),1)
+$(error CORNER= takes one corner name)
+endif
+ifeq ($(MAKELEVEL),0)
+ifneq ($(or $(if $(MAKECMDGOALS),,all),$(filter-out $(CORNER_GOALS),$(MAKECMDGOALS))),)
+$(error CORNER= is used only by make $(CORNER_GOALS), not by make $(or $(filter-out $(CORNER_GOALS),$(MAKECMDGOALS)),all))
+endif
+endif
+endif
 REC     := scripts/record.sh
+# what every ngspice bench runs on
+SIMLIB  := checks/simlib.tcl checks/ngspice.sh
 
 ifdef CELL
 ifeq ($(filter $(CELL),$(CELLS)),)
@@ -37,7 +74,7 @@ $(error no cell "$(CELL)": the cells are $(CELLS))
 endif
 endif
 
-.PHONY: all setup cell drc lvs sim lefchk abut smoke views lefs libs corners datasheets test tests clean reports
+.PHONY: all setup cell drc lvs sim lefchk tmplchk abut views lefs libs corners levels chain datasheets test tests clean reports
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -55,7 +92,7 @@ $(B)/.tools-ok: scripts/check_tools.sh
 views: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
 
 # --- one cell's views ---------------------------------------------------------
-$(B)/mag/%.mag: cells/%.tcl $(wildcard cells/parts/*.tcl) $(B)/sch/%.spice tech/template.tcl cells/build.tcl checks/lib.tcl | setup
+$(B)/mag/%.mag: cells/%.tcl $(wildcard cells/parts/*.tcl) $(B)/sch/%.spice tech/template.tcl tech/domino.tcl cells/build.tcl checks/lib.tcl | setup
 	@CELL=$* NW_SCHEM=$(B)/sch/$*.spice $(MAGIC) cells/build.tcl > $(B)/log/$*.build.log 2>&1 \
 	  || { grep -h newswing $(B)/log/$*.build.log >&2; rm -f $@; exit 1; }
 	@test -f $(B)/gds/$*.gds -a -f $(B)/lef/$*.lef || { echo "newswing: building $* wrote no views (see $(B)/log/$*.build.log)" >&2; rm -f $@; exit 1; }
@@ -91,20 +128,25 @@ lef/%.lef: $(B)/lef/%.lef
 # one results file per cell and corner (build/char/<corner>/<cell>.res.tcl),
 # merged into build/lib/newswing__<corner>.lib; lib/ holds the committed copy
 LIBNAME      := newswing
-MORE_CORNERS := ff_n40C_1v80 tt_n40C_1v80 tt_125C_1v80 ss_n40C_1v80 ss_125C_1v80
-CHAR_SRC     := char/lib/characterize.tcl checks/simlib.tcl
+MORE_CORNERS := $(filter-out $(CORNERS),$(ALL_CORNERS))
+CHAR_SRC     := char/lib/characterize.tcl $(SIMLIB)
 define CHARRULE
 $(B)/char/$(1)/%.res.tcl: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v $(B)/lef/%.lef $(CHAR_SRC) $(MODELS)
 	@mkdir -p $(B)/char/$(1) && tclsh char/lib/characterize.tcl -jobs 1 -cell $(1) $$@ $$* > $(B)/log/$$*.char.$(1).log 2>&1 \
 	  || { tail -n 3 $(B)/log/$$*.char.$(1).log >&2; echo "newswing: characterizing $$* at $(1) failed" >&2; rm -f $$@; exit 1; }
-$(B)/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(CELLS),$(B)/char/$(1)/$(c).res.tcl)
+$(B)/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(LIB_CELLS),$(B)/char/$(1)/$(c).res.tcl)
 	@tclsh char/lib/characterize.tcl -merge $(1) $$@ $$^ > /dev/null
 endef
 $(foreach k,$(CORNERS) $(MORE_CORNERS),$(eval $(call CHARRULE,$(k))))
+# an input whose level its driver states ("* @driver PIN CELL OUT" in the
+# schematic; ssdv_ cells take the ssd_ schematic's): the characterization
+# also reads the driver's schematic
+drivers_of = $(shell sed -n 's/^\*[[:space:]]*@driver[[:space:]]\+[^[:space:]]\+[[:space:]]\+\([^[:space:]]\+\).*/\1/p' $(firstword $(wildcard schematics/$(1).spice schematics/$(patsubst ssdv_%,ssd_%,$(1)).spice)) /dev/null)
+$(foreach c,$(CELLS),$(eval DRV_$(c) := $(call drivers_of,$(c))))
+$(foreach k,$(CORNERS) $(MORE_CORNERS),$(foreach c,$(CELLS),$(if $(DRV_$(c)),$(eval $(B)/char/$(k)/$(c).res.tcl: $(DRV_$(c):%=$(B)/sch/%.spice)))))
 lib/%.lib: $(B)/lib/%.lib
 	@mkdir -p lib && cp $< $@ && echo "wrote $@"
 libs:    $(foreach k,$(CORNERS),lib/$(LIBNAME)__$(k).lib)
-corners: $(foreach k,$(MORE_CORNERS),lib/$(LIBNAME)__$(k).lib)
 
 # --- checks: one result file per check and cell (build/tests/<id>.res) --------
 T := $(B)/tests
@@ -116,36 +158,84 @@ $(T)/lvs.%.res: $(B)/ext/%.lvs.spice $(B)/sch/%.spice checks/lvs.sh
 	@$(REC) lvs.$* checks/run.sh lvs $*
 $(T)/lefchk.%.res: $(B)/mag/%.mag checks/lefchk.tcl checks/pinshape.py
 	@$(REC) lefchk.$* checks/run.sh lefchk $*
+# template rules (abutment with any hd cell, PDN rail bands) on the cell's GDS
+$(T)/tmplchk.%.res: $(B)/mag/%.mag checks/tmplchk.tcl checks/tmplgeo.py tech/template.tcl
+	@$(REC) tmplchk.$* tclsh checks/tmplchk.tcl $*
 $(T)/lef_committed.%.res: $(B)/lef/%.lef
 	@$(REC) lef_committed.$* checks/run.sh lef_committed $*
 define SIMRULE
-$(T)/sim_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl checks/simlib.tcl $(MODELS)
+$(T)/sim_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl $(SIMLIB) $(MODELS) $(B)/levels/$(1).tcl
 	@$(REC) sim_$(1).$$* checks/run.sh sim $$* $(1)
 endef
-$(foreach c,$(CORNERS),$(eval $(call SIMRULE,$(c))))
+$(foreach c,$(ALL_CORNERS),$(eval $(call SIMRULE,$(c))))
 
 # one arc of each cell re-simulated independently against the regenerated
 # Liberty (which lib_committed.<corner> requires to equal the committed one)
 define ARCRULE
-$(T)/libarc_$(1).%.res: $(B)/lib/$(LIBNAME)__$(1).lib $(B)/ext/%.pex.spice checks/libarc.tcl char/lib/libparse.tcl checks/simlib.tcl $(MODELS)
+$(T)/libarc_$(1).%.res: $(B)/lib/$(LIBNAME)__$(1).lib $(B)/ext/%.pex.spice checks/libarc.tcl char/lib/libparse.tcl $(SIMLIB) $(MODELS)
 	@$$(REC) libarc_$(1).$$* tclsh checks/libarc.tcl $$* $(1) $(B)/lib/$(LIBNAME)__$(1).lib
 endef
 $(foreach c,$(CORNERS),$(eval $(call ARCRULE,$(c))))
+# OpenSTA's report_power against the simulated energy, three activity
+# patterns (checks/libpower.tcl, within 10 %)
+define POWERRULE
+$(T)/libpower_$(1).%.res: $(B)/lib/$(LIBNAME)__$(1).lib $(B)/ext/%.pex.spice checks/libpower.tcl char/lib/libparse.tcl $(SIMLIB) $(MODELS)
+	@$$(REC) libpower_$(1).$$* tclsh checks/libpower.tcl $$* $(1) $(B)/lib/$(LIBNAME)__$(1).lib
+endef
+$(foreach c,$(CORNERS),$(eval $(call POWERRULE,$(c))))
 
 # cells without logic (the V_REF generators, "@vref" in their schematic) get
 # a DC test instead of the logic simulation
 VREF_CELLS := $(foreach c,$(CELLS),$(if $(shell grep -ls '^\*\s*@vref' schematics/$(c).spice 2>/dev/null),$(c)))
-$(T)/vref_dc.%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice checks/vref.tcl checks/simlib.tcl $(MODELS)
+$(T)/vref_dc.%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice checks/vref.tcl $(SIMLIB) $(MODELS)
 	@$(REC) vref_dc.$* checks/run.sh vref_dc $*
-CELL_CHECKS = drc_magic drc_klayout lvs lefchk lef_committed $(foreach c,$(CORNERS),libarc_$(c))
-SIM_CHECKS  = $(if $(filter $(1),$(VREF_CELLS)),vref_dc,$(foreach c,$(CORNERS),sim_$(c)))
-cell_res = $(foreach k,$(CELL_CHECKS) $(call SIM_CHECKS,$(1)),$(T)/$(k).$(1).res)
+# the sequential and power-gating cells (PG_CELLS): sequence, sleep cycle,
+# header on-resistance / leakage (checks/simseq.tcl)
+define SIMSEQRULE
+$(T)/simseq_$(1).%.res: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/simseq.tcl $(SIMLIB) $(MODELS)
+	@$$(REC) simseq_$(1).$$* tclsh checks/simseq.tcl $$* $(1)
+endef
+$(foreach c,$(ALL_CORNERS),$(eval $(call SIMSEQRULE,$(c))))
 
-# abutment array of every cell
-$(T)/abut_magic.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/abut.tcl
-	@$(REC) abut_magic env CELLS="$(CELLS)" $(MAGIC) checks/abut.tcl
-$(T)/abut_klayout.res: $(T)/abut_magic.res
-	@$(REC) abut_klayout checks/drc_klayout.sh $(B)/drc/abut.gds abut $(B)/drc/abut.klayout.lyrdb
+# the reduced-swing levels of a corner (checks/levels.tcl): the switching
+# points of every reduced-swing input (cells with a V_REF pin), merged into
+# build/levels/<corner>.tcl, which the logic simulations read
+LEVEL_CELLS := $(filter-out $(VREF_CELLS),$(foreach c,$(CELLS),$(if $(shell grep -ls 'V_REF' verilog/$(c).v 2>/dev/null),$(c))))
+define LEVELRULE
+$(B)/levels/$(1)/%.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/levels.tcl $(SIMLIB) $(MODELS)
+	@mkdir -p $$(@D) && tclsh checks/levels.tcl trip $$* $(1) > $(B)/log/$$*.levels.$(1).log 2>&1 \
+	  || { tail -n 2 $(B)/log/$$*.levels.$(1).log >&2; exit 1; }
+$(B)/levels/$(1).tcl: $(foreach c,$(LEVEL_CELLS),$(B)/levels/$(1)/$(c).txt) checks/levels.tcl
+	@tclsh checks/levels.tcl merge $(1) $(foreach c,$(LEVEL_CELLS),$(B)/levels/$(1)/$(c).txt)
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call LEVELRULE,$(k))))
+
+# the domino chain AND2 -> AND2 -> receiver of each family (checks/chain.tcl)
+define CHAINRULE
+$(T)/chain.$(1).res: $(foreach c,ssd_and2_1 ssdv_and2_1 rjb_and2_1 ssd_rcv_1,$(B)/ext/$(c).pex.spice) checks/chain.tcl $(SIMLIB) $(MODELS) $(B)/levels/$(1).tcl
+	@$(REC) chain.$(1) tclsh checks/chain.tcl $(1)
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call CHAINRULE,$(k))))
+# in make test: the chain at CORNERS and TEST_CORNERS, TEST_CELLS at TEST_CORNERS
+CORNER_TESTS := $(foreach k,$(TEST_CORNERS),$(foreach c,$(TEST_CELLS),sim_$(k).$(c))) \
+                $(foreach k,$(CORNERS) $(TEST_CORNERS),chain.$(k))
+CELL_CHECKS = drc_magic drc_klayout tmplchk lvs lefchk lef_committed $(foreach c,$(CORNERS),libarc_$(c) libpower_$(c))
+SIM_CHECKS  = $(if $(filter $(1),$(VREF_CELLS)),vref_dc,$(if $(filter $(1),$(PG_CELLS)),$(foreach c,$(CORNERS),simseq_$(c)),$(foreach c,$(CORNERS),sim_$(c))))
+# (no Liberty checks for the PG_CELLS until their Liberty exists)
+cell_res = $(foreach k,$(if $(filter $(1),$(PG_CELLS)),$(filter-out libarc_% libpower_%,$(CELL_CHECKS)),$(CELL_CHECKS)) $(call SIM_CHECKS,$(1)),$(T)/$(k).$(1).res)
+
+# abutment array of every cell, in parts that run in parallel
+# (checks/abut.tcl): every cell against every cell (pairs), against hd logic
+# neighbours (hd), stacked across the VGND rails (vert); both decks per part
+ABUT_PAIRS := 3
+ABUT_HD    := 2
+ABUT_PARTS := $(foreach k,$(shell seq 0 $$(($(ABUT_PAIRS)-1))),pairs$(k)) $(foreach k,$(shell seq 0 $$(($(ABUT_HD)-1))),hd$(k)) vert
+abut_spec = $(if $(filter vert,$(1)),vert,$(if $(filter pairs%,$(1)),pairs $(patsubst pairs%,%,$(1)) $(ABUT_PAIRS),hd $(patsubst hd%,%,$(1)) $(ABUT_HD)))
+$(T)/abut_magic.%.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/abut.tcl checks/lib.tcl
+	@$(REC) abut_magic.$* env CELLS="$(CELLS)" ABUT_PART="$(call abut_spec,$*)" $(MAGIC) checks/abut.tcl
+$(T)/abut_klayout.%.res: $(T)/abut_magic.%.res checks/drc_klayout.sh
+	@$(REC) abut_klayout.$* checks/drc_klayout.sh $(B)/drc/abut_$*.gds abut_$* $(B)/drc/abut_$*.klayout.lyrdb
+ABUT_TESTS := $(foreach p,$(ABUT_PARTS),abut_magic.$(p) abut_klayout.$(p))
 $(T)/techlef_committed.res: scripts/techlef.tcl tech/template.tcl
 	@$(REC) techlef_committed bash -c 'tclsh scripts/techlef.tcl $(B)/newswing.tlef && diff -u lef/newswing.tlef $(B)/newswing.tlef'
 
@@ -153,7 +243,7 @@ $(T)/techlef_committed.res: scripts/techlef.tcl tech/template.tcl
 $(T)/kit_xor.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag) checks/kitxor.py
 	@$(REC) kit_xor python3 checks/kitxor.py $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 
-LIB_TESTS := abut_magic abut_klayout techlef_committed kit_xor
+LIB_TESTS := $(ABUT_TESTS) techlef_committed kit_xor
 
 # the committed Liberty equals the regenerated one; OpenSTA reads it cleanly
 define LIBTESTS
@@ -166,24 +256,32 @@ $(T)/sta_chain.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib checks/sta_chain.sh check
 endef
 $(foreach c,$(CORNERS),$(eval $(call LIBTESTS,$(c))))
 LIB_TESTS += $(foreach c,$(CORNERS),lib_committed.$(c) sta_read.$(c) sta_chain.$(c))
+# every Liberty function against its Verilog model (checks/libfunc.tcl)
+define LIBFUNC
+$(T)/libfunc.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib checks/libfunc.tcl char/lib/libparse.tcl $(SIMLIB) $(foreach c,$(CELLS),verilog/$(c).v)
+	@$$(REC) libfunc.$(1) tclsh checks/libfunc.tcl $$<
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIBFUNC,$(c))))
+# every delay and transition table grows with load (checks/libmono.tcl)
+define LIBMONO
+$(T)/libmono.$(1).res: $(B)/lib/$(LIBNAME)__$(1).lib checks/libmono.tcl char/lib/libparse.tcl
+	@$$(REC) libmono.$(1) tclsh checks/libmono.tcl $$<
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIBMONO,$(c))))
+# OpenROAD's resizer leaves the domino cells alone (checks/libresize.tcl)
+$(T)/libresize.res: $(B)/lib/$(LIBNAME)__tt_025C_1v80.lib checks/libresize.tcl tests/cases/resize_guard.v lef/newswing.tlef $(foreach c,$(CELLS),lef/$(c).lef)
+	@$(REC) libresize env LIB=$< NETLIST=tests/cases/resize_guard.v openroad -no_init -exit checks/libresize.tcl
+LIB_TESTS += $(foreach c,$(CORNERS),libfunc.$(c) libmono.$(c)) libresize
 
-# smoke block: every cell placed and routed beside hd cells (blocks/smoke)
-SMOKE_SRC := $(wildcard blocks/smoke/*.tcl) blocks/smoke/run.sh
-$(T)/smoke_pnr.res: $(foreach c,$(CELLS),$(B)/mag/$(c).mag $(B)/sch/$(c).spice) lef/newswing.tlef $(SMOKE_SRC)
-	@$(REC) smoke_pnr blocks/smoke/run.sh netlist pnr gds
-$(T)/smoke_drc.res: $(T)/smoke_pnr.res
-	@$(REC) smoke_drc blocks/smoke/run.sh drc
-$(T)/smoke_lvs.res: $(T)/smoke_pnr.res
-	@$(REC) smoke_lvs blocks/smoke/run.sh lvs
-$(T)/smoke_rails.res: $(T)/smoke_pnr.res
-	@$(REC) smoke_rails blocks/smoke/run.sh rails
-LIB_TESTS += smoke_pnr smoke_drc smoke_lvs smoke_rails
-smoke: ; @$(MAKE) --no-print-directory -s $(foreach t,pnr drc lvs rails,$(T)/smoke_$(t).res); scripts/summary.sh $(foreach t,pnr drc lvs rails,smoke_$(t))
+# blocks: the dense block, the ORFS recipe and their damaged copies (blocks/blocks.mk)
+include blocks/blocks.mk
+# the 4x4 Braun multiplier in four domino styles and the hd reference (blocks/braun/braun.mk)
+include blocks/braun/braun.mk
 
 # damaged copies (tests/cases): each must be caught by the check meant for it
 include tests/cases/cases.mk
 
-ALL_RES := $(foreach c,$(CELLS),$(call cell_res,$(c))) $(foreach t,$(LIB_TESTS) $(DAMAGE_TESTS),$(T)/$(t).res)
+ALL_RES := $(foreach c,$(CELLS),$(call cell_res,$(c))) $(foreach t,$(LIB_TESTS) $(DAMAGE_TESTS) $(CORNER_TESTS),$(T)/$(t).res)
 
 # make test: every result, then the verdict (missing results count as failed)
 test:
@@ -194,45 +292,78 @@ tests: $(ALL_RES)
 
 # --- single-cell user targets (fail when the check fails) ---------------------
 cell: $(B)/mag/$(CELL).mag
-drc lvs sim lefchk: | setup
+drc lvs sim lefchk tmplchk: | setup
 drc:    ; @$(MAKE) --no-print-directory -s $(T)/drc_magic.$(CELL).res $(T)/drc_klayout.$(CELL).res; scripts/summary.sh drc_magic.$(CELL) drc_klayout.$(CELL)
 lvs:    ; @$(MAKE) --no-print-directory -s $(T)/lvs.$(CELL).res; scripts/summary.sh lvs.$(CELL)
-sim:    ; @$(MAKE) --no-print-directory -s $(foreach k,$(call SIM_CHECKS,$(CELL)),$(T)/$(k).$(CELL).res); scripts/summary.sh $(foreach k,$(call SIM_CHECKS,$(CELL)),$(k).$(CELL))
+# (make sim CORNER=<corner>: that corner only)
+SIM_USER = $(if $(CORNER),$(if $(filter $(CELL),$(VREF_CELLS)),vref_dc,$(if $(filter $(CELL),$(PG_CELLS)),simseq,sim)_$(CORNER)),$(call SIM_CHECKS,$(CELL)))
+sim:    ; @$(MAKE) --no-print-directory -s $(foreach k,$(SIM_USER),$(T)/$(k).$(CELL).res); scripts/summary.sh $(foreach k,$(SIM_USER),$(k).$(CELL))
 lefchk: ; @$(MAKE) --no-print-directory -s $(T)/lefchk.$(CELL).res; scripts/summary.sh lefchk.$(CELL)
-abut:   ; @$(MAKE) --no-print-directory -s $(T)/abut_magic.res $(T)/abut_klayout.res; scripts/summary.sh abut_magic abut_klayout
+tmplchk: ; @$(MAKE) --no-print-directory -s $(T)/tmplchk.$(CELL).res; scripts/summary.sh tmplchk.$(CELL)
+abut:   ; @$(MAKE) --no-print-directory -s $(foreach t,$(ABUT_TESTS),$(T)/$(t).res); scripts/summary.sh $(ABUT_TESTS)
+
+# --- corners -------------------------------------------------------------------
+# make corners: every cell simulated at every corner of ALL_CORNERS (or the
+# one CORNER=), the chain at each, reports/corners.md; a corner's Liberty
+# (lib/newswing__<corner>.lib) is written only when every cell and the chain
+# pass there (build/corners/<corner>.ok); a failing corner's old Liberty is
+# removed.  Exit status non-zero when any corner fails.
+RUN_CORNERS   = $(or $(CORNER),$(ALL_CORNERS))
+corner_ids    = $(foreach c,$(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS)),sim_$(1).$(c)) chain.$(1)
+define CORNERRULE
+$(B)/corners/$(1).ok: $(foreach t,$(call corner_ids,$(1)),$(T)/$(t).res)
+	@mkdir -p $$(@D); if scripts/summary.sh $(call corner_ids,$(1)) > $$@.log 2>&1; then mv $$@.log $$@; \
+	  else rm -f $$@ lib/$(LIBNAME)__$(1).lib; echo "newswing: $(1): $$$$(tail -n 1 $$@.log); no Liberty for it (see $$@.log)" >&2; exit 1; fi
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call CORNERRULE,$(k))))
+$(foreach k,$(MORE_CORNERS),$(eval lib/$(LIBNAME)__$(k).lib: $(B)/corners/$(k).ok))
+levels: ; @$(MAKE) --no-print-directory -s $(foreach k,$(RUN_CORNERS),$(B)/levels/$(k).tcl)
+chain:  ; @$(MAKE) --no-print-directory -s -k $(foreach k,$(RUN_CORNERS),$(T)/chain.$(k).res); scripts/summary.sh $(foreach k,$(RUN_CORNERS),chain.$(k))
+corners: | setup
+	@$(MAKE) --no-print-directory -k $(foreach k,$(RUN_CORNERS),$(B)/corners/$(k).ok) || true
+	@$(MAKE) --no-print-directory -k $(foreach k,$(filter $(MORE_CORNERS),$(RUN_CORNERS)),$(if $(wildcard $(B)/corners/$(k).ok),lib/$(LIBNAME)__$(k).lib)) || true
+	@tclsh scripts/corners_report.tcl $(if $(CORNER),$(B)/corners.md,reports/corners.md) $(RUN_CORNERS) -- $(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS))
+	@scripts/summary.sh $(foreach k,$(RUN_CORNERS),$(call corner_ids,$(k)))
 
 # --- benches -------------------------------------------------------------------
 # n = 1 (V_REF one diode drop below VDD): reported, not required
-N1_SIMS := $(foreach c,$(filter-out $(VREF_CELLS),$(CELLS)),$(foreach k,$(CORNERS),$(B)/sim/$(c).$(k).n1.txt))
+N1_SIMS := $(foreach c,$(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS)),$(foreach k,$(CORNERS),$(B)/sim/$(c).$(k).n1.txt))
 define N1RULE
-$(B)/sim/%.$(1).n1.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl checks/simlib.tcl $(MODELS)
+$(B)/sim/%.$(1).n1.txt: $(B)/ext/%.pex.spice $(B)/sch/%.spice verilog/%.v checks/sim.tcl $(SIMLIB) $(MODELS)
 	@tclsh checks/sim.tcl $$* $(1) 1 > /dev/null 2>&1; test -f $$@ || { echo "newswing: n=1 bench of $$* at $(1) wrote nothing" >&2; exit 1; }
 endef
 $(foreach k,$(CORNERS),$(eval $(call N1RULE,$(k))))
 
 # the n sweep (reports/n_sweep.md): chains of extracted cells, n = 0, 1, 2
 NSWEEP_CELLS := ssd_and2_1 ssdv_and2_1 rjb_and2_1 ssd_rcv_1
-reports/n_sweep.md: char/nsweep.tcl checks/simlib.tcl $(MODELS) \
+reports/n_sweep.md: char/nsweep.tcl char/n1.tcl checks/levels.tcl $(SIMLIB) $(MODELS) \
     $(foreach c,$(NSWEEP_CELLS),$(B)/ext/$(c).pex.spice) \
     $(foreach c,ssd_clkdly_1 ssd_vref_n1,$(B)/sch/$(c).spice $(if $(filter $(c),$(CELLS)),$(B)/ext/$(c).pex.spice))
+	@tclsh char/n1.tcl $(B)/nsweep/n1.md $(ALL_CORNERS)
 	@tclsh char/nsweep.tcl
 	@echo "wrote $@"
 
 # --- reports -------------------------------------------------------------------
-reports: reports/signoff.md reports/n_sweep.md reports/vs_hd.md
+reports: reports/signoff.md reports/n_sweep.md reports/vs_hd.md reports/lib_accuracy.md
 
 # our AND2 and full-adder halves against the kit's static cells, one bench
 VSHD_CELLS := dom_and2_1 rjb_and2_1 ssd_and2_1 ssdv_and2_1 ssd_clkdly_1 \
               $(foreach f,dom rjb ssd ssdv,$(f)_fa_carry_1 $(f)_fa_sum_1)
-reports/vs_hd.md: char/vs_hd.tcl checks/simlib.tcl $(MODELS) $(foreach c,$(VSHD_CELLS),$(B)/ext/$(c).pex.spice $(B)/lef/$(c).lef)
-	@tclsh char/vs_hd.tcl $@
+VSHD_LIBS := $(foreach k,tt_025C_1v80 ss_100C_1v80,lib/$(LIBNAME)__$(k).lib)
+# the shipped Liberty against steady-cycle simulation: three delay points and
+# the power patterns of every cell at both corners (the make-test checks take
+# one point)
+reports/lib_accuracy.md: scripts/lib_accuracy.tcl checks/libarc.tcl checks/libpower.tcl char/lib/libparse.tcl $(MODELS) $(VSHD_LIBS) $(foreach c,$(CELLS),$(B)/ext/$(c).pex.spice)
+	@tclsh scripts/lib_accuracy.tcl $@ $(VSHD_LIBS)
+reports/vs_hd.md: char/vs_hd.tcl $(SIMLIB) checks/extract.tcl char/lib/libparse.tcl $(MODELS) $(VSHD_LIBS) $(foreach c,$(VSHD_CELLS),$(B)/ext/$(c).pex.spice $(B)/lef/$(c).lef)
+	@tclsh char/vs_hd.tcl $@ $(VSHD_LIBS)
 
 # one datasheet per cell from the shipped Liberty and the sign-off results
 DS_LIBS := $(foreach k,$(CORNERS),lib/$(LIBNAME)__$(k).lib)
 datasheets: tests $(DS_LIBS) scripts/datasheet.tcl
 	@mkdir -p datasheets
-	@for c in $(CELLS); do tclsh scripts/datasheet.tcl $$c datasheets/$$c.md $(DS_LIBS) || exit 1; done
-	@echo "wrote datasheets/ ($(words $(CELLS)) cells)"
+	@for c in $(LIB_CELLS); do tclsh scripts/datasheet.tcl $$c datasheets/$$c.md $(DS_LIBS) || exit 1; done
+	@echo "wrote datasheets/ ($(words $(LIB_CELLS)) cells)"
 reports/signoff.md: tests $(N1_SIMS)
 	@tclsh scripts/signoff_report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"

@@ -1,7 +1,9 @@
 # rjb_fa_carry_1 layout: Rjoub full-adder carry half (output-only clamp;
 # devices and sizes: schematics/rjb_fa_carry_1.spice).  Full well plan,
-# 7 sites (3.22 um): the pull-down, one diffusion strip of six gates
-# (2.80 um), sets the width.
+# 8 sites (3.68 um): the pull-down, one diffusion strip of six gates
+# (2.80 um), needs 7; the eighth keeps V_REF's li1 riser at the right edge
+# clear of the output stage (met2 stays out of the rail bands, template rule
+# rail_band) and leaves the CI pin a router access point.
 # Lower row: the pull-down as one strip (Euler path from VGND to N2)
 #   VGND-MNF-NF-MNA2-N2-MNB2-NF-MNB1-~N1-MNA1-CON-MNC-N2;
 #   NF's two contacts joined on met1 low (y 0.495), N2's on met1 above it
@@ -18,9 +20,10 @@
 #   right with MNI (CO-MNI-VGND) below it, gates linked; the clamp
 #   YN-MNL1-CO left of MNI; CO joins the two nFETs on li1 at y 4.80 and comes
 #   down x 1.94 to the keeper gate pad above MPK (CO pin).  YN on met1 from
-#   MNL1 to MPI.  V_REF: met2 pin on track 3 (x 1.61), met2 straight up to
-#   the MNL1 gate pad (jogged left, y 4.28), via1 and mcon there.
-nw::cell_begin rjb_fa_carry_1 7 full
+#   MNL1 to MPI.  V_REF: met2 pin on track 7 at the right edge, li1 up
+#   across the rail, met2 in the upper row over to the MNL1 gate pad
+#   (parts/rjb_fa_clamp.tcl).
+nw::cell_begin rjb_fa_carry_1 8 full
 
 # --- lower row: pull-down strip --------------------------------------------
 nw::stack 0.145 0.235 {VGND MNF NF MNA2 N2 MNB2 NF MNB1 ~N1 MNA1 CON MNC N2} -ncont 1
@@ -31,11 +34,7 @@ lassign [nw::T MNB1.g] - - - - xb1r
 lassign [nw::T MNA1.g] xa1 - - xa1l xa1r
 lassign [nw::T MNC.g] xc - - xcl xcr
 set xg  [nw::tx_of VGND@0.290]
-set xnf1 [nw::tx_of MNF.d]
-set xnf2 [nw::tx_of MNB2.s]
-set xn21 [nw::tx_of MNA2.d]
-set xn22 [nw::tx_of MNC.s]
-set xcon [nw::tx_of MNA1.d]
+nw::cols {xnf1 MNF.d xnf2 MNB2.s xn21 MNA2.d xn22 MNC.s xcon MNA1.d}
 set ytop [lindex [nw::T MNA1.yd] 1]
 set yend [expr {$ytop + [nw::r poly_endcap]}]
 
@@ -57,7 +56,7 @@ nw::to_rail [nw::tx_of MPC.s] 1.8 VPWR
 set xmc [nw::tx_of MPC.d]
 
 # CLK pad on the column, jogged left
-set pck [expr {$xf - 0.06}]
+set pck [expr {$xf - 0.05}]
 nw::pcont $pck 1.16 v v
 # A2 pad straight above its gate
 nw::poly [list $xa2 $yend $xa2 1.16]
@@ -90,42 +89,19 @@ nw::li [list $xcon 0.6 $xcon $ycb]
 nw::li [list $xmc 1.7 $xmc $yc2 $xriser $yc2]
 
 # --- upper row ---------------------------------------------------------------
-set ybp 2.955
-set ybn 4.555
-nw::stack [expr {$xriser + 0.145 - 1.57}] $ybp {VPWR MPK CON}
-nw::stack 2.355 $ybp {YN MPI VPWR} -ncont 1
-nw::stack 2.355 $ybn {CO MNI VGND} -ncont 1
-nw::stack 1.365 $ybn {YN MNL1 CO} -ncont 1
-nw::gate_link MPI MNI
-nw::to_rail [nw::tx_of MPK.s] 3.155 VPWR
-nw::to_rail [nw::tx_of MPI.s] 3.27 VPWR
-lassign [nw::T MNI.s] xg2 g1 g2
-nw::to_rail $xg2 [expr {($g1+$g2)/2.0}] VGND
+source [file join [file dirname [info script]] parts rjb_fa_out.tcl]
+rfa_upper $xriser 2.355 1.365 CON CO
 
 # CON riser to the keeper drain, branch under the rail to the MPI/MNI gate
-set ypk [lindex [nw::T MPK.d] 2]
-nw::li [list $xriser $yc2 $xriser [expr {$ypk-0.085}]]
-lassign [nw::T MPI.g] xm
-set pm [expr {$xm-0.125}]
-nw::poly [list $xm 2.85 $xm $ycb $pm $ycb]
-nw::pcont $pm $ycb v v
-nw::li [list $xriser $ycb $pm $ycb]
+set pm [rfa_pre_branch $xriser $yc2]
 # (li1 block between the CON column and the pad: no same-net notch)
 nw::paint locali [expr {$xcon-0.085}] [expr {$ycb-0.165}] [expr {$pm+0.085}] [expr {$ycb+0.085}]
 
 # CO: the two nFET contacts joined, down x 1.94 to the keeper gate pad
-set yx 4.80
-set xx1 [nw::tx_of MNL1.s]; set xx2 [nw::tx_of MNI.d]
-nw::li [list $xx1 $yx $xx2 $yx]
-set pk 1.55
-set ypkg 3.695
-nw::paint poly [expr {$pk-0.135}] 3.45 [expr {$pk+0.135}] $ypkg
-nw::pcont $pk $ypkg v v
-nw::li [list $pk $ypkg $xx1 $ypkg $xx1 $yx]
-nw::paint locali 1.465 3.61 [expr {$xx1+0.085}] 3.995
+rfa_out_down 1.55
 
 # YN and V_REF (met2 pin on track 3): cells/parts/rjb_fa_clamp.tcl
-set vref_track 3
+set vref_track 7
 source [file join [file dirname [info script]] parts rjb_fa_clamp.tcl]
 
 # --- pins --------------------------------------------------------------------

@@ -1,7 +1,8 @@
 # rjb_fa_sum_1 layout: Rjoub full-adder sum half (output-only clamp; devices
-# and sizes: schematics/rjb_fa_sum_1.spice).  Full well plan, 8 sites
-# (3.68 um): the pull-down without its foot, one diffusion strip of seven
-# gates (3.30 um), sets the width; the foot MNF sits in the upper row.
+# and sizes: schematics/rjb_fa_sum_1.spice).  Full well plan, 9 sites
+# (4.14 um): the pull-down without its foot, one diffusion strip of seven
+# gates (3.30 um), needs 8; the ninth carries V_REF's li1 riser at the right
+# edge (met2 stays out of the rail bands, template rule rail_band); the foot MNF sits in the upper row.
 # Lower row: pull-down strip (an Euler path from NF to NF)
 #   NF-MNB2-N3-MNC2-NF-MNC1-~N2-MNB1-~N1-MNA1-PRE-MNK-N3-MNA2-NF,
 #   the two series nodes 0.28 long so that every gate pitch is 0.43;
@@ -22,9 +23,9 @@
 #   VPWR-MPK-PRE (hvt, L 1.0), MPI (YN-MPI-VPWR) with MNI (S-MNI-VGND) below
 #   it, gates linked; clamp YN-MNL1-S left of MNI; S joins the two nFETs on
 #   li1 at y 4.80 and comes down x 2.40 to the keeper gate pad (S pin); YN on
-#   met1.  V_REF: met2 pin on track 4 (x 2.07), met2 up to the MNL1 gate
-#   pad, via1 and mcon there.
-nw::cell_begin rjb_fa_sum_1 8 full
+#   met1.  V_REF: met2 pin on track 8 at the right edge, li1 up across
+#   the rail, met2 over to the MNL1 gate pad (parts/rjb_fa_clamp.tcl).
+nw::cell_begin rjb_fa_sum_1 9 full
 
 # --- lower row: pull-down strip --------------------------------------------
 nw::stack 0.145 0.235 {NF MNB2 N3 MNC2 NF MNC1 ~N2/0.28 MNB1 ~N1/0.28 MNA1 PRE MNK N3 MNA2 NF} -ncont 1
@@ -35,12 +36,8 @@ lassign [nw::T MNB1.g] xb1
 lassign [nw::T MNA1.g] xa1 - - xa1l xa1r
 lassign [nw::T MNK.g] xk - - xkl xkr
 lassign [nw::T MNA2.g] xa2
-set xnf1 [nw::tx_of MNB2.s]
-set xnf2 [nw::tx_of MNC2.s]
-set xnf3 [nw::tx_of MNA2.s]
-set xn31 [nw::tx_of MNB2.d]
-set xn32 [nw::tx_of MNK.s]
-set xpre [nw::tx_of MNA1.d]
+nw::cols {xnf1 MNB2.s xnf2 MNC2.s xnf3 MNA2.s xn31 MNB2.d xn32 MNK.s
+    xpre MNA1.d}
 set ytop [lindex [nw::T MNA1.yd] 1]
 set yend [expr {$ytop + [nw::r poly_endcap]}]
 
@@ -52,9 +49,11 @@ nw::m1 [list $xnf1 $ynf $xnf3 $ynf]
 nw::mcon $xn31 $yn3
 nw::mcon $xn32 $yn3
 nw::m1 [list $xn31 $yn3 $xn32 $yn3]
-# NF up to the foot: via on the low line at the left end, met2 at x 0.29
-set ynv 0.60
-nw::via1 $xnf1 $ynv v
+# NF up to the foot: met1 from the low line's left end up to y 1.60, then
+# li1 straight up x 0.29 across the VPWR rail (no met2 in the rail bands)
+set ynv 1.60
+nw::m1 [list $xnf1 $ynf $xnf1 $ynv]
+nw::mcon $xnf1 $ynv v
 
 # B2 and B1 pads low, joined on li1 along y 1.16
 nw::poly [list $xb2 $yend $xb2 1.16]
@@ -66,8 +65,8 @@ nw::li [list $xb2 1.16 $xb1 1.16]
 # stem up to the pad
 set yci 1.70
 nw::paint poly $xc2l $yend $xc1r 1.295
-set pci [expr {$xnf2 + 0.04}]
-nw::poly [list $xnf2 1.2 $xnf2 $yci $pci $yci]
+set pci [expr {$xnf2 + 0.12}]
+nw::poly [list [expr {$xnf2+0.10}] 1.2 [expr {$xnf2+0.10}] $yci $pci $yci]
 nw::pcont $pci $yci v v
 # A1 pad high, jogged left; CON (MNK) pad high, jogged right
 set ya1 1.70
@@ -91,8 +90,8 @@ nw::m1 [list $pa1 $ya1 $pa1 $yam $xac $yam]
 nw::paint metal1 [expr {$pa1-0.115}] [expr {$yam-0.07}] [expr {$pa1+0.115}] $ya1
 
 # precharge above the strip's left end: VPWR-MPC-PRE
-nw::stack 0.145 1.665 {VPWR MPC PRE}
-nw::to_rail [nw::tx_of MPC.s] 1.9 VPWR
+nw::stack 0.49 2.065 {VPWR MPC PRE}
+nw::to_rail [nw::tx_of MPC.s] 2.275 VPWR
 set xmc [nw::tx_of MPC.d]
 
 # PRE: strip contact up x 2.44, MPC drain up x 0.72, joined along y 2.30;
@@ -100,61 +99,44 @@ set xmc [nw::tx_of MPC.d]
 set yp2 2.30
 set xriser 2.40
 nw::li [list $xpre 0.6 $xpre $yp2 $xriser $yp2]
-nw::li [list $xmc 1.85 $xmc $yp2 $xpre $yp2]
+nw::li [list $xmc 2.275 $xmc $yp2 $xpre $yp2]
 # (li1 block at the jog into the riser: no same-net notch)
 nw::paint locali [expr {$xriser-0.085}] [expr {$yp2-0.085}] [expr {$xpre+0.085}] 2.72
 
 # --- upper row ---------------------------------------------------------------
-set ybp 2.955
+source [file join [file dirname [info script]] parts rjb_fa_out.tcl]
+rfa_upper $xriser 2.815 1.825 PRE S
 set ybn 4.555
-nw::stack [expr {$xriser + 0.145 - 1.57}] $ybp {VPWR MPK PRE}
-nw::stack 2.815 $ybp {YN MPI VPWR} -ncont 1
-nw::stack 2.815 $ybn {S MNI VGND} -ncont 1
-nw::stack 1.825 $ybn {YN MNL1 S} -ncont 1
 nw::stack 0.145 $ybn {NF MNF VGND} -ncont 1
-nw::gate_link MPI MNI
-nw::to_rail [nw::tx_of MPK.s] 3.155 VPWR
-nw::to_rail [nw::tx_of MPI.s] 3.27 VPWR
-lassign [nw::T MNI.s] xg2 g1 g2
-nw::to_rail $xg2 [expr {($g1+$g2)/2.0}] VGND
 lassign [nw::T MNF.s] xg3 g1 g2
 nw::to_rail $xg3 [expr {($g1+$g2)/2.0}] VGND
 
 # foot MNF: gate column straight down to MPC (CLK), NF on met2 to the strip
-nw::gate_link MPC MNF
+# MPC's gate column up to y 2.64 (under the rail), over to MNF's column
+# and up to the foot (MPC sits right of the NF column x 0.29)
+lassign [nw::T MPC.g] xpc - gpt gpl gpr
+lassign [nw::T MNF.g] xfn gfb - gfl gfr
+nw::paint poly $gpl $gpt $gpr 2.715
+nw::paint poly $gfl 2.565 $gpr 2.715
+nw::paint poly $gfl 2.565 $gfr $gfb
 set yclk 3.57
 lassign [nw::T MNF.g] xf
-set pclk [expr {$xf + 0.095}]
+set pclk [expr {$xf + 0.135}]
 nw::pcont $pclk $yclk v v
 lassign [nw::T MNF.d] xnfu g1 g2
 set ynfu [expr {($g1+$g2)/2.0}]
-nw::mcon $xnfu $ynfu v
-nw::via1 $xnfu $ynfu v
-nw::m2 [list $xnf1 $ynv $xnfu $ynfu]
+nw::li [list $xnf1 $ynv $xnf1 $ynfu $xnfu $ynfu]
 
 # PRE riser to the keeper drain, branch under the rail to the MPI/MNI gate
 set ycb 2.635
-set ypk [lindex [nw::T MPK.d] 2]
-nw::li [list $xriser $yp2 $xriser [expr {$ypk-0.085}]]
-lassign [nw::T MPI.g] xm
-set pm [expr {$xm-0.125}]
-nw::poly [list $xm 2.85 $xm $ycb $pm $ycb]
-nw::pcont $pm $ycb v v
-nw::li [list $xriser $ycb $pm $ycb]
+set pm [rfa_pre_branch $xriser $yp2]
 
 # S: the two nFET contacts joined, down x 2.40 to the keeper gate pad
-set yx 4.80
-set xx1 [nw::tx_of MNL1.s]; set xx2 [nw::tx_of MNI.d]
-nw::li [list $xx1 $yx $xx2 $yx]
-set pkg [expr {$xx1 - 0.39}]
-set ypkg 3.695
-nw::paint poly [expr {$pkg-0.135}] 3.45 [expr {$pkg+0.135}] $ypkg
-nw::pcont $pkg $ypkg v v
-nw::li [list $pkg $ypkg $xx1 $ypkg $xx1 $yx]
-nw::paint locali [expr {$pkg-0.085}] 3.61 [expr {$xx1+0.085}] 3.995
+set pkg [expr {[nw::tx_of MNL1.s] - 0.39}]
+rfa_out_down $pkg
 
 # YN and V_REF (met2 pin on track 4): cells/parts/rjb_fa_clamp.tcl
-set vref_track 4
+set vref_track 8
 source [file join [file dirname [info script]] parts rjb_fa_clamp.tcl]
 
 # --- pins --------------------------------------------------------------------

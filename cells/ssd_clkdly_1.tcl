@@ -3,23 +3,25 @@
 # CLK through four inverters: the rising edge waits for the chain, the
 # falling edge only for the NAND and the output inverter.
 # Width: 8 sites (3.68 um), set by the inverter chain in the lower row: two
-# stacks D-g-VPWR/VGND-g-D of L 0.25 gates, 1.35 um each, 0.27 apart
-# (2.97 um of diffusion; 7 sites leave 2.93).
+# stacks D-g-VPWR-g-D of L 0.25 gates, 1.35 um each, 0.27 apart.
 #
 # Lower row: the chain, pFET over nFET, gates linked through the gap:
 #   D1-MP1/MN1-V-MP2/MN2-D2 (x 0.145) and D3-MP3/MN3-V-MP4/MN4-D4 (x 1.765).
 #   Drains are joined pFET to nFET on met1 (x 0.29, 1.35, 1.91, 2.97), so
-#   that two li1 lanes in the gap stay free: y 0.93 (gate pads next to the
-#   nFETs: D1 -> MP2/MN2, D3 -> MP4/MN4) and y 1.61 (pads next to the pFETs:
-#   CLK -> MP1/MN1, D2 -> MP3/MN3).  pFETs raised to y 1.93 for the lanes.
-# Upper row: output inverter CLKD-MPO/MNO-V (x 0.145, gates linked, NB pad
-#   jogged right under the VPWR/VGND column), NAND pFETs
-#   V-MPNAA-NB-MPNAB-V (MPNA as two fingers, x 1.135) and V-MPNB-NB
-#   (x 2.555), NAND nFETs VGND-MNNB-NN-MNNA-NB (x 2.195), MPNB/MNNA gates
-#   linked (D4).  CLK: poly bar over the MPNA gates, li1 to the MNNB pad and
-#   the CLK pin; on met2 down to the MP1/MN1 pad.  D4: met2 from the lower
-#   row to the D4 pad.  NB: met1 at y 3.22 from the MPNA drain and the
-#   NB column (x 3.13, MPNB and MNNA drains on li1) to the output gate pad.
+#   that two li1 lanes in the gap stay free: y 0.93 (D1 -> MP2/MN2, D3 ->
+#   MP4/MN4) and y 1.61 (D2 -> MP3/MN3).  pFETs raised to y 1.93 for the
+#   lanes; their VPWR contacts reach the rail on met1.
+# Upper row: NAND pFETs VPWR-MPNAA-NB-MPNAB-VPWR-MPNB-NB (x 0.195) over the
+#   NAND nFETs VGND-MNNB-~NN-MNNA-NB (MNNB linked to MPNAB, MNNA to MPNB),
+#   output inverter VPWR-MPO-CLKD over VGND-MNO-CLKD at the right.
+# Crossing the VPWR rail (no met2 in the rail bands):
+#   CLK  on poly: MP1/MN1's gate column runs straight up into MPNAA's gate
+#        (x 0.555); MPNAA, MPNAB (and MNNB) joined by a poly bar above the
+#        NAND pFETs, CLK contact on it.
+#   D4   on li1 in the rail lane: MP4's drain column up to y 2.635, left to a
+#        contact under MPNB (jogged clear of the chain's pFETs below).
+# NB: met1 from the NAND pFET drain x 0.77 to the NB column x 1.63 (pFET and
+#   nFET drains), li1 along y 4.28 to the output inverter's contact.
 nw::cell_begin ssd_clkdly_1 8 full
 
 proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
@@ -32,8 +34,11 @@ nw::stack 0.145 $yn {D1 MN1 VGND MN2 D2}
 nw::stack 1.765 $yp {D3 MP3 VPWR MP4 D4}
 nw::stack 1.765 $yn {D3 MN3 VGND MN4 D4}
 foreach i {1 2 3 4} { nw::gate_link MP$i MN$i }
-# (their li1 meets the rail strip below, whose mcons are the upper row's)
-foreach d {MP1.s MP3.s} { set x [nw::tx_of $d]; nw::li [list $x [ymid $d] $x 2.72] }
+foreach d {MP1.s MP3.s} {
+    set x [nw::tx_of $d]; set y [ymid $d]
+    nw::mcon $x $y v
+    nw::m1 [list $x $y $x [nw::r vpwr_y]]
+}
 foreach d {MN1.s MN3.s} { nw::to_rail [nw::tx_of $d] [ymid $d] VGND }
 # drains: pFET to nFET on met1
 # (nFET mcons raised: their met1 keeps 0.14 from the VGND rail)
@@ -60,91 +65,71 @@ set x2 [nw::tx_of MP2.d]
 set xg3 [lindex [nw::T MN3.g] 0]
 nw::pcont $xg3 $ylp v h
 nw::li [list $x2 $ycp $x2 $ylp $xg3 $ylp]
-# CLK -> MP1/MN1 pad, li1 right to the met2 via
-set xg1 [lindex [nw::T MN1.g] 0]
-nw::pcont $xg1 $ylp v h
-set xcv 0.75
-nw::li [list $xg1 $ylp $xcv $ylp]
-nw::mcon $xcv $ylp v
-nw::via1 $xcv $ylp v
-# D4: via on its drain met1
-set x4 [nw::tx_of MN4.d]
-set yd4 1.3
-nw::via1 $x4 $yd4 v
 
 # ================= upper row =================
 set yp2 2.955
 set yn2 4.555
-# ---- output inverter
-nw::stack 0.145 $yp2 {CLKD MPO VPWR} -ncont 2
-nw::stack 0.145 $yn2 {CLKD MNO VGND} -ncont 1
-nw::gate_link MPO MNO
-nw::to_rail [nw::tx_of MPO.s] [ymid MPO.s] VPWR
-nw::to_rail [nw::tx_of MNO.s] [ymid MNO.s] VGND
-set xo [nw::tx_of MPO.d]
-nw::li [list $xo [ymid MPO.d] $xo [ymid MNO.d]]
-# NB pad jogged right under the VPWR/VGND column
-set xnb 0.72
-set ynb 4.28
-lassign [nw::T MPO.g] - - - gl gr
-nw::pcont $xnb $ynb v v
-nw::paint poly $gl [expr {$ynb-0.165}] $xnb [expr {$ynb+0.165}]
-
-# ---- NAND pFETs
-nw::stack 1.135 $yp2 {VPWR MPNAA NB MPNAB VPWR}
-nw::stack 2.555 $yp2 {VPWR MPNB NB}
-foreach d {MPNAA.s MPNAB.s MPNB.s} { nw::to_rail [nw::tx_of $d] [ymid $d] VPWR }
-# ---- NAND nFETs
-nw::stack 2.195 $yn2 {VGND MNNB ~NN MNNA NB} -ncont 1
-nw::to_rail [nw::tx_of MNNB.s] [ymid MNNB.s] VGND
+# ---- NAND: pFETs NB-MPNAA-VPWR-MPNAB-NB-MPNB-VPWR (MPNAA right over MP1:
+# CLK's poly column), nFETs VGND-MNNB-~NN-MNNA-NB under MPNAB and MPNB
+nw::strip $yp2 {NB MPNAA VPWR MPNAB NB MPNB VPWR} {0.29 0.505 0.72 0.935 1.15 1.365 1.58}
+nw::strip $yn2 {VGND MNNB ~NN MNNA NB} {0.72 0.935 1.15 1.365 1.58} -ncont 1
+nw::gate_link MPNAB MNNB
 nw::gate_link MPNB MNNA
-
-# ---- CLK: bar over the MPNA gates, contact at x 1.71, li1 to the MNNB pad
-set ycb 3.695
-lassign [nw::T MPNAA.g] - - - cl1 cr1
-lassign [nw::T MPNAB.g] - - - cl2 cr2
-set ypt [lindex [nw::T MPNAA.yd] 1]
-# gate columns up into a bar as high as the contact pad (no notches)
-nw::paint poly $cl1 $ypt $cr1 [expr {$ycb+0.165}]
-nw::paint poly $cl2 $ypt $cr2 [expr {$ycb+0.165}]
-nw::paint poly $cl1 [expr {$ycb-0.165}] $cr2 [expr {$ycb+0.165}]
-set xcb [nw::tx_of MPNAA.d]
+foreach x {0.72 1.58} { nw::to_rail $x [ymid MPNAA.s] VPWR }
+nw::to_rail 0.72 [ymid MNNB.s] VGND
+# CLK: MP1's gate column up through the rail into MPNAA's gate
+# (as wide as MPNAA's gate where it passes MPNAB's end cap)
+lassign [nw::T MP1.g] - - gt1 pl1 pr1
+lassign [nw::T MPNAA.g] - gb2 - ql qr
+nw::paint poly $pl1 $gt1 $pr1 2.60
+nw::paint poly $ql 2.60 $qr $gb2
+# MPNAA and MPNAB gates joined by a bar above the pFETs; CLK contact on it
+set ycb 3.70
+lassign [nw::T MPNAA.g] - - gt3 al ar
+lassign [nw::T MPNAB.g] - - - bl br
+nw::paint poly $al $gt3 $ar [expr {$ycb+0.165}]
+nw::paint poly $bl $gt3 $br [expr {$ycb+0.165}]
+nw::paint poly $al [expr {$ycb-0.165}] $br [expr {$ycb+0.165}]
+set xcb 0.72
 nw::pcont $xcb $ycb v v
-lassign [nw::T MNNB.g] xnn - - nl nr
-set xcn [expr {$xnn-0.06}]
-nw::pcont $xcn $ynb v v
-nw::paint poly $nl $ynb $nr [lindex [nw::T MNNB.g] 1]
-nw::li [list $xcb $ycb $xcb $ynb $xcn $ynb]
-# CLK to the lower row on met2
-set ycv 4.0
-nw::mcon $xcb $ycv v
-nw::via1 $xcb $ycv v
-nw::m2 [list $xcb $ycv $xcb 2.45 $xcv 2.45 $xcv $ylp]
-
-# ---- D4: pad jogged left of the MPNB/MNNA link, met2 from the lower row
-set xd4 2.70
-set yd4p 3.70
-lassign [nw::T MPNB.g] - - - dl dr
-nw::pcont $xd4 $yd4p v v
-nw::paint poly [expr {$xd4-0.135}] [expr {$yd4p-0.165}] $dr [expr {$yd4p+0.165}]
-nw::mcon $xd4 $yd4p v
-nw::via1 $xd4 $yd4p v
-nw::m2 [list $x4 $yd4 $x4 3.3 $xd4 3.3 $xd4 $yd4p]
-
-# ---- NB: column x 3.13 (MPNB drain up to the MNNA drain), met1 at y 3.22
-# from the MPNA drain and the column to the output gate pad
-set xnc [nw::tx_of MPNB.d]
-nw::li [list $xnc [ymid MPNB.d] $xnc [ymid MNNA.d]]
-set ynl 3.22
-nw::mcon $xcb $ynl h
-nw::mcon $xnc $ynl h
-nw::mcon $xnb $ynb v
-nw::m1 [list $xnc $ynl $xnb $ynl $xnb $ynb]
-
-# VPWR li1 on the middle rail: the lower- and upper-row contacts join there
-nw::paint locali 0.635 2.635 2.785 2.805
+# ---- output inverter VPWR-MPO-CLKD over VGND-MNO-CLKD
+nw::strip $yp2 {VPWR MPO CLKD} {2.70 2.915 3.13} -ncont 2
+nw::strip $yn2 {VGND MNO CLKD} {2.70 2.915 3.13} -ncont 1
+nw::gate_link MPO MNO
+set xvo 2.70
+nw::mcon $xvo 3.10 v
+nw::m1 [list $xvo 3.10 $xvo [nw::r vpwr_y]]
+nw::to_rail 2.70 [ymid MNO.s] VGND
+set xo 3.13
+nw::li [list $xo [ymid MPO.d] $xo [ymid MNO.d]]
+# ---- NB: met1 at y 3.50 from the NAND drains (pFET columns raised to it,
+# nFET contact down to it) to the output inverter's contact (jogged left)
+set ynl 3.50
+set ynp 4.28
+set xnp 2.79
+lassign [nw::T MPO.g] xg - - gl gr
+nw::pcont $xnp $ynp v v
+nw::paint poly [expr {$xnp-0.135}] [expr {$ynp-0.165}] $gr [expr {$ynp+0.165}]
+foreach x {0.29 1.15} {
+    nw::li [list $x [ymid MPNAA.d] $x $ynl]
+    nw::mcon $x $ynl h
+}
+nw::mcon 1.58 [ymid MNNA.d] v
+nw::mcon $xnp $ynp v
+nw::m1 [list 0.29 $ynl $xnp $ynl $xnp $ynp]
+nw::m1 [list 1.58 $ynl 1.58 [ymid MNNA.d]]
+# ---- D4: MP4's drain up into the rail lane, left to a free column (x 2.14)
+# between the NAND and the inverter, up to y 4.28, left to MNNA/MPNB's contact
+set x4 [nw::tx_of MP4.d]
+set xd 2.14
+set xd4 1.45
+nw::pcont $xd4 $ynp v v
+lassign [nw::T MNNA.g] xma - - mal mar
+nw::paint poly $mal $ynp [expr {$xd4+0.135}] [expr {$ynp+0.165}]
+nw::paint poly $mal [expr {$ynp-0.165}] [expr {$xd4+0.135}] $ynp
+nw::li [list $x4 $ycp $x4 [nw::r vpwr_y] $xd [nw::r vpwr_y] $xd $ynp $xd4 $ynp]
 
 # ---- pins
-nw::pin CLK input [expr {$xcn-0.085}] 4.115 2.615 4.445
-nw::pin CLKD output 0.145 3.4 [expr {$xo+0.085}] 4.6
+nw::pin CLK input 0.605 [expr {$ycb-0.165}] [expr {$xcb+0.085}] 3.995
+nw::pin CLKD output [expr {$xo-0.085}] 3.825 3.535 3.995
 nw::cell_end

@@ -24,8 +24,8 @@
 # the MNF pad), CON x 4.24 (strip -> y 2.64 -> island CON column x 2.64),
 # YC x 5.85.  CON on met1 at y 2.215: island CON column -> MPI gate -> MNI
 # gate.  CO: MPK pad -> MPI drain at y 1.635, down and along y 0.45 to MNI.
-# V_REF on met2: pin on track 1, y 1.7 across, up at x 1.135 to the MNL2
-# gates and at x 6.265 to the MNL1 gates.
+# V_REF on met2: pin on track 1, y 1.7 across; li1 up across the VPWR rail
+# (met2 stays out of the rail bands) to the MNL2 and MNL1 gate pads.
 nw::cell_begin ssd_fa_carry_1 17 island
 
 # ---- lower row --------------------------------------------------------------
@@ -38,19 +38,9 @@ source [file join [file dirname [info script]] parts ssd_fa_lower.tcl]
 # ---- upper row --------------------------------------------------------------
 # clamp MNL2, two fingers: VPWR-MNL2A-XC-MNL2B-VPWR; VPWR on met1 at y 4.88
 # and down to the rail; gates joined by a poly bar below, pad right of MNL2B
-nw::stack 0.145 4.555 {VPWR MNL2A XC MNL2B VPWR}
-set xv1 [nw::tx_of MNL2A.d]
-set xv2 [nw::tx_of MNL2B.d]
+set pr2 [nw::clamp2 0.145 MNL2A XC MNL2B]
 if {abs([nw::tx_of MNL2A.s] - $xxc) > 1e-6} { nw::die "XC column of ssd_fa_carry_1 moved" }
 nw::li [list $xxc 4.8 $xxc $yx]
-set pr2 [nw::gate MNL2B b 0 0.2]
-lassign [nw::T MNL2A.g] - gyb gyt gl gr
-nw::paint poly $gl [expr {[lindex $pr2 1]+0.015}] $gr $gyb
-nw::paint poly $gl [expr {[lindex $pr2 1]+0.015}] [lindex [nw::T MNL2B.g] 4] [expr {[lindex $pr2 1]+0.165}]
-nw::mcon $xv1 4.88 v
-nw::mcon $xv2 4.88 v
-nw::m1 [list $xv1 4.88 $xv2 4.88]
-nw::m1 [list $xv1 4.88 $xv1 2.72]
 
 # pull-down strip
 nw::stack 2.015 4.555 {VGND MNF NF MNA2 N2 MNB2 NF MNB1 ~N1 MNA1 CON MNC N2}
@@ -60,59 +50,37 @@ lassign [nw::T MNB2.g] - - - b2l b2r
 lassign [nw::T MNB1.g] - - - b1l b1r
 lassign [nw::T MNA1.g] - - - a1l a1r
 set gy [lindex [nw::T MNA1.g] 1]
-set xnf1 [nw::tx_of MNF.d]
-set xnf2 [nw::tx_of MNB2.s]
-set xn21 [nw::tx_of MNA2.d]
-set xn22 [nw::tx_of MNC.s]
-set xcu [nw::tx_of MNA1.d]
+nw::cols {xnf1 MNF.d xnf2 MNB2.s xn21 MNA2.d xn22 MNC.s xcu MNA1.d}
 # CLK: MNF pad jogged onto the CLK column
 set pf [nw::gate MNF b 0 [expr {$xck - [lindex [nw::T MNF.g] 0]}]]
 # B: poly block under B2..B1 (below the middle NF contact), contact in it
-set xbi [expr {($b2r + $b1l)/2.0}]
-nw::paint poly $b2l 4.015 $b1r $gy
-nw::pcont $xbi 4.18 v v
-nw::li [list $xbi 4.18 $xbi 3.91]
+set xbi [nw::gate_block MNB2 MNB1]
 # A: A2, A1 down to a bar below the B block; contact hanging below the bar
 set ya 3.73
-nw::paint poly $a2l $ya $a2r $gy
-nw::paint poly $a1l $ya $a1r $gy
-nw::paint poly $a2l [expr {$ya-0.075}] $a1r [expr {$ya+0.075}]
 set xap 2.99
-nw::pcont $xap 3.58 v v
+nw::gate_bar MNA2 MNA1 $ya $xap 3.58
 # MNC (CI): contact below it jogged right onto track x 4.83, clear of CON
 set xcip 4.83
 set pci [nw::gate MNC b 0 [expr {$xcip - [lindex [nw::T MNC.g] 0]}]]
 nw::li [list $xcip 4.18 $xcip 3.91]
 # NF and N2 on met1
-foreach x [list $xnf1 $xnf2] { nw::mcon $x 4.945 }
-nw::m1 [list $xnf1 4.945 $xnf2 4.945]
-foreach x [list $xn21 $xn22] { nw::mcon $x 4.62 }
-nw::m1 [list $xn21 4.62 $xn22 4.62]
+nw::join_m1 [list $xnf1 $xnf2] 4.945
+nw::join_m1 [list $xn21 $xn22] 4.62
 
-# output clamp, two fingers: VPWR-MNL1A-YC-MNL1B-VPWR, YC over the YC tap
-set xm [expr {$xt2 - 0.575}]
-nw::stack $xm 4.555 {VPWR MNL1A YC MNL1B VPWR}
-set xva [nw::tx_of MNL1A.d]
-set xvb [nw::tx_of MNL1B.d]
-nw::li [list $xt2 $s2 $xt2 4.8]
-set pr1 [nw::gate MNL1B b 0 0.2]
-lassign [nw::T MNL1A.g] - gyb gyt gl gr
-nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] $gr $gyb
-nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] [lindex [nw::T MNL1B.g] 4] [expr {[lindex $pr1 1]+0.165}]
-nw::mcon $xva 4.88 v
-nw::mcon $xvb 4.88 v
-nw::m1 [list $xva 4.88 $xvb 4.88]
-nw::m1 [list $xva 4.88 $xva 2.72]
+# output clamp over the YC tap: cells/parts/ssd_fa_clamp.tcl
+source [file join [file dirname [info script]] parts ssd_fa_clamp.tcl]
 
-# V_REF: met2 pin on track 1, met2 at y 1.7 across, up to both clamp pads
+# V_REF: met2 pin on track 1, met2 at y 1.7 across (lower row), li1 up to
+# both clamp pads across the VPWR rail (met2 stays out of the rail bands)
 set xr [nw::supply_pin V_REF 1 signal]
 set xr1 [lindex $pr2 0]
 set xr2 [lindex $pr1 0]
-nw::m2 [list $xr 1.7 $xr2 1.7 $xr2 [lindex $pr1 1]]
-nw::m2 [list $xr1 1.7 $xr1 [lindex $pr2 1]]
+nw::m2 [list $xr 1.7 $xr2 1.7]
 foreach p [list $pr2 $pr1] {
-    nw::via1 {*}$p
-    nw::mcon [lindex $p 0] [lindex $p 1] v
+    lassign $p x y
+    nw::via1 $x 1.7
+    nw::mcon $x 1.7 v
+    nw::li [list $x 1.7 $x $y]
 }
 
 # CLK column: MPC pad straight up to the MNF pad

@@ -23,13 +23,14 @@
 # (strip's left end -> y 2.64 -> island PRE column x 2.64), PRE x 4.6 (strip's
 # right end -> met1 at y 2.215), YC x 5.85.  PRE on met1 at y 2.215: island
 # PRE column -> MPI gate -> MNI gate.  S: MPK pad -> MPI drain at y 1.635,
-# down and along y 0.45 to MNI.  V_REF on met2: pin on track 1, y 1.7 across,
-# up at x 6.265 to the clamp gates.
+# down and along y 0.45 to MNI.  V_REF on met2: pin on track 1, y 1.7 across;
+# li1 up across the VPWR rail (met2 stays out of the rail bands) to the clamp
+# gate pads.
 nw::cell_begin ssd_fa_sum_1 17 island
 
 # ---- lower row --------------------------------------------------------------
 # clamp MNL2: VPWR up to the rail on met1, gate V_REF on top
-nw::stack 0.145 0.235 {VPWR MNL2 XC}
+nw::stack 0.145 [nw::nband_lo_yb MNL2] {VPWR MNL2 XC}
 set xv [nw::tx_of MNL2.d]
 nw::mcon $xv 0.64 v
 nw::m1 [list $xv 0.64 $xv 2.72]
@@ -56,64 +57,39 @@ lassign [nw::T MNC2.g] - - - c2l c2r
 lassign [nw::T MNB2.g] - - - b2l b2r
 lassign [nw::T MNA2.g] - - - a2l a2r
 set gy [lindex [nw::T MNA1.g] 1]
-set xpl [nw::tx_of MNA1.d]
-set xpr [nw::tx_of MNK.d]
-set xnf1 [nw::tx_of MNC1.s]
-set xnf2 [nw::tx_of MNB2.s]
-set xn31 [nw::tx_of MNC2.d]
-set xn32 [nw::tx_of MNK.s]
+nw::cols {xpl MNA1.d xpr MNK.d xnf1 MNC1.s xnf2 MNB2.s xn31 MNC2.d
+    xn32 MNK.s}
 # C: poly block under C1..C2 (below the middle NF contact), contact in it
-set xci [expr {($c1r + $c2l)/2.0}]
-nw::paint poly $c1l 4.015 $c2r $gy
-nw::pcont $xci 4.18 v v
-nw::li [list $xci 4.18 $xci 3.91]
+set xci [nw::gate_block MNC1 MNC2]
 # B: B1, B2 down to a bar below the C block; contact hanging below the bar
 set yb 3.73
-nw::paint poly $b1l $yb $b1r $gy
-nw::paint poly $b2l $yb $b2r $gy
-nw::paint poly $b1l [expr {$yb-0.075}] $b2r [expr {$yb+0.075}]
 set xbp 2.07
-nw::pcont $xbp 3.58 v v
+nw::gate_bar MNB1 MNB2 $yb $xbp 3.58
 # A: A1, A2 down to a bar below the B contact; contact hanging below it
 set ya 3.13
-nw::paint poly $a1l $ya $a1r $gy
-nw::paint poly $a2l $ya $a2r $gy
-nw::paint poly $a1l [expr {$ya-0.075}] $a2r [expr {$ya+0.075}]
 set xap 2.99
-nw::pcont $xap 2.93 v v
+nw::gate_bar MNA1 MNA2 $ya $xap 2.93
 nw::li [list $xap 2.93 $xap 3.57]
 # MNK (CON): contact right below it
 set pkk [nw::gate MNK b]
 # NF and N3 on met1
-foreach x [list $xnf0 $xnf1 $xnf2] { nw::mcon $x 4.945 }
-nw::m1 [list $xnf0 4.945 $xnf2 4.945]
-foreach x [list $xn31 $xn32] { nw::mcon $x 4.62 }
-nw::m1 [list $xn31 4.62 $xn32 4.62]
+nw::join_m1 [list $xnf0 $xnf1 $xnf2] 4.945
+nw::join_m1 [list $xn31 $xn32] 4.62
 
-# output clamp, two fingers: VPWR-MNL1A-YC-MNL1B-VPWR, YC over the YC tap
-set xm [expr {$xt2 - 0.575}]
-nw::stack $xm 4.555 {VPWR MNL1A YC MNL1B VPWR}
-set xva [nw::tx_of MNL1A.d]
-set xvb [nw::tx_of MNL1B.d]
-nw::li [list $xt2 $s2 $xt2 4.8]
-set pr1 [nw::gate MNL1B b 0 0.2]
-lassign [nw::T MNL1A.g] - gyb gyt gl gr
-nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] $gr $gyb
-nw::paint poly $gl [expr {[lindex $pr1 1]+0.015}] [lindex [nw::T MNL1B.g] 4] [expr {[lindex $pr1 1]+0.165}]
-nw::mcon $xva 4.88 v
-nw::mcon $xvb 4.88 v
-nw::m1 [list $xva 4.88 $xvb 4.88]
-nw::m1 [list $xva 4.88 $xva 2.72]
+# output clamp over the YC tap: cells/parts/ssd_fa_clamp.tcl
+source [file join [file dirname [info script]] parts ssd_fa_clamp.tcl]
 
-# V_REF: met2 pin on track 1, met2 at y 1.7 across and up to the clamp pad
+# V_REF: met2 pin on track 1, met2 at y 1.7 across (lower row), li1 up to
+# the clamp pad across the VPWR rail (met2 stays out of the rail bands)
 set xr [nw::supply_pin V_REF 1 signal]
 set xr2 [lindex $pr1 0]
-nw::m2 [list $xr 1.7 $xr2 1.7 $xr2 [lindex $pr1 1]]
+nw::m2 [list $xr 1.7 $xr2 1.7]
 nw::via1 $xr 1.7
 nw::mcon $xr 1.7 v
 nw::li [list $xr 1.7 [lindex $pr2 0] 1.7 [lindex $pr2 0] [lindex $pr2 1]]
-nw::via1 $xr2 [lindex $pr1 1]
-nw::mcon $xr2 [lindex $pr1 1] v
+nw::via1 $xr2 1.7
+nw::mcon $xr2 1.7 v
+nw::li [list $xr2 1.7 $xr2 [lindex $pr1 1]]
 
 # CLK column: MPC pad -> y of the pad -> x 0.69 -> MNF pad
 nw::li [list [lindex $pc 0] [lindex $pc 1] $xclk [lindex $pc 1] $xclk [lindex $pf 1]]

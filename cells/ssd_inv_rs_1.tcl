@@ -57,11 +57,9 @@ nw::li [list $xc2 1.115 $xc2 4.8]
 # V_REF: both clamp gates joined by poly below, contact at x 3.45 (met2
 # track 7), li1 down to the pin
 set xr [nw::supply_pin V_REF 7 signal]
-lassign [nw::T MNLA.g] ga; lassign [nw::T MNLB.g] gb
 set yr 4.1
-nw::poly [list $ga 4.45 $ga $yr $xr $yr]
-nw::poly [list $gb 4.45 $gb $yr]
-nw::pcont $xr $yr v v
+nw::gate_bar MNLA MNLB $yr $xr $yr
+nw::poly [list [nw::tx_of MNLB.g] $yr $xr $yr]
 nw::li [list $xr $yr $xr 1.7]
 nw::mcon $xr 1.7 v
 nw::via1 $xr 1.7

@@ -61,7 +61,7 @@ set gp1 [nw::gate MP1 t]
 set gp2 [nw::gate MP2 b]
 
 # cross-coupled nFETs
-nw::stack 3.31 4.555 {QB MN2 VGND MN1 Q}
+nw::stack 3.31 4.475 {QB MN2 VGND MN1 Q}
 nw::to_rail [nw::tx_of MN1.s] 4.8 VGND
 set n2 [nw::gate MN2 b 0 -0.06]
 set n1 [nw::gate MN1 b 0 0.06]

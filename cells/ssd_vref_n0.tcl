@@ -18,24 +18,8 @@
 #   edge margin = 5.14 um -> 12 sites (5.52 um).
 nw::cell_begin ssd_vref_n0 12 full
 
-# middle of a recorded contact column's li1
-proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
-
-# ---------------- capacitor, both rows ----------------
-set xc1 0.145
-# (each row's VGND columns go to their rail before the next stack records
-# columns at the same x)
-nw::stack $xc1 0.235 {VGND MCA VGND MCB VGND}
-foreach k [array names nw::term VGND@*] {
-    lassign $nw::term($k) x a b
-    nw::to_rail $x [expr {$a+0.165}] VGND
-}
-set xg [nw::tx_of VGND@2.570]
-nw::stack $xc1 4.555 {VGND MCC VGND MCD VGND}
-foreach k [array names nw::term VGND@*] {
-    lassign $nw::term($k) x a b
-    if {$a > 2.72} { nw::to_rail $x [expr {$b-0.165}] VGND }
-}
+# ---------------- capacitor, both rows: cells/parts/ssd_vref_cap.tcl ----------------
+source [file join [file dirname [info script]] parts ssd_vref_cap.tcl]
 lassign [nw::T MCA.g] - - - xl1
 # poly bridges joining the gates of each row (0.075 clear of the diffusion)
 nw::paint poly $xl1 0.96 4.54 1.11

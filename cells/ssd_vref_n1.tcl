@@ -16,23 +16,8 @@
 #   MB1's 0.72 um, 0.145 edge margin: 6.13 um -> 14 sites (6.44 um).
 nw::cell_begin ssd_vref_n1 14 full
 
-# middle of a recorded contact column's li1
-proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
-
-# ---------------- capacitor, both rows ----------------
-# (each row's VGND columns go to their rail before the next stack records
-# columns at the same x)
-set xc1 0.145
-nw::stack $xc1 0.235 {VGND MCA VGND MCB VGND}
-foreach k [array names nw::term VGND@*] {
-    lassign $nw::term($k) x a b
-    nw::to_rail $x [expr {$a+0.165}] VGND
-}
-set xce [nw::stack $xc1 4.555 {VGND MCC VGND MCD VGND}]
-foreach k [array names nw::term VGND@*] {
-    lassign $nw::term($k) x a b
-    if {$a > 2.72} { nw::to_rail $x [expr {$b-0.165}] VGND }
-}
+# ---------------- capacitor, both rows: cells/parts/ssd_vref_cap.tcl ----------------
+source [file join [file dirname [info script]] parts ssd_vref_cap.tcl]
 lassign [nw::T MCA.g] - - - xl1
 lassign [nw::T MCD.g] - - - - xr2
 

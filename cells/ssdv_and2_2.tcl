@@ -2,7 +2,8 @@
 # (devices and sizes: build/sch/ssdv_and2_2.spice, made from
 # schematics/ssd_and2_2.spice).  ssdv_and2_1's upper-row output stage
 # (MPI over MNI, clamps beside) would need 9 sites with two fingers each, so
-# the rows are shared out differently (8 sites):
+# the rows are shared out differently (9 sites: 8 for the devices, the ninth
+# for V_REF's li1 riser at the right edge, see below):
 # Lower row: the output inverter at the left, MPIA/MPIB (YC-MPIA-X-MPIB-YC,
 #   W 1.0, pFET band) over MNIA/MNIB (VGND-MNIA-X-MNIB-VGND) with linked
 #   gates and a PRE poly bar at y 1.16 ending in a contact right of the
@@ -17,9 +18,11 @@
 # inverter's middle column to y 2.635, right to the MPK contact.  CLK: up at
 # x 3.245 to y 2.635, left to the MPC contact.  met1: MPI sources joined at
 # y 1.985; MPK/MPC sources at their contact height; clamp VPWR contacts at
-# y 4.88, down to the rail at x 0.28.  V_REF: met2 pin on track 2, straight
-# up to the clamp bar's contact.
-nw::cell_begin ssdv_and2_2 8 full
+# y 4.88, down to the rail at x 0.28.  V_REF: met2 pin on track 8 (the last),
+# li1 up the right edge across the VPWR rail (met2 keeps out of the rail
+# bands, template rule rail_band), met2 in the upper row at y 3.40 over to
+# the clamp bar's contact.
+nw::cell_begin ssdv_and2_2 9 full
 
 # --- lower row ---------------------------------------------------------------
 # output inverter
@@ -51,7 +54,7 @@ set yg 2.635
 nw::li [list $xx 0.5 $xx $yg]
 
 # pull-down stack: PRE-MNA-MNB-MNF-VGND
-set x0 2.105
+set x0 2.085
 nw::stack $x0 0.235 {PRE MNA ~N1 MNB ~N2 MNF VGND} -ncont 1
 lassign [nw::T MNA.g] xa; lassign [nw::T MNB.g] xb; lassign [nw::T MNF.g] xf
 nw::poly [list $xa 0.81 $xa $ypb [expr {$xa-0.06}] $ypb]
@@ -119,11 +122,21 @@ nw::paint locali [expr {$xpre-0.085}] $n1 [expr {$xpn+0.085}] $n2
 # CLK: MNF pad up to y 2.635, over to the MPC contact
 set xck [expr {$xf+0.06}]
 nw::li [list $xck $ypb $xck $yg [lindex $pc 0] $yg]
-# V_REF: met2 pin on track 2, straight up to the bar's contact
-set xr [nw::supply_pin V_REF 2 signal]
-nw::m2 [list $xr [lindex [nw::r supply_pin_y] 1] $xr $ypr]
-nw::via1 $xr $ypr
-nw::mcon $xr $ypr v
+# V_REF: met2 pin on the last track, li1 up the right edge across the VPWR
+# rail (met2 stays out of the rail bands), via up to met2 at y 3.40 in the
+# upper row, met2 over and up to the bar's contact
+set xr [nw::supply_pin V_REF 8 signal]
+set xrv [expr {$nw::width - 0.255}]
+set yvr 1.71; set yup 3.40
+nw::via1 $xr $yvr
+nw::mcon $xrv $yvr v
+nw::li [list $xrv $yvr $xrv $yup]
+nw::mcon $xrv $yup v
+nw::via1 $xrv $yup
+set xp [lindex $pr 0]
+nw::m2 [list $xrv $yup $xp $yup $xp $ypr]
+nw::via1 $xp $ypr
+nw::mcon $xp $ypr v
 
 # --- pins --------------------------------------------------------------------
 nw::pin A   input  [expr {$xa-0.06-0.085}] 1.075 2.615 1.305

@@ -37,6 +37,7 @@
 #   YC: li1 at y 3.59 from MPI's source to the clamp YC column.
 #   CO: li1 at y 3.70 from the MPI drain column to MPK's gate contact.
 nw::cell_begin ssdv_fa_carry_1 9 full
+source [file join [file dirname [info script]] parts ssdv_fa_clamps.tcl]
 
 # ===== lower row ==============================================================
 set s 0.215
@@ -67,30 +68,22 @@ nw::pcont $g(MNC) 1.16 v h
 # met1 lanes along the strip: lane 1 (y 0.495) N2; lane 2 (y 0.82) NF, and
 # CON from the strip contact to x 2.08 (uncontacted N1 gap)
 set y1 0.495; set y2 0.82
-nw::mcon $xn21 $y1 h
-nw::m1 [list $xn21 $y1 $xn22 $y1]
-nw::mcon $xn22 $y1 h
-nw::mcon $xnf1 $y2 h
-nw::m1 [list $xnf1 $y2 $xnf2 $y2]
-nw::mcon $xnf2 $y2 h
+nw::join_m1 [list $xn21 $xn22] $y1
+nw::join_m1 [list $xnf1 $xnf2] $y2
 set xcr [expr {$g(MNA1)-0.145}]
 nw::mcon $xcon $y2 h
 nw::mcon $xcr $y2 h
 nw::paint metal1 $xcr [expr {$y2-0.115}] $xcon [expr {$y2+0.115}]
 
 # precharge MPC (XC-MPC-CON) and its CLK gate joined to MNF's
-nw::stack 0.135 1.485 {XC MPC CON}
-set xxc [nw::tx_of MPC.s]; set xpc [nw::tx_of MPC.d]
-lassign [nw::T MPC.g] xmc
-nw::poly [list $g(MNF) 0.95 $g(MNF) 1.16 $xmc 1.16 $xmc 1.42]
-nw::pcont 0.365 1.16 v h
+lassign [sfa_precharge 0.135 CON $g(MNF)] xxc xpc
 
 # CON: li1 up from the lane, over to MPC's drain under the rail
 nw::li [list $xcr $y2 $xcr 2.55 $xpc 2.55]
 
 # second XC clamp finger MNL2B right of the strip: drain up to the rail on
 # met1, gate contact above it
-nw::stack 3.285 0.235 {XC MNL2B VPWR} -ncont 1
+nw::stack 3.285 [nw::nband_lo_yb MNL2B] {XC MNL2B VPWR} -ncont 1
 set xcx [nw::tx_of MNL2B.s]; set xcv [nw::tx_of MNL2B.d]
 lassign [nw::T MNL2B.g] xl2b
 nw::poly [list $xl2b 0.95 $xl2b 1.16]
@@ -118,34 +111,8 @@ set xvr $xl2b
 set pre CON; set out CO
 source [file join [file dirname [info script]] parts ssdv_fa_upper.tcl]
 
-# clamps
-nw::stack 2.26 4.555 {XC MNL2A VPWR MNL1A YC MNL1B VPWR} -ncont 1
-set ycl [expr {([lindex [nw::T MNL2A.s] 1]+[lindex [nw::T MNL2A.s] 2])/2.0}]
-foreach k [lsort [array names nw::term VPWR@*]] {
-    set x [lindex $nw::term($k) 0]
-    if {[lindex $nw::term($k) 1] < [nw::r vpwr_y]} continue
-    nw::mcon $x $ycl v
-    nw::m1 [list $x $ycl $x [nw::r vpwr_y]]
-}
-lassign [nw::T MNL2A.g] xl2; lassign [nw::T MNL1A.g] xl1a; lassign [nw::T MNL1B.g] xl1b
-set pv [expr {$xvr+0.125}]; set ypv 4.28
-nw::poly [list $xl2 4.45 $xl2 $ypv $pv $ypv]
-nw::poly [list $xl1a 4.45 $xl1a $ypv]
-nw::poly [list $xl1b 4.45 $xl1b $ypv]
-nw::pcont $pv $ypv v v
-# (poly fill between MNL1B's gate and the contact pad: no notch)
-nw::paint poly $xl1b $ypv [expr {$pv-0.1}] [expr {$ypv+0.165}]
-nw::li [list $xvr 1.16 $xvr $ypv $pv $ypv]
-
-# XC: met1 from MPK's source to the clamp XC contact
-set xcl [nw::tx_of MNL2A.s]
-nw::mcon $xkx 3.22 h
-nw::m1 [list $xkx 3.22 $xcl 3.22 $xcl $ycl]
-nw::mcon $xcl $ycl v
-
-# YC: MPI source -> clamp YC column
-set xyi [nw::tx_of MPI.s]; set xyc [nw::tx_of MNL1A.s]
-nw::li [list $xyi 3.59 $xyc 3.59 $xyc $ycl]
+# clamps; the V_REF riser comes up from MNL2B's gate contact
+sfa_clamps MNL2A $xvr 1.16 $xvr $xkx [nw::tx_of MPI.s]
 
 # ===== pins ===================================================================
 nw::pin A   input  1.065 1.535 [expr {$xa+0.085}] 1.955

@@ -32,6 +32,7 @@
 #   YC: li1 at y 3.59 from MPI's source to the clamp YC column.
 #   S: li1 at y 3.70 from the MPI drain column to MPK's gate contact.
 nw::cell_begin ssdv_fa_sum_1 9 full
+source [file join [file dirname [info script]] parts ssdv_fa_clamps.tcl]
 
 # ===== lower row ==============================================================
 set s 0.22
@@ -66,13 +67,9 @@ nw::pcont $g(MNC2) 1.80 v v
 set y1 0.495; set y2 0.82
 # PRE: strip contact -> x 1.655 (uncontacted N1 gap), li1 up
 set xpr 1.655
-nw::mcon $xpre $y1 h
-nw::m1 [list $xpre $y1 $xpr $y1]
-nw::mcon $xpr $y1 h
+nw::join_m1 [list $xpre $xpr] $y1
 # N3
-nw::mcon $xn31 $y1 h
-nw::m1 [list $xn31 $y1 $xn32 $y1]
-nw::mcon $xn32 $y1 h
+nw::join_m1 [list $xn31 $xn32] $y1
 # NF: first and last contacts on lane 1 with a riser, middle one on lane 2
 nw::mcon $xnf1 $y1 h
 nw::mcon $xnf3 $y1 h
@@ -80,11 +77,7 @@ nw::m1 [list $xnf1 $y1 $xnf1 $y2 $xnf3 $y2 $xnf3 $y1]
 nw::mcon $xnf2 $y2 h
 
 # precharge MPC (XC-MPC-PRE) and its CLK gate joined to MNF's
-nw::stack 0.14 1.485 {XC MPC PRE}
-set xxc [nw::tx_of MPC.s]; set xpc [nw::tx_of MPC.d]
-lassign [nw::T MPC.g] xmc
-nw::poly [list $g(MNF) 0.95 $g(MNF) 1.16 $xmc 1.16 $xmc 1.42]
-nw::pcont 0.37 1.16 v h
+lassign [sfa_precharge 0.14 PRE $g(MNF)] xxc xpc
 
 # PRE: li1 up from the lane, over to MPC's drain
 nw::li [list $xpr $y1 $xpr 2.0 $xpc 2.0]
@@ -113,33 +106,8 @@ nw::paint metal1 [expr {$xr-0.13}] 1.71 [expr {$xvr+0.145}] 2.22
 set pre PRE; set out S
 source [file join [file dirname [info script]] parts ssdv_fa_upper.tcl]
 
-# clamps
-nw::stack 2.26 4.555 {XC MNL2 VPWR MNL1A YC MNL1B VPWR} -ncont 1
-set ycl [expr {([lindex [nw::T MNL2.s] 1]+[lindex [nw::T MNL2.s] 2])/2.0}]
-foreach k [lsort [array names nw::term VPWR@*]] {
-    set x [lindex $nw::term($k) 0]
-    nw::mcon $x $ycl v
-    nw::m1 [list $x $ycl $x [nw::r vpwr_y]]
-}
-lassign [nw::T MNL2.g] xl2; lassign [nw::T MNL1A.g] xl1a; lassign [nw::T MNL1B.g] xl1b
-set pv 3.82; set ypv 4.28
-nw::poly [list $xl2 4.45 $xl2 $ypv $pv $ypv]
-nw::poly [list $xl1a 4.45 $xl1a $ypv]
-nw::poly [list $xl1b 4.45 $xl1b $ypv]
-nw::pcont $pv $ypv v v
-# (poly fill between MNL1B's gate and the contact pad: no notch)
-nw::paint poly $xl1b $ypv [expr {$pv-0.1}] [expr {$ypv+0.165}]
-nw::li [list $xvr 2.22 $xvr $ypv $pv $ypv]
-
-# XC: met1 from MPK's source to the clamp XC contact
-set xcl [nw::tx_of MNL2.s]
-nw::mcon $xkx 3.22 h
-nw::m1 [list $xkx 3.22 $xcl 3.22 $xcl $ycl]
-nw::mcon $xcl $ycl v
-
-# YC: MPI source -> clamp YC column
-set xyi [nw::tx_of MPI.s]; set xyc [nw::tx_of MNL1A.s]
-nw::li [list $xyi 3.59 $xyc 3.59 $xyc $ycl]
+# clamps; the V_REF riser comes up from the mcon at y 2.22
+sfa_clamps MNL2 3.685 2.22 $xvr $xkx [nw::tx_of MPI.s]
 
 # ===== pins ===================================================================
 nw::pin A   input  2.445 1.785 2.765 1.955

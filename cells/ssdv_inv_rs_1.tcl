@@ -7,13 +7,10 @@
 # Upper row: MPI (YC-MPI-Y) over MNI (VGND-MNI-Y, at the top of its band),
 # gates linked; the A contact sits on the link, jogged left; Y runs straight
 # between the drains at x=1.15.  VGND reaches its rail through nw::to_rail.
-# Width: the devices need 4 sites (the two-finger clamp strip is 1.15 um
-# long, 3 sites hold only 1.09 um of diffusion).  The cell is 7 sites because
-# `make abut` stacks every pair of cells upside down in slots as wide as the
-# wider one, with nothing in the rest of the slot: a cell 1..3 sites narrower
-# than another leaves an n-well gap of 0.08..1.00 um (< 1.27, nwell.2a) before
-# the next tap.  With dom_and2_1 at 7 sites the only widths from 4 up that
-# pass are 7 and >= 11.  Set sites to 4 once that gap is filled.
+# Width: 4 sites, what the devices need (the two-finger clamp strip is
+# 1.15 um long, 3 sites hold only 1.09 um of diffusion).  The clamp bar's
+# contact sits at x 1.15, 0.69 from the right side (template rule npc_side
+# wants 0.37), its pad joined to MNLB's gate column by poly fill.
 set sites 4
 nw::cell_begin ssdv_inv_rs_1 $sites full
 
@@ -21,7 +18,7 @@ nw::cell_begin ssdv_inv_rs_1 $sites full
 proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
 
 # --- lower row: clamp ----------------------------------------------------------
-nw::stack 0.145 0.235 {VPWR MNLA YC MNLB VPWR} -ncont 1
+nw::stack 0.145 [nw::nband_lo_yb {MNLA MNLB}] {VPWR MNLA YC MNLB VPWR} -ncont 1
 foreach k [lsort [array names nw::term VPWR@*]] {
     lassign $nw::term($k) x a b
     set y [expr {($a+$b)/2.0}]
@@ -29,10 +26,12 @@ foreach k [lsort [array names nw::term VPWR@*]] {
     nw::m1 [list $x $y $x [nw::r vpwr_y]]
 }
 lassign [nw::T MNLA.g] xla; lassign [nw::T MNLB.g] xlb
-set pl 1.52
+set pl 1.15
 nw::poly [list $xla 0.81 $xla 1.16 $pl 1.16]
 nw::poly [list $xlb 0.81 $xlb 1.16]
 nw::pcont $pl 1.16 v v
+# (the contact's pad joins MNLB's column: no notch between them)
+nw::paint poly [expr {$xlb-0.075}] 0.995 [expr {$pl+0.135}] 1.325
 
 # V_REF: met2 pin on track 3, via and mcon, li1 to the bar's contact
 set xr [nw::supply_pin V_REF 3 signal]

@@ -211,7 +211,7 @@ proc run_all {list} {
     foreach {id f} $list {
         while {$running >= $JOBS} { vwait running }
         set dir [file dirname $f]
-        set ch [open "|sh -c {cd '$dir' && exec ngspice -b chain.sp > chain.log 2>&1}" r]
+        set ch [open "|sh -c {exec '$::env(NW_ROOT)/checks/ngspice.sh' '$dir/chain.sp' '$dir/chain.log'}" r]
         fconfigure $ch -blocking 0
         fileevent $ch readable [list job_done $ch $id]
         incr running
@@ -787,6 +787,12 @@ lappend o ""
 foreach line [conclusion] { lappend o $line }
 lappend o ""
 lappend o "Run time: $elapsed s with $JOBS ngspice runs at once ([llength $cases] cases at 10 ns, [llength $retry] again at 20 ns)."
+# n = 1 with the library's own generator at every corner (char/n1.tcl,
+# written first by the Makefile rule into the build tree)
+if {[file exists $WORK/n1.md]} {
+    lappend o ""
+    set fh [open $WORK/n1.md]; lappend o [string trimright [read $fh]]; close $fh
+}
 set fh [open $REPORT.tmp w]; puts $fh [join $o \n]; close $fh
 file rename -force $REPORT.tmp $REPORT
 puts "nsweep: wrote $REPORT in $elapsed s"

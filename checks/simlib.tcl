@@ -3,14 +3,69 @@ namespace eval sim {}
 
 proc sim::die {msg {code 1}} { puts stderr "newswing: $msg"; exit $code }
 
-# tt_025C_1v80 -> {tt 25 1.80}; the kit's corner names only.
+# tt_025C_1v80 -> {tt 25 1.80}; the kit's corner names only: a process
+# corner the kit models (libs.tech/combined/corners/<p>.spice), a temperature
+# in -40..125 C, a supply within the range of the kit's standard-cell
+# Liberty files (libs.ref/sky130_fd_sc_hd/lib: 1.28 .. 1.95 V).  Anything
+# else dies with one line (exit 2).
 proc sim::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$} $name -> p neg t v1 v2]} {
-        sim::die "bad corner name '$name' (expected e.g. tt_025C_1v80, ss_100C_1v80, ff_n40C_1v80)" 2
+    set bad "bad corner name '$name'"
+    if {![regexp {^(tt|ss|ff|sf|fs)_(?:(n)(\d\d)|()(\d\d\d))C_(\d)v(\d\d)$} $name -> p neg t neg2 t2 v1 v2]} {
+        sim::die "$bad (expected <tt|ss|ff|sf|fs>_<nTT|TTT>C_<V>v<VV>, e.g. tt_025C_1v80, ss_100C_1v80, ff_n40C_1v80)" 2
     }
+    if {$neg eq ""} { set t $t2 }
     set t [scan $t %d]
     if {$neg eq "n"} { set t [expr {-$t}] }
-    return [list $p $t "$v1.$v2"]
+    if {$t < -40 || $t > 125} { sim::die "$bad: temperature $t C outside the kit's -40..125 C" 2 }
+    lassign [sim::kit_vdd_range] vlo vhi
+    set v "$v1.$v2"
+    if {$v < $vlo - 1e-9 || $v > $vhi + 1e-9} { sim::die "$bad: VDD $v V outside the kit's $vlo..$vhi V" 2 }
+    return [list $p $t $v]
+}
+# the supply range the kit's sky130_fd_sc_hd Liberty files span (from their
+# names, e.g. sky130_fd_sc_hd__ss_n40C_1v28.lib)
+proc sim::kit_vdd_range {} {
+    variable vdd_range
+    if {[info exists vdd_range]} { return $vdd_range }
+    set vs {}
+    if {[info exists ::env(PDK_ROOT)]} {
+        set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+        foreach f [glob -nocomplain $::env(PDK_ROOT)/$pdk/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib] {
+            if {[regexp {_(\d)v(\d\d)(_\w+)?\.lib$} $f -> a b]} { lappend vs "$a.$b" }
+        }
+    }
+    if {![llength $vs]} { sim::die "no sky130_fd_sc_hd Liberty files under \$PDK_ROOT to take the supply range from" 2 }
+    set vs [lsort -real $vs]
+    set vdd_range [list [lindex $vs 0] [lindex $vs end]]
+}
+
+# The stated clock of the domino cells at a corner: the period (s) of a
+# 50 % duty cycle clock (precharge = CLK low, the first half) at which every
+# cell is signed off (checks/sim.tcl) and which the Liberty files state as
+# the minimum period (2x min_pulse_width).  One value for every corner
+# unless a corner is listed in sim::period_at (measured limits, reports/corners.md).
+set sim::period_default 10e-9
+array set sim::period_at {}
+proc sim::period {corner} {
+    sim::corner $corner
+    if {[info exists sim::period_at($corner)]} { return $sim::period_at($corner) }
+    return $sim::period_default
+}
+
+# The reduced-swing levels at a corner, as measured by checks/levels.tcl
+# (build/levels/<corner>.tcl): dict with vdd, margin, vih (highest switching
+# point of any reduced-swing input), vil, vin (= vih + margin: the level
+# reduced-swing outputs must reach and inputs are checked at), vol.
+proc sim::levels {corner} {
+    sim::corner $corner
+    set f [file normalize $::env(NW_BUILD)/levels/$corner.tcl]
+    if {![file exists $f]} { sim::die "no levels for $corner ($f: make $f)" 2 }
+    set d [dict create]
+    set fh [open $f]; set txt [read $fh]; close $fh
+    foreach line [split $txt \n] {
+        if {[regexp {^set (\w+) (.*)$} $line -> k v]} { dict set d $k [lindex $v 0] }
+    }
+    return $d
 }
 
 # {dir name dir name ...} of an ANSI-style Verilog module header
@@ -72,15 +127,17 @@ proc sim::models {proc} {
     return $m
 }
 
-# Run ngspice on deck `file` in its folder; returns stdout.
-proc sim::ngspice {file} {
+# Run ngspice on deck `file` in its folder (checks/ngspice.sh); returns its
+# output (also in file.log).
+# (meas: 1 = a .meas that finds nothing is no error: "Error: measure ...")
+proc sim::ngspice {file {meas 0}} {
     set dir [file dirname $file]
     file copy -force [file normalize $::env(NW_BUILD)/models/spiceinit] $dir/.spiceinit
-    set here [pwd]; cd $dir
-    set rc [catch {exec ngspice -b [file tail $file] 2>@1} out]
-    cd $here
-    set fh [open $file.log w]; puts $fh $out; close $fh
-    if {[regexp -line {^Error|fatal error} $out]} { sim::die "ngspice failed on $file (see $file.log)" }
+    catch {exec [file normalize $::env(NW_ROOT)/checks/ngspice.sh] $file $file.log}
+    set fh [open $file.log]; set out [read $fh]; close $fh
+    set chk $out
+    if {$meas} { regsub -all -line {^Error: measure .*$} $chk {} chk }
+    if {[regexp -line {^Error|fatal error} $chk]} { sim::die "ngspice failed on $file (see $file.log)" }
     return $out
 }
 
@@ -113,17 +170,23 @@ proc sim::pwl {name node pts edge} {
     set prev [lindex $pts 0 1]
     foreach p [lrange $pts 1 end] {
         lassign $p t v
-        if {$v != $prev} { append s " [format %.4g $t] $prev [format %.4g [expr {$t+$edge}]] $v" }
+        if {$v != $prev} { append s " [format %.12g $t] $prev [format %.12g [expr {$t+$edge}]] $v" }
         set prev $v
     }
     return "$s)"
 }
 
-# Build and run the functional deck.  Returns {t vector clk {outs...}} per
-# sample.  seq: vector indices (bits of `data`, MSB first).
-proc sim::run {cell pex work proc temp vdd vref vih ins data outs seq domino} {
+# Build and run the functional deck.  Returns {t vector clk {outs...}
+# {delays...}} per sample (delay: from the CLK edge, or for cells without
+# CLK the input edge, that starts the sample's phase to the output crossing
+# a threshold (VDD/2 for full-swing outputs, the one given in rsout for
+# reduced-swing ones), "" if it did not cross in that phase).
+# seq: vector indices (bits of `data`, MSB first).  T: the period (domino) or
+# the time per vector (others); default 10 ns / 5 ns.  rsout: dict of the
+# reduced-swing outputs -> the level their delays are measured at.
+proc sim::run {cell pex work proc temp vdd vref vih ins data outs seq domino {T ""} {rsout {}}} {
     set edge 50e-12
-    set T [expr {$domino ? 10e-9 : 5e-9}]
+    if {$T eq ""} { set T [expr {$domino ? 10e-9 : 5e-9}] }
     set t0 $T
     set nd [llength $data]
     set samples {}
@@ -137,10 +200,10 @@ proc sim::run {cell pex work proc temp vdd vref vih ins data outs seq domino} {
         }
         if {$domino} {
             lappend pts(CLK) [list $ts 0] [list [expr {$ts+$T/2}] $vdd]
-            lappend samples [list [expr {$ts+$T/2-0.2e-9}] $v 0]
-            lappend samples [list [expr {$ts+$T-0.2e-9}] $v 1]
+            lappend samples [list [expr {$ts+$T/2-0.2e-9}] $v 0 $ts]
+            lappend samples [list [expr {$ts+$T-0.2e-9}] $v 1 [expr {$ts+$T/2}]]
         } else {
-            lappend samples [list [expr {$ts+$T-0.2e-9}] $v x]
+            lappend samples [list [expr {$ts+$T-0.2e-9}] $v x [expr {$ts+0.5e-9}]]
         }
         incr k
     }
@@ -153,27 +216,160 @@ proc sim::run {cell pex work proc temp vdd vref vih ins data outs seq domino} {
     puts $fh [instance $pex $cell]
     foreach o $outs { puts $fh "Cl$o $o 0 5f" }
     foreach i $ins { puts $fh [pwl $i $i $pts($i) $edge] }
-    puts $fh ".tran 20p [format %.4g $tstop]\n.control\nrun"
+    puts $fh ".tran 20p [format %.12g $tstop]\n.control\nrun"
+    set j 0
+    set hx [format %.4g [expr {$vdd/2.0}]]
+    foreach s $samples {
+        lassign $s t - - tp
+        foreach o $outs {
+            puts $fh "meas tran m${j}_$o FIND v($o) AT=[format %.12g $t]"
+            # the phase's start edge (CLK 50 %, or the input edge) to the output at half level
+            set th [expr {[dict exists $rsout $o] ? [format %.4g [dict get $rsout $o]] : $hx}]
+            set trig [expr {$domino ? "TRIG v(CLK) VAL=$hx CROSS=1 TD=[format %.12g [expr {$tp-0.2e-9}]]" : "TRIG AT=[format %.12g $tp]"}]
+            puts $fh "meas tran d${j}_$o $trig TARG v($o) VAL=$th CROSS=1 TD=[format %.12g $tp]"
+        }
+        incr j
+    }
+    puts $fh ".endc\n.end"
+    close $fh
+    set out [ngspice $f 1]
+    set res {}
     set j 0
     foreach s $samples {
-        foreach o $outs { puts $fh "meas tran m${j}_$o FIND v($o) AT=[format %.5g [lindex $s 0]]" }
+        set vals {}; set dls {}
+        lassign $s t vec clk tp
+        foreach o $outs {
+            if {![regexp -nocase "m${j}_$o\\s*=\\s*(\\S+)" $out -> v]} { sim::die "no sample m${j}_$o in $f.log" }
+            lappend vals $v
+            set d ""
+            if {[regexp -nocase "d${j}_$o\\s*=\\s*(\\S+)" $out -> x] && [string is double -strict $x] && $x > 0 \
+                && $x < $t - $tp} { set d $x }
+            lappend dls $d
+        }
+        if {$clk eq "x"} { set clk "" }
+        lappend res [list $t $vec $clk $vals $dls]
+        incr j
+    }
+    return $res
+}
+
+# de Bruijn sequence B(k, 2) (cyclic, length k*k): every ordered pair of the
+# symbols 0..k-1 appears once as consecutive elements (with wrap-around).
+# Built as an Eulerian circuit of the complete digraph with loops.
+proc sim::debruijn {k} {
+    for {set i 0} {$i < $k} {incr i} { set next($i) 0 }
+    # Hierholzer: follow unused edges i -> next(i)
+    set stack {0}; set circ {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {$next($v) < $k} {
+            set w $next($v); incr next($v)
+            lappend stack $w
+        } else {
+            lappend circ $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    # circ is the closed circuit reversed, k*k+1 long; drop the closing vertex
+    return [lrange [lreverse $circ] 0 end-1]
+}
+
+# Outputs whose every channel path to VPWR passes an nFET with its gate on
+# V_REF (a clamp): the reduced-swing outputs, from the schematic's devices.
+proc sim::reduced_outputs {sch cell outs} {
+    set fh [open $sch]; set txt [read $fh]; close $fh
+    regsub -all {\n\+} $txt { } txt
+    set in 0; set edges {}
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^X} $line]} continue
+        lassign [regexp -all -inline {\S+} $line] - d g s b model
+        if {[string match *nfet* $model] && $g eq "V_REF"} continue
+        lappend edges $d $s
+    }
+    set red {}
+    foreach o $outs {
+        set seen [list $o]; set todo [list $o]; set full 0
+        while {[llength $todo] && !$full} {
+            set todo [lassign $todo x]
+            foreach {a b} $edges {
+                foreach {p q} [list $a $b $b $a] {
+                    if {$p ne $x || $q in $seen} continue
+                    if {$q in {VPWR VPB}} { set full 1; break }
+                    lappend seen $q
+                    if {$q ni {VGND VNB}} { lappend todo $q }
+                }
+            }
+        }
+        if {!$full} { lappend red $o }
+    }
+    return $red
+}
+
+# DC resting level of every output some input word raises: inputs (and CLK)
+# at VDD for the 1 bits, 0 for the others; the highest over the words.
+# Returns dict output -> level.
+proc sim::rest_levels {cell pex work proc temp vdd vref ins outs table} {
+    set f $work/rest.sp
+    set fh [open $f w]
+    puts $fh "* $cell resting levels\n.include [models $proc]\n.include $pex\n.temp $temp"
+    puts $fh "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVvref V_REF 0 $vref"
+    puts $fh [instance $pex $cell]
+    foreach i $ins { puts $fh "V$i $i 0 0" }
+    puts $fh ".control"
+    set j 0; set want {}
+    dict for {w o} $table {
+        if {[string first 1 $o] < 0} continue
+        if {"CLK" in $ins && [string index $w [lsearch -exact $ins CLK]] ne "1"} continue
+        foreach i $ins b [split $w ""] { puts $fh "alter v$i dc=[expr {$b ? $vdd : 0}]" }
+        puts $fh "op"
+        foreach x $outs b [split $o ""] {
+            if {$b} { puts $fh "let r${j}_$x = v($x)\nprint r${j}_$x"; lappend want r${j}_$x $x }
+        }
+        incr j
+    }
+    puts $fh ".endc\n.end"
+    close $fh
+    set out [ngspice $f]
+    set res [dict create]
+    foreach {k x} $want {
+        if {![regexp -nocase "$k\\s*=\\s*(\\S+)" $out -> v]} continue
+        if {![dict exists $res $x] || $v > [dict get $res $x]} { dict set res $x $v }
+    }
+    return $res
+}
+
+# "10n" -> 1e-08 (SPICE suffixes f p n u m)
+proc sim::num {x} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(f|p|n|u|m)?$} $x -> v u]} {
+        return [expr {$v * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $u]]}]
+    }
+    sim::die "not a number: $x" 2
+}
+
+# DC current drawn from VPWR with input `pin` at each level of `pts` (the
+# other inputs at 0), V_REF at vref: list of amperes
+proc sim::static_current {cell pex work proc temp vdd vref ins pin pts} {
+    set f $work/istatic_$pin.sp
+    set fh [open $f w]
+    puts $fh "* $cell static current\n.include [models $proc]\n.include $pex\n.temp $temp"
+    puts $fh "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVvref V_REF 0 $vref"
+    puts $fh [instance $pex $cell]
+    foreach i $ins { puts $fh "V$i $i 0 0" }
+    puts $fh ".control"
+    set j 0
+    foreach v $pts {
+        puts $fh "alter v$pin dc=$v\nop\nlet i$j = -i(vvpwr)\nprint i$j"
         incr j
     }
     puts $fh ".endc\n.end"
     close $fh
     set out [ngspice $f]
     set res {}
-    set j 0
-    foreach s $samples {
-        set vals {}
-        foreach o $outs {
-            if {![regexp -nocase "m${j}_$o\\s*=\\s*(\\S+)" $out -> v]} { sim::die "no sample m${j}_$o in $f.log" }
-            lappend vals $v
-        }
-        lassign $s t vec clk
-        if {$clk eq "x"} { set clk "" }
-        lappend res [list $t $vec $clk $vals]
-        incr j
+    for {set j 0} {$j < [llength $pts]} {incr j} {
+        if {![regexp -nocase "\\yi$j\\s*=\\s*(\\S+)" $out -> x]} { sim::die "no static current i$j in $f.log" }
+        lappend res $x
     }
     return $res
 }

@@ -28,6 +28,9 @@
 *              sky130_fd_sc_hd__and2_1 (as dom_and2_1).
 *   Energy 26.7 fJ/cycle (tt), 27.1 fJ/cycle (ss_100C) over all vectors.
 * S is full swing (1.80 V at both corners on the extracted netlist).
+* CON is driven by the carry half's CON; its level is the one that output
+* states (for the Liberty: one level name on both ends of the net):
+* @driver CON dom_fa_carry_1 CON
 .subckt dom_fa_sum_1 A B CI CON CLK S VGND VNB VPB VPWR
 XMPC PRE CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPK PRE S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

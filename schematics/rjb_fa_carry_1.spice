@@ -29,6 +29,18 @@
 *   MNI        nfet_01v8 0.42/0.15: CO low (< 0.001 V) well within the
 *              precharge.
 *   29.6 fJ/cycle at tt_025C with 1.8 V inputs (28.7 fJ with 1.05 V).
+* Corner sizes (reports/sizing.md section 8, measured on the extraction at
+* the kit's corners): the clamps (gate V_REF) are nfet_01v8_lvt 0.51/0.15
+* (0.51: the widest lvt nFET in the hd nFET bands with its lvtn 0.19 clear of
+* the cell edge): ~0.1 V more swing, which is what lets the precharge and the
+* output pFETs (source at the clamp level) switch at ss/sf/fs -40 C.
+* The keeper MPK stays pfet_01v8_hvt 0.42/1.0: L 2.0 would lower the input
+* level that evaluates within the phase at fs -40 C by a further 0.075 V, but
+* does not fit the upper row beside the output stage; with the lvt clamp the
+* cell signs off at every corner without it (reports/corners.md).
+* The @swing / @vih lines below are no longer what the sign-off checks: the
+* levels of every corner are measured by the flow (checks/levels.tcl,
+* sim::levels); they stay until the Liberty characterizer reads sim::levels.
 * Stated swing of CO (n = 0), from the extracted netlist, rounded outwards to
 * 0.05 V: low end = the lowest high level 5 ns into the evaluate (checks/sim.tcl
 * samples, 1.8 V and 1.05 V inputs: 1.100 V tt_025C, 1.097 V ss_100C), high
@@ -53,6 +65,6 @@ XMNA2 N2 A NF VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB2 N2 B NF VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNF NF CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPI YN CON VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XMNL1 YN V_REF CO VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL1 YN V_REF CO VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMNI CO CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -34,6 +34,18 @@
 *              reasons: the clamp is the rise bottleneck, MPI sees only
 *              |Vgs| = YC ~ 1.1 V, CO low < 0.02 V).  E = 18.9 fJ/cycle (tt,
 *              1.05 V inputs).
+* Corner sizes (reports/sizing.md section 8, measured on the extraction at
+* the kit's corners): the clamps (gate V_REF) are nfet_01v8_lvt 0.51/0.15
+* (0.51: the widest lvt nFET in the hd nFET bands with its lvtn 0.19 clear of
+* the cell edge): ~0.1 V more swing, which is what lets the precharge and the
+* output pFETs (source at the clamp level) switch at ss/sf/fs -40 C.
+* The keeper MPK stays pfet_01v8_hvt 0.42/0.15: L 0.35 would lower the input
+* level that evaluates within the phase at fs -40 C by 0.05 V (fa_sum 1.000
+* -> 0.950 V) but does not fit the XC island's minimum-pitch strip; the
+* corners it would help are listed in reports/gaps.md.
+* The @swing / @vih lines below are no longer what the sign-off checks: the
+* levels of every corner are measured by the flow (checks/levels.tcl,
+* sim::levels); they stay until the Liberty characterizer reads sim::levels.
 * Stated swing (n = 0), checked on the extracted netlist: low end = the
 * level 5 ns into a phase, high end = the resting level after a long idle
 * (the clamp's subthreshold current alone), both rounded outwards to 0.05 V.
@@ -62,8 +74,8 @@
 * library's (0.1 .. 4 fF) and its max_capacitance 4 fF:
 * @loadscale CON 0.2
 .subckt ssd_fa_carry_1 A B CI CLK V_REF CO CON VGND VNB VPB VPWR
-XMNL2A VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL2B VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL2A VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
+XMNL2B VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPC CON CLK XC XC sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMPK CON CO XC XC sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNA1 CON A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -72,8 +84,8 @@ XMNC CON CI N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNA2 N2 A NF VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB2 N2 B NF VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNF NF CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
+XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPI CO CON YC YC sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNI CO CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -23,6 +23,18 @@
 *   MPI        pfet_01v8 1.0/0.15: |Vgs| is only YC ~ 1.1 V; 0.65 -> 1.0 cuts
 *              CLK->X 696 -> 593 ps (tt) for +0.5 fJ/cycle.
 *   MNI        nfet_01v8 0.42/0.15: X low < 0.02 V.
+* Corner sizes (reports/sizing.md section 8, measured on the extraction at
+* the kit's corners): the clamps (gate V_REF) are nfet_01v8_lvt 0.51/0.15
+* (0.51: the widest lvt nFET in the hd nFET bands with its lvtn 0.19 clear of
+* the cell edge): ~0.1 V more swing, which is what lets the precharge and the
+* output pFETs (source at the clamp level) switch at ss/sf/fs -40 C.
+* The keeper MPK stays pfet_01v8_hvt 0.42/0.15: L 0.35 would lower the input
+* level that evaluates within the phase at fs -40 C by 0.05 V (fa_sum 1.000
+* -> 0.950 V) but does not fit the XC island's minimum-pitch strip; the
+* corners it would help are listed in reports/gaps.md.
+* The @swing / @vih lines below are no longer what the sign-off checks: the
+* levels of every corner are measured by the flow (checks/levels.tcl,
+* sim::levels); they stay until the Liberty characterizer reads sim::levels.
 * Stated swing of X (n = 0), checked on the extracted netlist: low end =
 * the level 5 ns into a phase, high end = the resting level after a long idle
 * (the clamp's subthreshold current alone), both rounded outwards to 0.05 V:
@@ -32,14 +44,14 @@
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05
 .subckt ssd_or2_1 A B CLK V_REF X VGND VNB VPB VPWR
-XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPC PRE CLK XC XC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPK PRE X XC XC sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNA PRE A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNB PRE B N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNF N1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
+XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPI X PRE YC YC sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNI X PRE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -43,6 +43,9 @@
 * The capacitor rule (>= 5 x MBn's source/drain capacitance) has no MBn to
 * apply to at n = 0; the check reports it as not applicable:
 * @capratio 5
+* The limit as the load it was measured with, for the Liberty's
+* max_capacitance (16 x ssd_and2_1's V_REF capacitance; max_fanout = 48):
+* @vrefload ssd_and2_1 16
 .subckt ssd_vref_n0 V_REF VGND VNB VPB VPWR
 XMB0 V_REF VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMCA VGND V_REF VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=2.0

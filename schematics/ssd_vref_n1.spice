@@ -38,6 +38,9 @@
 * The published rule: capacitor >= 5 x MB1's extracted source/drain
 * capacitance (checked at each corner above):
 * @capratio 5
+* The limit as the load it was measured with, for the Liberty's
+* max_capacitance (16 x ssd_and2_1's V_REF capacitance; max_fanout = 48):
+* @vrefload ssd_and2_1 16
 .subckt ssd_vref_n1 V_REF VGND VNB VPB VPWR
 XMB1 VPWR VPWR V_REF VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMCA VGND V_REF VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=2.0

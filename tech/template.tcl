@@ -87,7 +87,13 @@ namespace eval nw {
         pc_encl_end    0.08     \
         pc_diff        0.19     \
         pc_pdiff       0.235    \
-        pc_side        0.235    \
+        pc_side        0.37     \
+        npc_side       0.27     \
+        npc_encl       0.10     \
+        rail_band      0.38     \
+        vt_side        0.38     \
+        vt_edge        0.19     \
+        hd_hvtp_y      {1.25 4.19} \
         li_w           0.17     \
         li_2           0.17     \
         li_ext         0.08     \
@@ -112,6 +118,26 @@ namespace eval nw {
         row_impl_edge  0.19     \
         supply_pin_y   {0.68 1.87} \
     ]
+    # Rules for abutting any cell (ours or an hd one) on any side, in either
+    # row, R0 or flipped (checked when a cell is built, nw::cell_end, and on
+    # its GDS by checks/tmplchk.tcl):
+    # npc_side: NPC keeps 0.27 (npc.2) from the left and right edges: hd logic
+    #   cells (inv_1, nand2_1, conb_1 ...) draw NPC up to their own edge.
+    #   Magic draws NPC npc_encl around a poly contact, so a poly contact's
+    #   licon keeps pc_side = 0.27 + 0.10 from a side (centre >= 0.455).
+    # rail_band: no internal met2, via1, met3 or via2 within 0.38 of a rail's
+    #   centre line (y 0, 2.72, 5.44): pdngen's met1-met4 via stack under a
+    #   strap puts a ~1.54 x 0.37 met2 pad on the rail, which would short it
+    #   (half the pad 0.185 + met2 spacing 0.14 = 0.325, rounded up).  Cross
+    #   the VPWR rail on li1.
+    # vt_side / vt_edge: hvtp and lvtn keep 0.38 (hvtp.2) from a side where
+    #   hd neighbours bring their hvtp band (hd_hvtp_y, both rows) to the
+    #   edge, and 0.19 (half of lvtn.2 / hvtp.2) from every edge elsewhere,
+    #   so that two of our cells abutting, flipped or not, keep 0.38.
+    #   Magic draws lvtn 0.18 around an nfetlvt gate (poly end cap included).
+    # Implants: nsdm/psdm meet a side edge exactly as the hd bands do
+    #   (nsdm_lo, nsdm_hi, psdm_y0..psdm_y1) and no implant edge faces a side
+    #   closer than impl_1 (nw::cell_end draws them so; tmplchk checks it).
     # supply_pin_y: y-extent of the met2 pins of V_REF and VPWRA.  They sit on
     # met2 tracks of their own in the lower row, clear of the VGND and VPWR
     # rail bands (rail edge + 0.44 um on both sides).
@@ -258,6 +284,25 @@ proc nw::devp {name key} {
     return [dict get $dev($name) $key]
 }
 
+# Bottom of a lower-row nFET strip (hd nFET band y 0.235..0.885) for the
+# given devices: bottom-aligned at 0.235, or, when any of them is lvt,
+# top-aligned at 0.885 so that its lvtn (0.18 around the gate) keeps vt_edge
+# from the bottom edge, where the cell below (flipped across the VGND rail)
+# may bring lvtn of its own.
+proc nw::nband_lo_yb {devs} {
+    set W 0; set lvt 0
+    foreach d $devs {
+        set W [expr {max($W, [devp $d w])}]
+        if {[string match *_lvt [devp $d model]]} { set lvt 1 }
+    }
+    if {!$lvt} { return 0.235 }
+    set yb [expr {0.885 - $W}]
+    if {$yb < [r vt_edge] + 0.18 - 1e-6} {
+        die "$nw::cell: lvt nFETs [join $devs {, }] W $W do not fit the lower nFET band with lvtn [r vt_edge] from the edge (W <= [expr {0.885 - [r vt_edge] - 0.18}])"
+    }
+    return $yb
+}
+
 # --- cell frame ----------------------------------------------------------
 proc nw::cell_begin {name sites plan} {
     variable cell $name; variable width; variable islands {}; variable term
@@ -272,12 +317,11 @@ proc nw::cell_begin {name sites plan} {
     select top cell; erase *
 }
 
-# An n-well island for PMOS devices whose body is tied to their source.
-# (x1,y1)-(x2,y2) is the n-well; the n-tap sits at the given side
-# (left/right), as wide as tapw, butting the p-diffusion.
-# Returns nothing; records the island for the well and implant plan.
-proc nw::island {x1 y1 x2 y2 tapside tapw {tapy {}}} {
-    variable islands; variable width
+# Placement checks shared by the island procs: an island keeps island_edge
+# from the side edges and island_ymin from the top and bottom edges (an
+# island of the cell across the rail may face it).
+proc nw::island_check {x1 y1 x2 y2} {
+    variable width
     if {$nw::plan ne "island"} { die "island in a cell of plan $nw::plan" }
     if {$x1 < [r island_edge] - 1e-6 || $x2 > $width - [r island_edge] + 1e-6} {
         die "island $x1..$x2 closer than [r island_edge] to the cell edge in $nw::cell"
@@ -285,6 +329,15 @@ proc nw::island {x1 y1 x2 y2 tapside tapw {tapy {}}} {
     if {$y1 < [r island_ymin]-1e-6 || $y2 > [r cell_h]-[r island_ymin]+1e-6} {
         die "island y $y1..$y2 in $nw::cell: closer than [r island_ymin] to the top or bottom edge (an island of the cell across the rail may face it)"
     }
+}
+
+# An n-well island for PMOS devices whose body is tied to their source.
+# (x1,y1)-(x2,y2) is the n-well; the n-tap sits at the given side
+# (left/right), as wide as tapw, butting the p-diffusion.
+# Returns nothing; records the island for the well and implant plan.
+proc nw::island {x1 y1 x2 y2 tapside tapw {tapy {}}} {
+    variable islands
+    island_check $x1 $y1 $x2 $y2
     paint nwell $x1 $y1 $x2 $y2
     set e [r nwell_encl_tap]
     if {$tapside eq "left"} { set tx1 [expr {$x1+$e}]; set tx2 [expr {$x1+$e+$tapw}]; set impl_split [expr {$tx2}] } \
@@ -303,6 +356,50 @@ proc nw::island {x1 y1 x2 y2 tapside tapw {tapy {}}} {
     # tap contact column x, its li1 y-range, and the x where the p-diffusion
     # butts the tap
     return [list $cx [expr {[lindex $ys 0]-$c-[r li_ext]}] [expr {[lindex $ys end]+$c+[r li_ext]}] $impl_split]
+}
+
+# An n-well island whose tap is a bar below (side bottom) or above (side
+# top) its p-diffusion, not butting it: tap x tx1..tx2, y ty1..ty2, at least
+# diff spacing (0.27) from the p-diffusion, which the caller draws.  Cheaper
+# in width than a tap at the side when the island has height to spare.
+# Contacts: one per listed x (cxs) at the middle of the bar.  Returns the y
+# of the contacts; the implant split (nsdm over the tap, psdm over the rest)
+# is half-way between tap and diffusion, given as split.
+proc nw::island_bar {x1 y1 x2 y2 side tx1 ty1 tx2 ty2 cxs split} {
+    variable islands
+    island_check $x1 $y1 $x2 $y2
+    set e [r nwell_encl_tap]
+    if {$tx1 < $x1+$e-1e-6 || $tx2 > $x2-$e+1e-6 || $ty1 < $y1+$e-1e-6 || $ty2 > $y2-$e+1e-6} {
+        die "island tap of $nw::cell not inside the n-well by [r nwell_encl_tap]"
+    }
+    paint nwell $x1 $y1 $x2 $y2
+    paint nsubdiff $tx1 $ty1 $tx2 $ty2
+    set c [expr {[r licon]/2.0}]
+    set cy [expr {($ty1+$ty2)/2.0}]
+    foreach cx $cxs {
+        paint nsubdiffcont [expr {$cx-$c}] [expr {$cy-$c}] [expr {$cx+$c}] [expr {$cy+$c}]
+        paint locali [expr {$cx-$c}] [expr {$cy-$c-[r li_ext]}] [expr {$cx+$c}] [expr {$cy+$c+[r li_ext]}]
+    }
+    lappend islands [list $x1 $y1 $x2 $y2 $side $split]
+    return $cy
+}
+
+# An n-well island whose tap sits in the middle of its p-diffusion, butting
+# the diffusion on both sides (tx1..tx2, as high as the diffusion ty1..ty2):
+# for two fingers sharing their source, D-g-S | tap | S-g-D.  One column of
+# tap contacts at cx.  Returns {cx ybot ytop} of the tap contacts' li1.
+proc nw::island_mid {x1 y1 x2 y2 tx1 ty1 tx2 ty2 cx} {
+    variable islands
+    island_check $x1 $y1 $x2 $y2
+    paint nwell $x1 $y1 $x2 $y2
+    paint nsubdiff $tx1 $ty1 $tx2 $ty2
+    set c [expr {[r licon]/2.0}]
+    set ys [contacts_y $ty1 $ty2]
+    foreach y $ys { paint nsubdiffcont [expr {$cx-$c}] [expr {$y-$c}] [expr {$cx+$c}] [expr {$y+$c}] }
+    set l1 [expr {[lindex $ys 0]-$c-[r li_ext]}]; set l2 [expr {[lindex $ys end]+$c+[r li_ext]}]
+    paint locali [expr {$cx-$c}] $l1 [expr {$cx+$c}] $l2
+    lappend islands [list $x1 $y1 $x2 $y2 mid [list $tx1 $tx2]]
+    return [list $cx $l1 $l2]
 }
 
 # y centres of a column of licons in diffusion y1..y2.  The diffusion
@@ -328,6 +425,23 @@ proc nw::contacts_y {y1 y2 {max 99}} {
     set ys {}
     for {set i 0} {$i < $n} {incr i} { lappend ys [snap [expr {$y0+$i*($c+$s)}]] }
     return $ys
+}
+
+# The devices of one diffusion: all n or all p and of one width.  Returns
+# {kind-dict W fets}, fets a dev -> fet-layer list.
+proc nw::same_kind {devs what} {
+    variable kinds; variable model2kind
+    set model [devp [lindex $devs 0] model]
+    if {![dict exists $model2kind $model]} { die "unknown model $model" }
+    set K [dict get $kinds [dict get $model2kind $model]]
+    set W [devp [lindex $devs 0] w]
+    set fets {}
+    foreach d $devs {
+        set k2 [dict get $kinds [dict get $model2kind [devp $d model]]]
+        if {[dict get $k2 diff] ne [dict get $K diff] || abs([devp $d w]-$W) > 1e-9} { die "$what in $nw::cell mixes n/p or widths at $d" }
+        lappend fets $d [dict get $k2 fet]
+    }
+    return [list $K $W $fets]
 }
 
 # --- transistors -----------------------------------------------------------
@@ -358,16 +472,7 @@ proc nw::stack {x0 yb items args} {
     set devs {}; set nets {}
     foreach {n d} $items { lappend nets $n; if {$d ne ""} {lappend devs $d} }
     if {[llength $nets] != [llength $devs]+1} { die "stack $items: need net dev net ... net" }
-    set model [devp [lindex $devs 0] model]
-    if {![dict exists $model2kind $model]} { die "unknown model $model" }
-    set kind [dict get $model2kind $model]
-    set K [dict get $kinds $kind]
-    set W [devp [lindex $devs 0] w]
-    foreach d $devs {
-        set k2 [dict get $kinds [dict get $model2kind [devp $d model]]]
-        if {[dict get $k2 diff] ne [dict get $K diff] || abs([devp $d w]-$W) > 1e-9} { die "stack in $nw::cell mixes n/p or widths at $d" }
-        set fet($d) [dict get $k2 fet]
-    }
+    lassign [same_kind $devs stack] K W fets; array set fet $fets
     set yt [expr {$yb+$W}]
     set c [r licon]; set lg [r licon_gate]; set e [r diff_encl_lic]
     set ys [contacts_y $yb $yt $ncont]
@@ -418,6 +523,93 @@ proc nw::stack {x0 yb items args} {
     return $x
 }
 
+# A diffusion strip with every gate and contact at a given x (the generator
+# puts gates on the hd tracks).  items {net dev net dev ... net}; xs the x of
+# each item (contact centre of a contacted net, gate centre of a device, any
+# x inside the node for an uncontacted "~net").  Each device's diffusion is
+# its own W from the schematic, bottom-aligned at yb (or top-aligned at yb +
+# the widest W with -align top), so widths may step at a shared contact
+# (the caller keeps the narrower gate poly_diff clear of the wider end:
+# 0.275 from the contact centre).  Options:
+#   -cy {y1 y2}   keep the contacts (and their li1) inside y1..y2
+#   -ncont N      at most N contacts per column
+#   -align top|bottom
+# Records term(dev.g), term(dev.yd), term(dev.d|s), term(net@x) as nw::stack.
+# Returns the x of the right end of the diffusion.
+proc nw::strip {yb items xs args} {
+    variable kinds; variable model2kind; variable term
+    set o [dict merge {-cy {} -ncont 99 -align bottom} $args]
+    if {[llength $items] != [llength $xs]} { die "strip in $nw::cell: [llength $items] items, [llength $xs] x values" }
+    set c [expr {[r licon]/2.0}]
+    set devs {}
+    foreach it $items { if {[info exists nw::dev($it)]} { lappend devs $it } }
+    set Wmax 0
+    foreach d $devs { set Wmax [expr {max($Wmax, [devp $d w])}] }
+    set yr {}
+    foreach d $devs {
+        set W [devp $d w]
+        if {[dict get $o -align] eq "top"} { set y1 [expr {$yb + $Wmax - $W}] } else { set y1 $yb }
+        dict set yr $d [list $y1 [expr {$y1 + $W}]]
+        set K [dict get $kinds [dict get $model2kind [devp $d model]]]
+        dict set fet $d [dict get $K fet]
+        dict set dif $d [dict get $K diff]
+        dict set difc $d [dict get $K diffc]
+    }
+    set n [llength $items]
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]; set x [lindex $xs $k]
+        if {[info exists nw::dev($it)]} {
+            set d $it
+            lassign [dict get $yr $d] y1 y2
+            set L [devp $d l]
+            set xl [expr {$x - $L/2.0}]; set xr [expr {$x + $L/2.0}]
+            # diffusion from the node on the left to the node on the right
+            set a [lindex $xs $k-1]; set b [lindex $xs $k+1]
+            set na [lindex $items $k-1]; set nb [lindex $items $k+1]
+            set ea [expr {[string index $na 0] eq "~" ? 0 : ($k == 1 ? $c + 0.06 : $c + 0.04)}]
+            set eb [expr {[string index $nb 0] eq "~" ? 0 : ($k == $n-2 ? $c + 0.06 : $c + 0.04)}]
+            paint [dict get $dif $d] [expr {$a - $ea}] $y1 [expr {$b + $eb}] $y2
+            paint [dict get $fet $d] $xl $y1 $xr $y2
+            paint poly $xl [expr {$y1 - [r poly_endcap]}] $xr $y1
+            paint poly $xl $y2 $xr [expr {$y2 + [r poly_endcap]}]
+            set term($d.g) [list $x [expr {$y1 - [r poly_endcap]}] [expr {$y2 + [r poly_endcap]}] $xl $xr]
+            set term($d.yd) [list $y1 $y2]
+        }
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set net [lindex $items $k]; set x [lindex $xs $k]
+        if {[info exists nw::dev($net)]} continue
+        if {[string index $net 0] eq "~"} {
+            set nn [string range $net 1 end]
+            foreach j [list [expr {$k-1}] [expr {$k+1}]] { if {$j >= 0 && $j < $n} { side_of [lindex $items $j] $nn } }
+            continue
+        }
+        # contacts inside every adjacent device's diffusion
+        set lo -1e9; set hi 1e9; set dc ""
+        foreach j [list [expr {$k-1}] [expr {$k+1}]] {
+            if {$j < 0 || $j >= $n} continue
+            lassign [dict get $yr [lindex $items $j]] y1 y2
+            set lo [expr {max($lo, $y1)}]; set hi [expr {min($hi, $y2)}]
+            set dc [dict get $difc [lindex $items $j]]
+        }
+        set cy [dict get $o -cy]
+        if {[llength $cy] == 2} {
+            set lo [expr {max($lo, [lindex $cy 0] + [r li_ext] - 0.04)}]
+            set hi [expr {min($hi, [lindex $cy 1] - [r li_ext] + 0.04)}]
+        }
+        set ys [contacts_y $lo $hi [dict get $o -ncont]]
+        foreach y $ys { paint $dc [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}] }
+        set l1 [expr {[lindex $ys 0]-$c-[r li_ext]}]; set l2 [expr {[lindex $ys end]+$c+[r li_ext]}]
+        paint locali [expr {$x-$c}] $l1 [expr {$x+$c}] $l2
+        set rec [list $x $l1 $l2 $net]
+        foreach j [list [expr {$k-1}] [expr {$k+1}]] {
+            if {$j >= 0 && $j < $n} { set term([lindex $items $j].[side_of [lindex $items $j] $net]) $rec }
+        }
+        set term($net@[fmt $x]) $rec
+    }
+    return [expr {[lindex $xs end] + $c + 0.06}]
+}
+
 # Which terminal (d or s) of device dev is net n.
 proc nw::side_of {dev n} {
     if {[devp $dev d] eq $n} { return d }
@@ -432,6 +624,58 @@ proc nw::T {key} {
     return $term($key)
 }
 proc nw::tx_of {key} { return [lindex [T $key] 0] }
+
+# Contact columns joined on met1: an mcon at each x at height y (orientation
+# o), met1 from the leftmost to the rightmost.
+proc nw::join_m1 {xs y {o h}} {
+    foreach x $xs { mcon $x $y $o }
+    set xs [lsort -real $xs]
+    m1 [list [lindex $xs 0] $y [lindex $xs end] $y]
+}
+
+# Gates of two devices (d1 left, d2 right) joined by a poly bar at height y
+# below their diffusion, with a poly contact hanging from it at (x, yc).
+proc nw::gate_bar {d1 d2 y x yc} {
+    lassign [T $d1.g] - gy - l1 r1
+    lassign [T $d2.g] - - - l2 r2
+    paint poly $l1 $y $r1 $gy
+    paint poly $l2 $y $r2 $gy
+    paint poly $l1 [expr {$y-0.075}] $r2 [expr {$y+0.075}]
+    pcont $x $yc v v
+}
+# Gates of two devices facing each other across a contact (d1 left, d2
+# right) joined by a poly block below the upper nFET band, its contact in the
+# middle at y 4.18 with li1 down to y 3.91.  Returns the contact's x.
+proc nw::gate_block {d1 d2} {
+    lassign [T $d1.g] - gy - l1 r1
+    lassign [T $d2.g] - - - l2 r2
+    set x [expr {($r1 + $l2)/2.0}]
+    paint poly $l1 4.015 $r2 $gy
+    pcont $x 4.18 v v
+    li [list $x 4.18 $x 3.91]
+    return $x
+}
+# A two-finger clamp VPWR-da-net-db-VPWR in the upper nFET band from x0: the
+# gates joined by a poly bar below the diffusion with the contact jogged right
+# of db, the VPWR contacts on met1 at y 4.88 and down to the VPWR rail.
+# Returns the contact {x y}.
+proc nw::clamp2 {x0 da net db} {
+    stack $x0 4.555 [list VPWR $da $net $db VPWR]
+    set xva [tx_of $da.d]; set xvb [tx_of $db.d]
+    set pr [gate $db b 0 0.2]
+    lassign [T $da.g] - gyb gyt gl gr
+    paint poly $gl [expr {[lindex $pr 1]+0.015}] $gr $gyb
+    paint poly $gl [expr {[lindex $pr 1]+0.015}] [lindex [T $db.g] 4] [expr {[lindex $pr 1]+0.165}]
+    join_m1 [list $xva $xvb] 4.88 v
+    m1 [list $xva 4.88 $xva [r vpwr_y]]
+    return $pr
+}
+
+# Several contact-column x values at once: nw::cols {var key var key ...}
+# sets each var in the caller to [nw::tx_of key].
+proc nw::cols {pairs} {
+    foreach {v k} $pairs { upvar 1 $v x; set x [tx_of $k] }
+}
 
 # Poly contact for the gate of device dev, on side t (top) or b (bottom) of
 # its diffusion, `dist` um beyond the minimum distance.  A poly strip of the
@@ -547,6 +791,76 @@ proc nw::hint_str {rects} {
     return [join $s " "]
 }
 
+# --- abutment rules of the template, on the cell being drawn ---------------
+# Is any of `layers` inside the box (um)?  The box is shrunk by 0.005 so that
+# shapes merely touching it do not count.
+proc nw::any_in {layers x1 y1 x2 y2} {
+    set e 0.005
+    box [expr {$x1+$e}] [expr {$y1+$e}] [expr {$x2-$e}] [expr {$y2-$e}]
+    foreach l $layers {
+        select clear; select area $l
+        set hit [llength [lindex [what -list] 0]]
+        select clear
+        if {$hit} { return 1 }
+    }
+    return 0
+}
+# Where (bounding box in um) the shapes of `layers` inside the box are.
+proc nw::where_in {layers x1 y1 x2 y2} {
+    set e 0.005
+    box [expr {$x1+$e}] [expr {$y1+$e}] [expr {$x2-$e}] [expr {$y2-$e}]
+    select clear
+    foreach l $layers { select more area $l }
+    set b [select bbox]
+    select clear
+    if {[llength $b] != 4} { return "?" }
+    set s [nw::dmn_scale]
+    return "([fmt [expr {[lindex $b 0]*$s}]], [fmt [expr {[lindex $b 1]*$s}]])-([fmt [expr {[lindex $b 2]*$s}]], [fmt [expr {[lindex $b 3]*$s}]])"
+}
+proc nw::dmn_scale {} { return [expr {[lindex [tech lambda] 0]*0.01/[lindex [tech lambda] 1]}] }
+# The template's abutment rules checked on the drawn layers (the same rules
+# as checks/tmplchk.tcl checks on the GDS); returns a list of messages.
+#  - poly contact licon within pc_side of a side (its NPC, npc_encl around
+#    it, would come closer than npc_side to an hd neighbour's NPC);
+#  - met2 / via1 / met3 / via2 within rail_band of a rail's centre line;
+#  - an lvt gate whose lvtn (0.18 around it) comes within vt_edge of any
+#    edge; an hvt gate whose hvtp comes within vt_side of a side where hd
+#    neighbours bring hvtp (hd_hvtp_y), or within vt_edge of any edge.
+proc nw::abut_violations {} {
+    variable width
+    set w $width; set H [r cell_h]
+    set out {}
+    set ps [r pc_side]
+    foreach {x1 x2 s} [list -1 $ps left [expr {$w-$ps}] [expr {$w+1}] right] {
+        if {[any_in polycont $x1 -1 $x2 [expr {$H+1}]]} {
+            lappend out "poly contact within $ps of the $s side (its NPC would come within [r npc_side] of an hd neighbour's, npc.2)"
+        }
+    }
+    set rb [r rail_band]
+    foreach y [concat [r vgnd_y] [r vpwr_y]] {
+        if {[any_in {metal2 via1 metal3 via2} -1 [expr {$y-$rb}] [expr {$w+1}] [expr {$y+$rb}]]} {
+            lappend out "met2/via1/met3 within $rb of the rail at y $y (a PDN via stack on the rail would short it)"
+        }
+    }
+    set ve [expr {[r vt_edge] + 0.18}]
+    foreach {x1 y1 x2 y2} [list -1 -1 $ve [expr {$H+1}]  [expr {$w-$ve}] -1 [expr {$w+1}] [expr {$H+1}] \
+                                -1 -1 [expr {$w+1}] $ve  -1 [expr {$H-$ve}] [expr {$w+1}] [expr {$H+1}]] {
+        if {[any_in {nfetlvt scpfethvt pfethvt} $x1 $y1 $x2 $y2]} {
+            lappend out "lvt/hvt gate within $ve of an edge (its lvtn/hvtp would come within [r vt_edge] of it) at [where_in {nfetlvt scpfethvt pfethvt} $x1 $y1 $x2 $y2]"
+            break
+        }
+    }
+    set vs [expr {[r vt_side] + 0.18}]
+    lassign [r hd_hvtp_y] hy1 hy2
+    set ya [expr {$hy1-[r vt_side]-0.18}]; set yb [expr {$hy2+[r vt_side]+0.18}]
+    foreach {x1 x2} [list -1 $vs [expr {$w-$vs}] [expr {$w+1}]] {
+        if {[any_in {scpfethvt pfethvt} $x1 $ya $x2 $yb]} {
+            lappend out "hvt gate within $vs of a side where hd neighbours bring hvtp to their edge (hvtp.2)"
+        }
+    }
+    return $out
+}
+
 # --- finishing a cell: wells, implants, rails, labels, properties ----------
 proc nw::cell_end {} {
     variable width; variable islands; variable labels; variable cell
@@ -605,8 +919,17 @@ proc nw::cell_end {} {
         # their nsdm (0.19 into this cell)
         set y1 [expr {max($y1,$e)}]; set y2 [expr {min($y2,$H-$e)}]
         lappend isl_boxes [list $x1 $y1 $x2 $y2]
-        if {$side eq "left"} { lappend nsdm_isl [list $x1 $y1 $split $y2]; lappend psdm [list $split $y1 $x2 $y2] } \
-        else                 { lappend nsdm_isl [list $split $y1 $x2 $y2]; lappend psdm [list $x1 $y1 $split $y2] }
+        switch -- $side {
+            left   { lappend nsdm_isl [list $x1 $y1 $split $y2]; lappend psdm [list $split $y1 $x2 $y2] }
+            right  { lappend nsdm_isl [list $split $y1 $x2 $y2]; lappend psdm [list $x1 $y1 $split $y2] }
+            bottom { lappend nsdm_isl [list $x1 $y1 $x2 $split]; lappend psdm [list $x1 $split $x2 $y2] }
+            top    { lappend nsdm_isl [list $x1 $split $x2 $y2]; lappend psdm [list $x1 $y1 $x2 $split] }
+            mid    {
+                lassign $split a b
+                lappend nsdm_isl [list $a $y1 $b $y2]
+                lappend psdm [list $x1 $y1 $a $y2] [list $b $y1 $x2 $y2]
+            }
+        }
     }
     lassign [r nsdm_lo] a1 a2; lassign [r nsdm_hi] b1 b2
     if {$nw::plan eq "full"} {
@@ -633,15 +956,10 @@ proc nw::cell_end {} {
         select clear
         if {$hit} { die "li1 within [r li_edge] of the top or bottom edge of $cell (y [join $yy ..]); join VGND with nw::to_rail" }
     }
-    # poly contacts keep their npc (0.1 around them) half the npc spacing
-    # (0.135) from the cell sides, so abutting cells never meet there
-    foreach xx [list [list -1 [r pc_side]] [list [expr {$w-[r pc_side]}] [expr {$w+1}]]] {
-        box [lindex $xx 0] -1 [lindex $xx 1] [expr {$H+1}]
-        select clear; select area polycont
-        set hit [llength [lindex [what -list] 0]]
-        select clear
-        if {$hit} { die "poly contact within [r pc_side] of a side of $cell (its npc would meet the neighbour's)" }
-    }
+    # the abutment rules (see the rule table): poly contacts (their NPC) off
+    # the sides, nothing a PDN via stack could touch in the rail bands, lvt /
+    # hvt implants off the edges
+    foreach v [abut_violations] { die "$cell: $v" }
     # every signal pin keeps an access point a router can use: an mcon there
     # with its met1 pad (0.29 um square, either orientation) stays met1
     # spacing away from all met1 of the cell (rails included)
@@ -767,6 +1085,12 @@ proc nw::write_gds_lef {builddir cellname} {
     gds write $builddir/gds/$cellname.gds
     lef write $builddir/lef/$cellname.lef -pinonly
     cd $here
+    # Magic writes NOWIREEXTENSIONATPIN, obsolete since LEF 5.6 (and ignored
+    # or warned about by the readers): drop it
+    set f $builddir/lef/$cellname.lef
+    set fh [open $f]; set txt [read $fh]; close $fh
+    regsub -line {^\s*NOWIREEXTENSIONATPIN\s+\S+\s*;\s*\n} $txt {} txt
+    set fh [open $f w]; puts -nonewline $fh $txt; close $fh
 }
 
 # --- ssd_fa cells: a p-diffusion that steps down in width ------------------
@@ -792,13 +1116,7 @@ proc nw::ssdfa_step {key yb items} {
     set devs {}; set nets [list $net0]
     foreach {d n} $items { lappend devs $d; lappend nets $n }
     if {[llength $devs] < 1 || [llength $nets] != [llength $devs]+1} { die "ssdfa_step $items: need dev net dev net ..." }
-    set K [dict get $kinds [dict get $model2kind [devp [lindex $devs 0] model]]]
-    set W [devp [lindex $devs 0] w]
-    foreach d $devs {
-        set k2 [dict get $kinds [dict get $model2kind [devp $d model]]]
-        if {[dict get $k2 diff] ne [dict get $K diff] || abs([devp $d w]-$W) > 1e-9} { die "ssdfa_step in $nw::cell mixes n/p or widths at $d" }
-        set fet($d) [dict get $k2 fet]
-    }
+    lassign [same_kind $devs ssdfa_step] K W fets; array set fet $fets
     set yt [expr {$yb+$W}]
     if {$yb < $l1 - 1e-6 || $yt > $l2 + 1e-6} { die "ssdfa_step in $nw::cell: narrow diffusion $yb..$yt is not beside the contacts of $key" }
     set c [r licon]; set lg [r licon_gate]; set e [r diff_encl_lic]

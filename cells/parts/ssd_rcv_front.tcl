@@ -8,7 +8,7 @@
 proc ymid {key} { lassign [nw::T $key] x a b; return [expr {($a+$b)/2.0}] }
 
 # clamp: VPWR columns joined on met1 and up to the rail at x 0.29
-nw::stack 0.145 0.235 {VPWR MNLA YC MNLB VPWR}
+nw::stack 0.145 0.375 {VPWR MNLA YC MNLB VPWR}
 set xv1 [nw::tx_of MNLA.d]
 set xv2 [nw::tx_of MNLB.d]
 nw::mcon $xv1 0.6 v
@@ -17,7 +17,7 @@ nw::m1 [list $xv2 0.6 $xv1 0.6 $xv1 2.72]
 # V_REF: gates joined by poly above the clamp, contact under the met2 pin
 set xr [nw::supply_pin V_REF 2 signal]
 lassign [nw::T MNLA.g] gla; lassign [nw::T MNLB.g] glb
-set yr 1.3
+set yr 1.31
 nw::poly [list $gla 0.95 $gla $yr $xr $yr]
 nw::poly [list $glb 0.95 $glb $yr]
 nw::pcont $xr $yr v v

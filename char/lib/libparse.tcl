@@ -12,6 +12,9 @@
 #                                 a domino cell, else the first combinational arc
 #   lib::test_point TABLE         {slew load i j}: 30 % of the way from grid point
 #                                 (1,1) to (2,2), off the grid; (i, j) = nearest point
+#   lib::fexpr FUNCTION           a Liberty function as a Tcl expression over
+#                                 $v(PIN) (error on bad syntax); lib::fpins its pins
+#   lib::feval FUNCTION ASSIGN    its value (0/1) for a dict pin -> bit
 namespace eval lib { variable templates {} }
 
 proc lib::read {file} {
@@ -126,4 +129,83 @@ proc lib::test_point {tab} {
     set s [expr {[lindex $i1 1] + 0.3*([lindex $i1 2] - [lindex $i1 1])}]
     set c [expr {[lindex $i2 1] + 0.3*([lindex $i2 2] - [lindex $i2 1])}]
     return [list $s $c 1 1]
+}
+
+# ---- Liberty Boolean functions (the syntax OpenSTA reads: ! and ' invert,
+# ^ xor, & * and juxtaposition and, | + or, in that order of precedence;
+# 0 and 1)
+namespace eval lib { variable ftoks {}; variable fpos 0; variable fused {} }
+proc lib::fexpr {s} {
+    variable ftoks; variable fpos; variable fused
+    set ftoks [regexp -all -inline {[A-Za-z_][A-Za-z_0-9\[\]\.]*|[01]|[!'&*|+^()]|\S} $s]
+    set fpos 0; set fused {}
+    set e [f_or]
+    if {$fpos < [llength $ftoks]} { error "unexpected '[lindex $ftoks $fpos]'" }
+    return $e
+}
+proc lib::fpins {s} { variable fused; fexpr $s; return [lsort -unique $fused] }
+proc lib::f_peek {} { variable ftoks; variable fpos; return [lindex $ftoks $fpos] }
+proc lib::f_next {} { variable ftoks; variable fpos; set t [lindex $ftoks $fpos]; incr fpos; return $t }
+proc lib::f_or {} {
+    set e [f_and]
+    while {[f_peek] in {| +}} { f_next; set e "($e || [f_and])" }
+    return $e
+}
+proc lib::f_and {} {
+    set e [f_xor]
+    while 1 {
+        set t [f_peek]
+        if {$t in {& *}} { f_next; set e "($e && [f_xor])"; continue }
+        # juxtaposition: a primary follows directly
+        if {$t ne "" && ($t in {( ! 0 1} || [regexp {^[A-Za-z_]} $t])} { set e "($e && [f_xor])"; continue }
+        break
+    }
+    return $e
+}
+proc lib::f_xor {} {
+    set e [f_not]
+    while {[f_peek] eq "^"} { f_next; set e "($e != [f_not])" }
+    return $e
+}
+proc lib::f_not {} {
+    if {[f_peek] eq "!"} { f_next; return "(![f_not])" }
+    set e [f_prim]
+    while {[f_peek] eq "'"} { f_next; set e "(!$e)" }
+    return $e
+}
+proc lib::f_prim {} {
+    variable fused
+    set t [f_next]
+    if {$t eq "("} {
+        set e [f_or]
+        if {[f_next] ne ")"} { error "missing )" }
+        return $e
+    }
+    if {$t eq "0" || $t eq "1"} { return $t }
+    if {[regexp {^[A-Za-z_]} $t]} { lappend fused $t; return "\$v($t)" }
+    error "unexpected '$t'"
+}
+proc lib::feval {func asg} {
+    set e [fexpr $func]
+    foreach {p b} $asg { set v($p) $b }
+    foreach p [fpins $func] { if {![info exists v($p)]} { error "function \"$func\": no value for $p" } }
+    return [expr "$e ? 1 : 0"]
+}
+# the value of output function FUNC of a cell for a full input assignment:
+# a domino cell (clock pin CLK not in its function) holds its precharged
+# value, the function with every data input low, while CLK is low
+proc lib::outval {func clk asg} {
+    if {$clk ne "" && [dict exists $asg $clk] && $clk ni [fpins $func]} {
+        if {![dict get $asg $clk]} {
+            set z [dict create]
+            foreach p [fpins $func] { dict set z $p 0 }
+            return [feval $func $z]
+        }
+    }
+    return [feval $func $asg]
+}
+# the clock pin of a cell group ("" if none)
+proc lib::clockpin {cg} {
+    foreach p [groups $cg pin] { if {[attr $p clock] eq "true"} { return [lindex $p 2 0] } }
+    return ""
 }

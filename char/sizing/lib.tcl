@@ -3,7 +3,9 @@
 # beside it, run with `ngspice -b`, and its .meas results parsed into a dict.
 
 set ROOT  [file normalize [file join [file dirname [info script]] .. ..]]
-set BUILD $ROOT/build/sizing
+# the build tree (NW_BUILD, as the Makefile sets it; default build/)
+set BTREE [expr {[info exists ::env(NW_BUILD)] ? [file normalize $::env(NW_BUILD)] : "$ROOT/build"}]
+set BUILD $BTREE/sizing
 set VDD   1.8
 # input slew: 50 ps 10-90 %, i.e. a 62.5 ps linear ramp
 set RAMP  62.5p
@@ -92,12 +94,18 @@ proc sec {t} {
 # --- decks ------------------------------------------------------------------
 # write BODY (circuit + analysis + .meas) as a deck for CORNER in DIR
 proc deck {dir corner body} {
-    global ROOT CORNERS
-    lassign [dict get $CORNERS $corner] proc temp
+    global ROOT BTREE CORNERS
+    if {[dict exists $CORNERS $corner]} {
+        lassign [dict get $CORNERS $corner] proc temp
+    } else {
+        # any kit corner name: process_temperature_VDD (the VDD is the bench's)
+        regexp {^(\w\w)_(n?)(\d+)C_} $corner - proc neg temp
+        set temp [scan $temp %d]; if {$neg eq "n"} { set temp [expr {-$temp}] }
+    }
     file mkdir $dir
-    file copy -force $ROOT/build/models/spiceinit $dir/.spiceinit
+    file copy -force $BTREE/models/spiceinit $dir/.spiceinit
     set fh [open $dir/deck.spice w]
-    puts $fh "* newswing sizing study, $corner\n.include $ROOT/build/models/$proc.spice\n.temp $temp"
+    puts $fh "* newswing sizing study, $corner\n.include $BTREE/models/$proc.spice\n.temp $temp"
     puts $fh $body
     puts $fh ".end"
     close $fh
@@ -109,7 +117,7 @@ proc runall {dirs {jobs 8}} {
     set lst [file join [file dirname [lindex $dirs 0]] .joblist]
     set fh [open $lst w]; puts $fh [join $dirs \n]; close $fh
     if {![info exists ::env(NORUN)]} {
-    exec xargs -a $lst -P $jobs -I{} sh -c {cd {} && ngspice -b deck.spice > out.log 2>&1 || true}
+    exec xargs -a $lst -P $jobs -I{} sh -c "'$::env(NW_ROOT)/checks/ngspice.sh' {}/deck.spice {}/out.log || true"
     }
     set res {}
     foreach d $dirs { dict set res $d [meas $d/out.log] }

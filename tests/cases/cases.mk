@@ -23,7 +23,7 @@ $(T)/dmg_lvs_contact.res: $(D)/lvs_contact/.ready
 DMG_CELL_inner_cut := dom_and2_1
 DMG_KIND_inner_cut := mag
 $(D)/inner_cut/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MODELS)
-$(T)/dmg_inner_cut_sim.res: $(D)/inner_cut/.ready
+$(T)/dmg_inner_cut_sim.res: $(D)/inner_cut/.ready $(B)/levels/tt_025C_1v80.tcl
 	@$(REC) --expect-fail dmg_inner_cut_sim env NW_BUILD=$(D)/inner_cut checks/run.sh sim dom_and2_1 tt_025C_1v80
 
 DMG_CELL_swap_clk_a := ssd_and2_1
@@ -31,7 +31,7 @@ DMG_KIND_swap_clk_a := mag
 $(D)/swap_clk_a/.ready: $(B)/mag/ssd_and2_1.mag $(B)/sch/ssd_and2_1.spice $(MODELS)
 $(T)/dmg_swap_clk_a_lvs.res: $(D)/swap_clk_a/.ready
 	@$(REC) --expect-fail dmg_swap_clk_a_lvs env NW_BUILD=$(D)/swap_clk_a checks/run.sh lvs ssd_and2_1
-$(T)/dmg_swap_clk_a_sim.res: $(D)/swap_clk_a/.ready
+$(T)/dmg_swap_clk_a_sim.res: $(D)/swap_clk_a/.ready $(B)/levels/tt_025C_1v80.tcl
 	@$(REC) --expect-fail dmg_swap_clk_a_sim env NW_BUILD=$(D)/swap_clk_a checks/run.sh sim ssd_and2_1 tt_025C_1v80
 
 DMG_CELL_lef_pin_moved := dom_and2_1
@@ -89,3 +89,73 @@ DAMAGE_TESTS += dmg_keeper_cut_lvs
 $(T)/dmg_sta_swapped_clk.res: $(TT_LIB) checks/sta_chain.sh checks/sta_chain.tcl tests/cases/domino_chain_swapped_clk.v
 	@$(REC) --expect-fail dmg_sta_swapped_clk checks/sta_chain.sh $< tests/cases/domino_chain_swapped_clk.v
 DAMAGE_TESTS += dmg_sta_swapped_clk
+
+# Liberty: ssd_and2_1's X function rewritten wrong (every & made |): the
+# function-by-truth-table check must name the vector where it differs
+$(D)/lib_func_wrong/newswing.lib: $(TT_LIB) tests/cases/lib_func_wrong.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_func_wrong.tcl $< $@ ssd_and2_1 X
+$(T)/dmg_lib_func_wrong.res: $(D)/lib_func_wrong/newswing.lib checks/libfunc.tcl
+	@$(REC) --expect-fail dmg_lib_func_wrong tclsh checks/libfunc.tcl $<
+# Liberty: ssd_and2_1's output internal_power tables doubled: OpenSTA's
+# power against the simulated energy must fail
+$(D)/lib_power_doubled/newswing.lib: $(TT_LIB) tests/cases/lib_power_doubled.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_power_doubled.tcl $< $@ ssd_and2_1
+$(T)/dmg_lib_power_doubled.res: $(D)/lib_power_doubled/newswing.lib $(B)/ext/ssd_and2_1.pex.spice checks/libpower.tcl
+	@$(REC) --expect-fail dmg_lib_power_doubled env NW_BUILD=$(B) tclsh checks/libpower.tcl ssd_and2_1 tt_025C_1v80 $<
+# Liberty without dont_use and the level-shifter attributes: OpenROAD's
+# resizer must then remove or swap a domino cell, and checks/libresize.tcl
+# say so
+$(D)/lib_resize_bare/newswing.lib: $(TT_LIB) tests/cases/lib_resize_bare.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_resize_bare.tcl $< $@
+$(T)/dmg_lib_resize_bare.res: $(D)/lib_resize_bare/newswing.lib checks/libresize.tcl tests/cases/resize_guard.v
+	@$(REC) --expect-fail dmg_lib_resize_bare env LIB=$< NETLIST=tests/cases/resize_guard.v openroad -no_init -exit checks/libresize.tcl
+DAMAGE_TESTS += dmg_lib_func_wrong dmg_lib_power_doubled dmg_lib_resize_bare
+
+# rdfrtp_1: SAVE and RESTORE swapped (the mission's planted fault): LVS
+# against the schematic and the sleep-cycle simulation must each catch it
+DMG_CELL_swap_save_restore := rdfrtp_1
+DMG_KIND_swap_save_restore := mag
+$(D)/swap_save_restore/.ready: $(B)/mag/rdfrtp_1.mag $(B)/sch/rdfrtp_1.spice $(MODELS)
+$(T)/dmg_swap_save_restore_lvs.res: $(D)/swap_save_restore/.ready
+	@$(REC) --expect-fail dmg_swap_save_restore_lvs env NW_BUILD=$(D)/swap_save_restore checks/run.sh lvs rdfrtp_1
+$(T)/dmg_swap_save_restore_sim.res: $(D)/swap_save_restore/.ready checks/simseq.tcl
+	@$(REC) --expect-fail dmg_swap_save_restore_sim env NW_BUILD=$(D)/swap_save_restore tclsh checks/simseq.tcl rdfrtp_1 tt_025C_1v80
+DAMAGE_TESTS += dmg_swap_save_restore_lvs dmg_swap_save_restore_sim
+
+# hdr_hvt_4: one drain column cut off the switched rail: the header's
+# on-resistance must exceed its stated bound
+DMG_CELL_hdr_drain_cut := hdr_hvt_4
+DMG_KIND_hdr_drain_cut := mag
+$(D)/hdr_drain_cut/.ready: $(B)/mag/hdr_hvt_4.mag $(B)/sch/hdr_hvt_4.spice $(MODELS)
+$(T)/dmg_hdr_drain_cut_sim.res: $(D)/hdr_drain_cut/.ready checks/simseq.tcl
+	@$(REC) --expect-fail dmg_hdr_drain_cut_sim env NW_BUILD=$(D)/hdr_drain_cut tclsh checks/simseq.tcl hdr_hvt_4 tt_025C_1v80
+DAMAGE_TESTS += dmg_hdr_drain_cut_sim
+
+# isoa_1: A and SLEEP swapped: the isolation check (clamp while asleep,
+# X = A & !SLEEP awake) must fail
+DMG_CELL_iso_swap_a_sleep := isoa_1
+DMG_KIND_iso_swap_a_sleep := mag
+$(D)/iso_swap_a_sleep/.ready: $(B)/mag/isoa_1.mag $(B)/sch/isoa_1.spice $(MODELS)
+$(T)/dmg_iso_swap_a_sleep_sim.res: $(D)/iso_swap_a_sleep/.ready checks/simseq.tcl
+	@$(REC) --expect-fail dmg_iso_swap_a_sleep_sim env NW_BUILD=$(D)/iso_swap_a_sleep tclsh checks/simseq.tcl isoa_1 tt_025C_1v80
+DAMAGE_TESTS += dmg_iso_swap_a_sleep_sim
+
+# the template rules (checks/tmplchk.tcl) on dom_and2_1: a poly contact whose
+# NPC comes within 0.27 um of a side edge, and internal met2 across the VPWR
+# rail band.  The damaged layout's GDS is written from the edited .mag.
+define TMPLCASE
+DMG_CELL_$(1) := dom_and2_1
+DMG_KIND_$(1) := mag
+$(D)/$(1)/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MODELS)
+$(T)/dmg_$(1).res: $(D)/$(1)/.ready checks/tmplchk.tcl checks/tmplgeo.py checks/writegds.tcl
+	@$$(REC) --expect-fail dmg_$(1) bash -c 'CELL=dom_and2_1 NW_BUILD=$(D)/$(1) $(MAGIC) checks/writegds.tcl > $(D)/$(1)/log/gds.log 2>&1 || exit 2; NW_BUILD=$(D)/$(1) tclsh checks/tmplchk.tcl dom_and2_1'
+endef
+$(foreach k,npc_side rail_met2,$(eval $(call TMPLCASE,$(k))))
+DAMAGE_TESTS += dmg_npc_side dmg_rail_met2
+# Liberty: two values of a delay table swapped so that it falls with load:
+# the monotonicity check must name the table
+$(D)/lib_nonmono/newswing.lib: $(TT_LIB) tests/cases/lib_nonmono.tcl
+	@mkdir -p $(@D) && tclsh tests/cases/lib_nonmono.tcl $< $@ ssd_and2_1
+$(T)/dmg_lib_nonmono.res: $(D)/lib_nonmono/newswing.lib checks/libmono.tcl
+	@$(REC) --expect-fail dmg_lib_nonmono tclsh checks/libmono.tcl $<
+DAMAGE_TESTS += dmg_lib_nonmono

@@ -1,2 +1,3 @@
-# dom_and2_1: the li1 run of PRE up to the output inverter is cut.
-proc damage {} { cut locali 1.99 2.90 2.16 3.10 }
+# dom_and2_1: the li1 landing column of PRE (from the rail lane down to the
+# precharge drain's met1) is cut: the pull-down no longer reaches PRE.
+proc damage {} { cut locali 1.755 2.0 1.925 2.2 }

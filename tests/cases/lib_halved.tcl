@@ -1,21 +1,25 @@
-# Damaged Liberty: in cell CELL, every value of the CLK -> output
-# rising_edge cell_rise table (the arc checks/libarc.tcl re-simulates) is
-# halved.  checks/libarc.tcl must catch it.
+# Damaged Liberty: in cell CELL, every value of every delay table
+# (cell_rise, cell_fall) is halved, so that whichever table and point
+# checks/libarc.tcl draws, it re-simulates a halved delay and must fail.
 #   tclsh tests/cases/lib_halved.tcl IN.lib OUT.lib CELL
 lassign $argv in out cell
 set fh [open $in]; set txt [read $fh]; close $fh
 set c [string first "cell ($cell) \{" $txt]
 if {$c < 0} { puts stderr "newswing: lib_halved: no cell $cell in $in"; exit 2 }
-set t [string first "timing_type : rising_edge;" $txt $c]
-set r [string first "cell_rise (" $txt $t]
-set v [string first "values (" $txt $r]
-set e [string first ");" $txt $v]
 set next [string first "\n  cell (" $txt [expr {$c+1}]]
-if {$t < 0 || $r < 0 || $v < 0 || $e < 0 || ($next > 0 && $e > $next)} {
-    puts stderr "newswing: lib_halved: no rising_edge cell_rise table in $cell"; exit 2
+if {$next < 0} { set next [string length $txt] }
+set body [string range $txt $c [expr {$next - 1}]]
+set n 0
+set pos 0; set new ""
+while {[regexp -indices -start $pos {(cell_rise|cell_fall) \([^)]*\) \{\s*values \(([^;]*)\);} $body m - v]} {
+    lassign $v a b
+    set vals [string range $body $a $b]
+    set half [regsub -all {(-?\d+\.\d+)} $vals {[format %.4f [expr {\1 / 2.0}]]}]
+    append new [string range $body $pos [expr {$a - 1}]] [subst -nobackslashes -novariables $half]
+    set pos [expr {$b + 1}]
+    incr n
 }
-set block [string range $txt $v $e]
-set new [regsub -all {(-?\d+\.\d+)} $block {[format %.4f [expr {\1 / 2.0}]]}]
-set new [subst -nobackslashes -novariables $new]
-if {$new eq $block} { puts stderr "newswing: lib_halved changed nothing"; exit 2 }
-set fh [open $out w]; puts -nonewline $fh [string replace $txt $v $e $new]; close $fh
+append new [string range $body $pos end]
+if {!$n} { puts stderr "newswing: lib_halved: no delay table in $cell"; exit 2 }
+set fh [open $out w]; puts -nonewline $fh [string replace $txt $c [expr {$next - 1}] $new]; close $fh
+puts "lib_halved: $n delay tables of $cell halved"

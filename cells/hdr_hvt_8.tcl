@@ -1,0 +1,6 @@
+# hdr_hvt_8 layout: power-switch header, 8 fingers of pfet_01v8_hvt from VPWRA
+# to the VPWR rail (devices and sizes: schematics/hdr_hvt_8.spice; drawing:
+# cells/parts/hdr_hvt.tcl).
+set hdr_cell hdr_hvt_8
+set hdr_sites 17
+source [file join [file dirname [info script]] parts hdr_hvt.tcl]

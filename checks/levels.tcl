@@ -1,0 +1,273 @@
+# Signal levels of the reduced-swing interface at one corner, measured on the
+# Magic extractions with parasitics (build/ext/<cell>.pex.spice).
+#
+#   tclsh checks/levels.tcl trip CELL CORNER [VREF]
+#       Switching points of CELL's reduced-swing inputs: every data input of
+#       a cell with a V_REF pin (V_REF generators excepted).  For each input
+#       word w that changes an output, the inputs that are 1 in w move
+#       together; the others stay at 0.
+#       - cells without CLK: DC sweep (5 mV steps) from 0 to VDD and back;
+#         the switching point is the input level where the output crosses
+#         the middle of its swing;
+#       - domino cells: a DC point means nothing there (the keeper and the
+#         pull-down are both in subthreshold at the DC trip, and an
+#         evaluation must finish within the phase), so the point is dynamic:
+#         cycles of the stated clock (sim::period: precharge with the inputs
+#         at 0, then evaluation with them stepped to a level v at the start
+#         of the phase, 50 ps edges), v = 0.50 .. 1.30 V in 25 mV steps and
+#         VDD; the switching point is the lowest v at which every output that
+#         w raises ends the evaluation above half its level with v = VDD.
+#       Writes build/levels/<corner>/<cell>.txt:
+#         trip <word> <output> rise|fall <V>      (one line per sweep)
+#         vih <V> / vil <V>                       (highest rise / lowest fall)
+#         rest <output> <V>                       (DC resting level, reduced-swing outputs)
+#   tclsh checks/levels.tcl merge CORNER FILE...
+#       The library's levels at CORNER from the cells' trip files:
+#         vih  = highest switching point of any reduced-swing input,
+#         vil  = lowest,
+#         vin  = vih + margin (0.10 V): the level every reduced-swing output
+#                must reach and the level every reduced-swing input is
+#                checked at (checks/sim.tcl), i.e. each output drives each
+#                input of the library with at least 0.10 V above its
+#                switching point;
+#         vol  = min(10 % of VDD, vil - margin): the highest allowed low;
+#         vrest = the lowest resting level of a reduced-swing output (DC,
+#                inputs and CLK at VDD): the lowest level such an output
+#                sits at while held (the receivers' static current is
+#                checked from there to VDD).
+#       Writes build/levels/<corner>.tcl (read by sim::levels).
+# V_REF = VDD (n = 0).  Exit 1 when a sweep gives no switching point (the
+# input cannot switch the cell at this corner), 2 when it cannot run.
+source [file join [file dirname [info script]] simlib.tcl]
+
+set MARGIN 0.10
+set build [file normalize $::env(NW_BUILD)]
+lassign $argv mode
+switch -- $mode {
+    trip  { lassign $argv - cell corner vref }
+    merge { set corner [lindex $argv 1]; set files [lrange $argv 2 end] }
+    default { sim::die "usage: tclsh checks/levels.tcl trip CELL CORNER | merge CORNER FILE..." 2 }
+}
+if {$corner eq ""} { sim::die "usage: tclsh checks/levels.tcl trip CELL CORNER | merge CORNER FILE..." 2 }
+lassign [sim::corner $corner] proc temp vdd
+
+if {$mode eq "merge"} {
+    set vih ""; set vil ""; set who ""; set whol ""; set vrest ""; set whor ""
+    foreach f $files {
+        if {![file exists $f]} { sim::die "levels: missing $f" 2 }
+        set fh [open $f]; set txt [read $fh]; close $fh
+        set c [file rootname [file tail $f]]
+        if {[regexp -line {^vih (\S+)} $txt -> v] && ($vih eq "" || $v > $vih)} { set vih $v; set who $c }
+        if {[regexp -line {^vil (\S+)} $txt -> v] && ($vil eq "" || $v < $vil)} { set vil $v; set whol $c }
+        foreach {- o v} [regexp -all -inline -line {^rest (\S+) (\S+)} $txt] {
+            if {$vrest eq "" || $v < $vrest} { set vrest $v; set whor "$c $o" }
+        }
+    }
+    if {$vih eq ""} { sim::die "levels $corner: no switching point in [llength $files] files" 2 }
+    set vin [format %.3f [expr {$vih + $MARGIN}]]
+    set vol [format %.3f [expr {min(0.1*$vdd, $vil - $MARGIN)}]]
+    set out $build/levels/$corner.tcl
+    file mkdir [file dirname $out]
+    set fh [open $out.tmp w]
+    puts $fh "# reduced-swing levels at $corner (checks/levels.tcl merge; [llength $files] cells)"
+    puts $fh [list set vdd $vdd]
+    puts $fh [list set margin $MARGIN]
+    puts $fh [list set vih $vih]
+    puts $fh [list set vih_cell $who]
+    puts $fh [list set vil $vil]
+    puts $fh [list set vil_cell $whol]
+    puts $fh [list set vin $vin]
+    puts $fh [list set vol $vol]
+    puts $fh [list set vrest [expr {$vrest eq "" ? $vdd : $vrest}]]
+    puts $fh [list set vrest_cell $whor]
+    close $fh
+    file rename -force $out.tmp $out
+    puts "levels $corner: switching points $vil ($whol) .. $vih ($who) V; outputs high >= $vin V, low <= $vol V"
+    exit 0
+}
+
+# ---------------------------------------------------------------- trip
+set pex $build/ext/$cell.pex.spice
+set sch $build/sch/$cell.spice
+set vmod $::env(NW_ROOT)/verilog/$cell.v
+foreach f [list $pex $sch $vmod] { if {![file exists $f]} { sim::die "levels $cell: missing $f" 2 } }
+set ins {}; set outs {}; set hasref 0
+foreach {dir name} [sim::verilog_ports $vmod] {
+    if {$name eq "V_REF"} { set hasref 1; continue }
+    if {$dir eq "input"} { lappend ins $name } else { lappend outs $name }
+}
+if {!$hasref} { sim::die "levels $cell: no V_REF pin, so no reduced-swing inputs" 2 }
+# V_REF: VDD (n = 0), or a level given for a study (the n = 1 table of
+# reports/n_sweep.md): then the results go to <cell>.vref<V>.txt
+set sfx ""
+if {$vref eq ""} { set vref $vdd } else { set sfx [format .vref%.3f $vref] }
+set work $build/levels/$corner/$cell$sfx
+file delete -force $work; file mkdir $work
+set table [sim::truth_table $cell $vmod $ins $outs $work]
+set domino [expr {"CLK" in $ins}]
+set data [expr {$domino ? [lsearch -all -inline -not -exact $ins CLK] : $ins}]
+set nd [llength $data]
+
+# output word of the model for data word w (bits in data order), CLK high
+proc outword {w} {
+    global ins data table
+    set word ""
+    foreach i $ins {
+        if {$i eq "CLK"} { append word 1 } else {
+            append word [string index $w [lsearch -exact $data $i]]
+        }
+    }
+    dict get $table $word
+}
+set sweeps {}
+for {set v 1} {$v < (1 << $nd)} {incr v} {
+    set w [format %0${nd}b $v]
+    set w0 [string repeat 0 $nd]
+    set o1 [outword $w]; set o0 [outword $w0]
+    set ch {}
+    foreach o $outs a [split $o0 ""] b [split $o1 ""] { if {$a ne $b} { lappend ch $o } }
+    if {[llength $ch]} { lappend sweeps $w $ch }
+}
+
+set f $work/trip.sp
+set fh [open $f w]
+puts $fh "* $cell switching points at $corner\n.include [sim::models $proc]\n.include $pex\n.temp $temp"
+puts $fh "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVvref V_REF 0 $vref"
+puts $fh [sim::instance $pex $cell]
+foreach o $outs { puts $fh "Cl$o $o 0 5f" }
+set GRID {}
+for {set m 500} {$m <= 1300} {incr m 25} { lappend GRID [format %.3f [expr {$m/1000.}]] }
+lappend GRID $vdd
+if {!$domino} {
+    puts $fh "Vs s 0 0"
+    foreach i $data { puts $fh "Vg$i g$i 0 0\nB$i $i 0 V = v(s)*v(g$i)" }
+    puts $fh ".control\nset wr_singlescale\nset wr_vecnames"
+    set k 0
+    foreach {w ch} $sweeps {
+        foreach i $data b [split $w ""] { puts $fh "alter vg$i dc=$b" }
+        set vecs [join [lmap o $outs {string cat "v($o)"}] " "]
+        puts $fh "dc vs 0 $vdd 0.005\nwrdata $work/up$k.txt $vecs"
+        puts $fh "dc vs $vdd 0 -0.005\nwrdata $work/dn$k.txt $vecs"
+        incr k
+    }
+    puts $fh ".endc\n.end"
+} else {
+    # one cycle per (word, level): CLK low first half, inputs stepped at the
+    # CLK rise and back to 0 at its fall
+    set T [sim::period $corner]; set H [expr {$T/2.0}]; set edge 50e-12
+    foreach i $ins { set pts($i) [list [list 0 0]] }
+    set k 0; set meas {}
+    foreach {w ch} $sweeps {
+        foreach v $GRID {
+            set ts [expr {($k+1)*$T}]
+            lappend pts(CLK) [list [expr {$ts+$H}] $vdd] [list [expr {$ts+$T}] 0]
+            foreach i $data b [split $w ""] {
+                if {$b} { lappend pts($i) [list [expr {$ts+$H}] $v] [list [expr {$ts+$T}] 0] }
+            }
+            foreach o $ch {
+                lappend meas [list $w $v $o [expr {$ts+$T-20e-12}] e]
+                lappend meas [list $w $v $o [expr {$ts+$H-20e-12}] p]
+            }
+            incr k
+        }
+    }
+    foreach i $ins { puts $fh [sim::pwl $i $i $pts($i) $edge] }
+    puts $fh ".tran 20p [format %.12g [expr {($k+1)*$T}]]\n.control\nrun"
+    set j 0
+    foreach m $meas { puts $fh "meas tran m$j FIND v([lindex $m 2]) AT=[format %.12g [lindex $m 3]]"; incr j }
+    puts $fh ".endc\n.end"
+}
+close $fh
+set log [sim::ngspice $f]
+
+# the input level where output column j crosses the middle of its swing,
+# in sweep order (the file's row order)
+proc crossing {file j} {
+    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] < 0} continue
+        lappend rows [list [lindex $w 0] [lindex $w [expr {$j+1}]]]
+    }
+    set v0 [lindex $rows 0 1]; set v1 [lindex $rows end 1]
+    if {abs($v1 - $v0) < 0.2} { return "" }
+    set mid [expr {($v0 + $v1)/2.0}]
+    set prev ""
+    foreach r $rows {
+        lassign $r s v
+        if {$prev ne "" && (($v0 < $v1 && $v >= $mid) || ($v0 > $v1 && $v <= $mid))} {
+            lassign $prev ps pv
+            return [expr {$ps + ($mid-$pv)*($s-$ps)/($v-$pv)}]
+        }
+        set prev $r
+    }
+    return ""
+}
+set lines {}; set vih ""; set vil ""; set fail 0
+if {!$domino} {
+    set k 0
+    foreach {w ch} $sweeps {
+        foreach o $ch {
+            set j [lsearch -exact $outs $o]
+            foreach d {up dn} dn {rise fall} {
+                set x [crossing $work/$d$k.txt $j]
+                if {$x eq ""} { lappend lines "trip $w $o $dn none"; incr fail; continue }
+                lappend lines [format "trip %s %s %s %.3f" $w $o $dn $x]
+                if {$d eq "up" && ($vih eq "" || $x > $vih)} { set vih $x }
+                if {$d eq "dn" && ($vil eq "" || $x < $vil)} { set vil $x }
+            }
+        }
+        incr k
+    }
+} else {
+    set j 0
+    foreach m $meas {
+        lassign $m w v o - ph
+        if {![regexp -nocase "\\ym$j\\s*=\\s*(\\S+)" $log -> x]} { sim::die "levels $cell: no sample m$j in $f.log" }
+        set got($w,$o,$v,$ph) $x
+        incr j
+    }
+    foreach {w ch} $sweeps {
+        foreach o $ch {
+            # an output the word raises must end the evaluation above half
+            # the level it reaches with the inputs at VDD; one it lowers (a
+            # precharge node such as CON) below half its precharged level
+            set rise [expr {[string index [outword $w] [lsearch -exact $outs $o]] == 1}]
+            set full $got($w,$o,$vdd,e)
+            set lo ""
+            foreach v [lreverse [lrange $GRID 0 end-1]] {
+                set x $got($w,$o,$v,e)
+                set ok [expr {$rise ? $x >= 0.5*$full : $x <= 0.5*$got($w,$o,$v,p)}]
+                if {$ok} { set lo $v } else break
+            }
+            set dn [expr {$rise ? "rise" : "fall"}]
+            if {$lo eq "" || ($rise && $full < 0.2)} { lappend lines [format "trip %s %s %s none (%.3f V with inputs at VDD)" $w $o $dn $full]; incr fail; continue }
+            lappend lines [format "trip %s %s %s %.3f (in %.1f ns; %.3f V with inputs at VDD)" $w $o $dn $lo [expr {[sim::period $corner]*5e8}] $full]
+            if {$vih eq "" || $lo > $vih} { set vih $lo }
+            if {$vil eq "" || $lo < $vil} { set vil $lo }
+        }
+    }
+}
+# resting level of each reduced-swing output (DC, inputs and CLK at VDD):
+# the level such an output sits at while held
+set rsout [sim::reduced_outputs $sch $cell $outs]
+set rest {}
+if {[llength $rsout]} {
+    set rl [sim::rest_levels $cell $pex $work $proc $temp $vdd $vref $ins $outs $table]
+    foreach o $rsout { if {[dict exists $rl $o]} { lappend rest [list $o [dict get $rl $o]] } }
+}
+set out $build/levels/$corner/$cell$sfx.txt
+set fh [open $out.tmp w]
+puts $fh "# $cell at $corner: data inputs [join $data { }] swept together where 1 in the word (VDD $vdd V, V_REF $vref V)"
+foreach l $lines { puts $fh $l }
+if {$vih ne ""} { puts $fh [format "vih %.3f" $vih] }
+if {$vil ne ""} { puts $fh [format "vil %.3f" $vil] }
+foreach r $rest { puts $fh [format "rest %s %.3f" {*}$r] }
+close $fh
+if {$fail} {
+    file delete $out.tmp
+    sim::die "levels $cell $corner: $fail sweeps never switched the output (see $work)" 1
+}
+file rename -force $out.tmp $out
+puts [format "levels %s %s: switching points %.3f .. %.3f V" $cell $corner $vil $vih]

@@ -1,0 +1,33 @@
+#!/bin/bash
+# ngspice in batch on one deck, run in the deck's folder; the output goes to
+# LOG (default DECK.log).  Every bench of the project runs ngspice through
+# this script.
+#
+# When a transient stops with "Timestep too small" (ngspice's Newton
+# iteration fails at one time point and the step is cut to nothing: seen on
+# the extracted cells at an input breakpoint, where the same deck runs
+# through with other time points), the deck runs again with the solver
+# settled differently, first the charge tolerance tightened (chgtol 1e-16),
+# then Gear integration; nothing about the circuit, its sources or its
+# measurements changes.  The log then starts with a line saying which
+# settings gave it.  Exit status: ngspice's, of the last run.
+#   usage: checks/ngspice.sh DECK [LOG]
+deck=$1; log=${2:-$1.log}
+[ -f "$deck" ] || { echo "newswing: ngspice.sh: no deck $deck" >&2; exit 2; }
+dir=$(dirname "$deck"); base=$(basename "$deck")
+case $log in /*) ;; *) log=$PWD/$log ;; esac
+cd "$dir" || exit 2
+ngspice -b "$base" > "$log" 2>&1
+rc=$?
+grep -q "Timestep too small" "$log" || exit $rc
+at=$(grep -m1 -o "Timestep too small; time = [^,]*" "$log" | sed 's/.*= //')
+for opt in ".options chgtol=1e-16" ".options method=gear"; do
+  retry=".${base%.*}.retry.${base##*.}"
+  { head -n 1 "$base"; echo "$opt"; tail -n +2 "$base"; } > "$retry"
+  ngspice -b "$retry" > "$log.tmp" 2>&1
+  rc=$?
+  { echo "* newswing: rerun with '$opt': the first run's time step collapsed at t = $at s"; cat "$log.tmp"; } > "$log"
+  rm -f "$log.tmp" "$retry"
+  grep -q "Timestep too small" "$log" || exit $rc
+done
+exit $rc

@@ -1,0 +1,194 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO ssd_or2_2
+  CLASS CORE ;
+  FOREIGN ssd_or2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.280 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE nw_dbl ;
+  PIN V_REF
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.487500 ;
+    PORT
+      LAYER met2 ;
+        RECT 0.620 0.680 0.760 1.870 ;
+    END
+  END V_REF
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.822000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.585 0.425 7.050 0.595 ;
+    END
+  END X
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.160500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 3.745 2.155 4.075 ;
+    END
+  END CLK
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 3.065 2.615 3.395 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.097500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 3.745 3.075 4.075 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 8.280 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 8.280 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 3.265 8.470 4.135 ;
+        RECT -0.190 3.245 0.000 3.265 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.050 0.050 0.450 0.300 ;
+    END
+  END VNB
+  OBS
+      LAYER nwell ;
+        RECT 0.000 3.245 2.970 3.265 ;
+        RECT 1.460 0.635 2.970 1.975 ;
+        RECT 4.240 0.635 6.480 1.995 ;
+      LAYER li1 ;
+        RECT 1.755 4.715 1.925 5.045 ;
+        RECT 2.215 4.545 2.385 5.045 ;
+        RECT 2.675 4.715 2.845 5.045 ;
+        RECT 3.135 4.545 3.305 5.045 ;
+        RECT 2.215 4.375 3.305 4.545 ;
+        RECT 1.985 2.805 2.155 3.745 ;
+        RECT 0.495 1.025 0.665 1.355 ;
+        RECT 0.375 0.415 0.545 0.745 ;
+        RECT 0.835 0.415 1.005 2.805 ;
+        RECT 1.865 2.635 2.155 2.805 ;
+        RECT 3.475 2.805 3.645 5.045 ;
+        RECT 4.815 4.685 4.985 5.015 ;
+        RECT 5.275 4.515 5.445 5.015 ;
+        RECT 5.735 4.685 5.905 5.015 ;
+        RECT 6.195 4.515 6.365 5.015 ;
+        RECT 6.655 4.685 6.825 5.015 ;
+        RECT 5.275 4.345 6.365 4.515 ;
+        RECT 3.475 2.635 3.690 2.805 ;
+        RECT 1.865 2.030 2.035 2.635 ;
+        RECT 2.395 2.030 2.565 2.360 ;
+        RECT 1.700 1.125 1.870 1.740 ;
+        RECT 2.130 1.410 2.300 1.740 ;
+        RECT 2.560 1.125 2.730 1.740 ;
+        RECT 3.520 1.490 3.690 2.635 ;
+        RECT 5.275 1.810 5.445 4.345 ;
+        RECT 7.075 2.015 7.245 4.440 ;
+        RECT 1.700 0.795 1.930 1.125 ;
+        RECT 2.500 0.795 2.730 1.125 ;
+        RECT 4.480 0.800 4.650 1.810 ;
+        RECT 4.910 0.800 5.810 1.810 ;
+        RECT 6.070 0.800 6.240 1.810 ;
+        RECT 4.695 0.275 4.865 0.605 ;
+        RECT 5.855 0.275 6.025 0.605 ;
+        RECT 6.880 0.595 7.050 1.685 ;
+        RECT 7.220 1.025 7.390 1.355 ;
+        RECT 6.880 0.300 7.050 0.425 ;
+        RECT 7.340 0.300 7.510 0.630 ;
+        RECT 7.800 0.300 7.970 1.685 ;
+      LAYER met1 ;
+        RECT 1.725 4.735 1.955 5.200 ;
+        RECT 2.615 4.950 2.905 4.995 ;
+        RECT 3.415 4.950 3.705 4.995 ;
+        RECT 2.615 4.810 3.705 4.950 ;
+        RECT 2.615 4.765 2.905 4.810 ;
+        RECT 3.415 4.765 3.705 4.810 ;
+        RECT 4.785 2.960 5.015 4.995 ;
+        RECT 5.705 2.960 5.935 4.995 ;
+        RECT 6.625 2.960 6.855 4.995 ;
+        RECT 2.410 2.310 4.635 2.340 ;
+        RECT 2.335 2.200 4.635 2.310 ;
+        RECT 2.335 2.080 2.625 2.200 ;
+        RECT 4.495 1.715 4.635 2.200 ;
+        RECT 7.030 1.940 7.290 2.260 ;
+        RECT 0.465 1.045 0.820 1.710 ;
+        RECT 2.070 1.645 2.360 1.690 ;
+        RECT 3.460 1.645 3.750 1.690 ;
+        RECT 2.070 1.505 3.750 1.645 ;
+        RECT 2.070 1.460 2.360 1.505 ;
+        RECT 3.460 1.460 3.750 1.505 ;
+        RECT 4.420 1.670 4.710 1.715 ;
+        RECT 6.010 1.670 6.300 1.715 ;
+        RECT 6.820 1.670 7.110 1.715 ;
+        RECT 7.740 1.670 8.030 1.715 ;
+        RECT 4.420 1.530 8.030 1.670 ;
+        RECT 4.420 1.485 4.710 1.530 ;
+        RECT 6.010 1.485 6.300 1.530 ;
+        RECT 6.820 1.485 7.110 1.530 ;
+        RECT 7.740 1.485 8.030 1.530 ;
+        RECT 1.700 0.845 1.990 1.075 ;
+        RECT 0.315 0.650 0.605 0.695 ;
+        RECT 1.775 0.650 1.915 0.845 ;
+        RECT 0.315 0.510 1.915 0.650 ;
+        RECT 3.535 0.590 3.675 1.460 ;
+        RECT 7.160 1.260 7.450 1.305 ;
+        RECT 5.870 1.120 7.450 1.260 ;
+        RECT 5.870 0.635 6.010 1.120 ;
+        RECT 7.160 1.075 7.450 1.120 ;
+        RECT 4.635 0.590 4.925 0.635 ;
+        RECT 5.795 0.590 6.085 0.635 ;
+        RECT 0.315 0.465 0.605 0.510 ;
+        RECT 3.535 0.450 6.085 0.590 ;
+        RECT 4.635 0.405 4.925 0.450 ;
+        RECT 5.795 0.405 6.085 0.450 ;
+        RECT 7.310 0.240 7.540 0.610 ;
+      LAYER met2 ;
+        RECT 7.030 2.170 7.290 2.260 ;
+        RECT 0.620 2.030 7.290 2.170 ;
+        RECT 0.620 1.870 0.760 2.030 ;
+        RECT 7.030 1.940 7.290 2.030 ;
+        RECT 0.560 1.390 0.620 1.710 ;
+        RECT 0.760 1.390 0.820 1.710 ;
+  END
+END ssd_or2_2
+END LIBRARY
+

@@ -1,0 +1,7 @@
+// aobuf_1 -- always-on buffer, drive 1: X = A, powered from the always-on
+// supply VPWRA (not from the cell's VPWR rail, which in a gated domain is
+// the switched supply), so X keeps its level while VPWR is off.
+`timescale 1ns/1ps
+module aobuf_1 (input A, input VPWRA, output X);
+  assign X = A;
+endmodule
