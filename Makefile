@@ -321,8 +321,9 @@ levels: ; @$(MAKE) --no-print-directory -s $(foreach k,$(RUN_CORNERS),$(B)/level
 chain:  ; @$(MAKE) --no-print-directory -s -k $(foreach k,$(RUN_CORNERS),$(T)/chain.$(k).res); scripts/summary.sh $(foreach k,$(RUN_CORNERS),chain.$(k))
 corners: | setup
 	@$(MAKE) --no-print-directory -k $(foreach k,$(RUN_CORNERS),$(B)/corners/$(k).ok) || true
-	@$(MAKE) --no-print-directory -k $(foreach k,$(filter $(MORE_CORNERS),$(RUN_CORNERS)),$(if $(wildcard $(B)/corners/$(k).ok),lib/$(LIBNAME)__$(k).lib)) || true
-	@tclsh scripts/corners_report.tcl $(if $(CORNER),$(B)/corners.md,reports/corners.md) $(RUN_CORNERS) -- $(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS))
+	@libs="$(foreach k,$(filter $(MORE_CORNERS),$(RUN_CORNERS)),$(if $(wildcard $(B)/corners/$(k).ok),lib/$(LIBNAME)__$(k).lib))"; \
+	  [ -z "$$libs" ] || $(MAKE) --no-print-directory -k $$libs || true
+	@tclsh scripts/corners_report.tcl $(if $(CORNER),$(B)/corners.md,-gaps reports/gaps.md reports/corners.md) $(RUN_CORNERS) -- $(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS))
 	@scripts/summary.sh $(foreach k,$(RUN_CORNERS),$(call corner_ids,$(k)))
 
 # --- benches -------------------------------------------------------------------

@@ -47,12 +47,20 @@ LIB_TESTS += block_dense block_dense_drc block_dense_lvs block_dense_rails block
 BLOCK_DAMAGE := rails_moved rails_dblrows lvs_vref_swap vref_overload drc_sliver survive_swap vtools_pgpin keep_bare
 $(foreach k,$(BLOCK_DAMAGE),$(eval $(T)/dmg_block_$(k).res: $(T)/block_dense.res tests/block_damage.sh $(wildcard tests/cases/block_*) tests/cases/lib_vref_pgpin.tcl))
 $(T)/dmg_block_keep_bare.res: $(T)/block_keep.res
+# what each damaged block's check must say
+WHY_rails_moved   := no VGND FOLLOWPIN covers its rail
+WHY_rails_dblrows := a VPWR FOLLOWPIN runs on its VGND rail
+WHY_lvs_vref_swap := lvs: FAIL: .*(pin-mismatch|netlists-differ)
+WHY_vref_overload := clamp gates on .*which serves at most 48
+WHY_drc_sliver    := drc: total [0-9]+ .*m1\.[12]
+WHY_survive_swap  := survive: ERROR: .* is gone
+WHY_vtools_pgpin  := vref_read: FAIL OpenSTA links [0-9]+ of [0-9]+ V_REF pins
+WHY_keep_bare     := keep: FAIL: the resizer or CTS changed newswing instances
 $(T)/dmg_block_%.res:
-	@$(REC) --expect-fail dmg_block_$* tests/block_damage.sh $*
+	@$(REC) --expect-fail '$(WHY_$*)' dmg_block_$* tests/block_damage.sh $*
 $(T)/dmg_orfs_rows.res: $(ORFS_DEPS)
-	@$(REC) --expect-fail dmg_orfs_rows blocks/orfs/run.sh damage_rows
-# (into LIB_TESTS: tests/cases/cases.mk, included after this file, sets DAMAGE_TESTS with :=)
-LIB_TESTS += $(foreach k,$(BLOCK_DAMAGE),dmg_block_$(k)) dmg_orfs_rows
+	@$(REC) --expect-fail 'FOLLOWPIN VPWR at y=[0-9.]+ lies on an hd VGND rail' dmg_orfs_rows blocks/orfs/run.sh damage_rows
+DAMAGE_TESTS += $(foreach k,$(BLOCK_DAMAGE),dmg_block_$(k)) dmg_orfs_rows
 
 BLOCK_TESTS := block_dense block_dense_drc block_dense_lvs block_dense_rails block_dense_pdn2 \
                block_vref_tools block_keep block_orfs $(foreach k,$(BLOCK_DAMAGE),dmg_block_$(k)) dmg_orfs_rows

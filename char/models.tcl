@@ -22,5 +22,8 @@ foreach corner {tt ss ff sf fs} {
     close $fh
     file rename -force $f.tmp $f
 }
-# ngspice needs this beside every deck
-set fh [open $outdir/spiceinit w]; puts $fh "set ngbehavior=hsa\nset ng_nomodcheck"; close $fh
+# ngspice needs this beside every deck.  chgtol 1e-16 (default 1e-14): with
+# the default, the transient of about half the extracted-cell benches stopped
+# at an input breakpoint ("Timestep too small"); with 1e-16 none did
+# (checks/ngspice.sh reruns a deck that still stops, with Gear integration)
+set fh [open $outdir/spiceinit w]; puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\noption chgtol=1e-16"; close $fh

@@ -191,7 +191,7 @@ proc deck {style cell n corner T} {
     puts $fh "wrdata wave.txt v(clk0) v(clk1) v(clk2) v(a) v(b) v(x1) v(x2) v(x3) v(xr) v(v_ref) i(vvpwr) i(vvrcv) i(vvclk) i(vvgen)"
     puts $fh ".endc\n.end"
     close $fh
-    file copy -force $::env(NW_BUILD)/models/spiceinit $dir/.spiceinit
+    sim::spiceinit $dir
     return [list $id $f]
 }
 
@@ -458,7 +458,7 @@ proc rcv_dc {cs} {
     puts $fh [inst $PEX($RCV) $RCV r {VGND 0 VNB 0 VPWR VPWRR VPB VPWRR V_REF V_REF A A X XR}]
     puts $fh ".control\ndc Vin 0 [format %.4f $vin] [format %.4f $vin]\nprint i(vvrcv) v(xr)\n.endc\n.end"
     close $fh
-    file copy -force $::env(NW_BUILD)/models/spiceinit $dir/.spiceinit
+    sim::spiceinit $dir
     return [list $dir/chain.sp $vin]
 }
 set jobs {}

@@ -388,7 +388,7 @@ foreach k $CORNERS {
 set np 2; catch { set np [exec nproc] }; if {$np > 4} { set np 4 }
 set list $WORK/decks.txt
 set fh [open $list w]; foreach j $jobs { puts $fh [lindex $j 0] }; close $fh
-foreach k $CORNERS { file copy -force $B/models/spiceinit $WORK/$k/.spiceinit }
+foreach k $CORNERS { sim::spiceinit $WORK/$k }
 exec xargs -P $np -n 1 env OMP_NUM_THREADS=1 $::env(NW_ROOT)/checks/ngspice.sh < $list
 
 # ---- report ------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # A domino chain at one corner on the extracted netlists, on the corner's
-# stated clock (sim::period) and levels (sim::levels):
+# stated clock (sim::period) and its family's levels (sim::group_levels):
 #   S1: <f>_and2_1, A and B ideal full-swing sources (50 ps edges), CLK
 #   S2: <f>_and2_1, A = B = X1 (X1 loaded by both gates), the same CLK
 #   R : ssd_rcv_1, A = X2, X -> 5 fF
@@ -20,8 +20,6 @@ lassign $argv corner
 if {$corner eq ""} { sim::die "usage: tclsh checks/chain.tcl CORNER" 2 }
 lassign [sim::corner $corner] proc temp vdd
 set build [file normalize $::env(NW_BUILD)]
-set lv [sim::levels $corner]
-set vin [dict get $lv vin]; set vol [dict get $lv vol]
 set T [sim::period $corner]; set H [expr {$T/2.0}]
 set RCV ssd_rcv_1
 set FAMS {ssd ssdv rjb}
@@ -46,6 +44,9 @@ file delete -force $work; file mkdir $work
 set rows {}; set fail 0; set summary {}
 foreach f $FAMS {
     set cell ${f}_and2_1
+    # the family's levels (X1, X2 drive inputs of their own family and the receiver)
+    set lv [sim::group_levels $corner [sim::family $cell]]
+    set vin [dict get $lv vin]; set vol [dict get $lv vol]
     set sp $work/$f.sp
     set fh [open $sp w]
     puts $fh "* chain $cell -> $cell -> $RCV at $corner, clock [expr {$T*1e9}] ns"
@@ -112,12 +113,12 @@ foreach f $FAMS {
     }
     if {$nf} { incr fail }
     set fr [expr {$df eq "Inf" ? "--" : [format %.2f [expr {$df/$H}]]}]
-    lappend summary [format "chain %s: %s, X1 high >= %.3f, X2 high >= %.3f V (vin %.3f); CLK->R rise %s ps, CLK fall->R fall %s ps (%s of the precharge phase)" \
-        $f [expr {$nf ? "FAIL ($nf samples)" : "pass"}] $lo1 $lo2 $vin \
+    lappend summary [format "chain %s: %s, X1 high >= %.3f, X2 high >= %.3f V (vin %.3f, vol %.3f); CLK->R rise %s ps, CLK fall->R fall %s ps (%s of the precharge phase)" \
+        $f [expr {$nf ? "FAIL ($nf samples)" : "pass"}] $lo1 $lo2 $vin $vol \
         [expr {$dr eq "Inf" ? "--" : [format %.0f [expr {$dr*1e12}]]}] [expr {$df eq "Inf" ? "--" : [format %.0f [expr {$df*1e12}]]}] $fr]
 }
 set fh [open $build/chain/$corner.txt w]
-puts $fh "corner $corner clock [expr {$T*1e9}] ns vin $vin vol $vol"
+puts $fh "corner $corner clock [expr {$T*1e9}] ns (each family's vin and vol in its line)"
 foreach s $summary { puts $fh $s }
 foreach r $rows { puts $fh $r }
 puts $fh [expr {$fail ? "result FAIL" : "result PASS"}]

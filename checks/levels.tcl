@@ -21,6 +21,7 @@
 #         trip <word> <output> rise|fall <V>      (one line per sweep)
 #         vih <V> / vil <V>                       (highest rise / lowest fall)
 #         rest <output> <V>                       (DC resting level, reduced-swing outputs)
+#         outputs full                            (no reduced-swing output: a receiver)
 #   tclsh checks/levels.tcl merge CORNER FILE...
 #       The library's levels at CORNER from the cells' trip files:
 #         vih  = highest switching point of any reduced-swing input,
@@ -35,7 +36,13 @@
 #                inputs and CLK at VDD): the lowest level such an output
 #                sits at while held (the receivers' static current is
 #                checked from there to VDD).
-#       Writes build/levels/<corner>.tcl (read by sim::levels).
+#       Each of these per family (sim::family: ssd, rjb): a family's vih
+#       and vil over its own cells and the receivers (cells whose outputs
+#       are full swing: any family drives them), its vrest over its own
+#       outputs; and for the receivers ("rcv") the lowest vin, vol and vrest
+#       of any family.  The unsuffixed values are over the whole library.
+#       Writes build/levels/<corner>.tcl (read by sim::levels,
+#       sim::group_levels).
 # V_REF = VDD (n = 0).  Exit 1 when a sweep gives no switching point (the
 # input cannot switch the cell at this corner), 2 when it cannot run.
 source [file join [file dirname [info script]] simlib.tcl]
@@ -52,37 +59,68 @@ if {$corner eq ""} { sim::die "usage: tclsh checks/levels.tcl trip CELL CORNER |
 lassign [sim::corner $corner] proc temp vdd
 
 if {$mode eq "merge"} {
-    set vih ""; set vil ""; set who ""; set whol ""; set vrest ""; set whor ""
+    # per cell: family, receiver (outputs full), vih, vil, resting levels
+    set cells {}
     foreach f $files {
         if {![file exists $f]} { sim::die "levels: missing $f" 2 }
         set fh [open $f]; set txt [read $fh]; close $fh
         set c [file rootname [file tail $f]]
-        if {[regexp -line {^vih (\S+)} $txt -> v] && ($vih eq "" || $v > $vih)} { set vih $v; set who $c }
-        if {[regexp -line {^vil (\S+)} $txt -> v] && ($vil eq "" || $v < $vil)} { set vil $v; set whol $c }
-        foreach {- o v} [regexp -all -inline -line {^rest (\S+) (\S+)} $txt] {
-            if {$vrest eq "" || $v < $vrest} { set vrest $v; set whor "$c $o" }
-        }
+        set hi ""; set lo ""
+        regexp -line {^vih (\S+)} $txt -> hi
+        regexp -line {^vil (\S+)} $txt -> lo
+        set rs [lmap {- o v} [regexp -all -inline -line {^rest (\S+) (\S+)} $txt] {list $o $v}]
+        lappend cells [dict create cell $c fam [sim::family $c] rcv [regexp -line {^outputs full$} $txt] vih $hi vil $lo rest $rs]
     }
-    if {$vih eq ""} { sim::die "levels $corner: no switching point in [llength $files] files" 2 }
-    set vin [format %.3f [expr {$vih + $MARGIN}]]
-    set vol [format %.3f [expr {min(0.1*$vdd, $vil - $MARGIN)}]]
+    # the levels over a set of cells: switching points over `trips`, the
+    # resting level over `rests` (lists of cell dicts)
+    proc group {trips rests} {
+        global MARGIN vdd
+        set vih ""; set vil ""; set who ""; set whol ""; set vrest ""; set whor ""
+        foreach x $trips {
+            set hi [dict get $x vih]; set lo [dict get $x vil]
+            if {$hi ne "" && ($vih eq "" || $hi > $vih)} { set vih $hi; set who [dict get $x cell] }
+            if {$lo ne "" && ($vil eq "" || $lo < $vil)} { set vil $lo; set whol [dict get $x cell] }
+        }
+        foreach x $rests {
+            foreach r [dict get $x rest] { lassign $r o v; if {$vrest eq "" || $v < $vrest} { set vrest $v; set whor "[dict get $x cell] $o" } }
+        }
+        if {$vih eq ""} { return {} }
+        return [dict create vih $vih vih_cell $who vil $vil vil_cell $whol \
+            vin [format %.3f [expr {$vih + $MARGIN}]] vol [format %.3f [expr {min(0.1*$vdd, $vil - $MARGIN)}]] \
+            vrest [expr {$vrest eq "" ? $vdd : $vrest}] vrest_cell $whor]
+    }
+    set G [dict create "" [group $cells $cells]]
+    set rcvs {}
+    foreach x $cells { if {[dict get $x rcv]} { lappend rcvs $x } }
+    foreach g $sim::families {
+        set own {}
+        foreach x $cells { if {[dict get $x fam] eq $g && ![dict get $x rcv]} { lappend own $x } }
+        dict set G $g [group [concat $own $rcvs] $own]
+    }
+    dict for {g d} $G { if {$d eq ""} { sim::die "levels $corner: no switching point for [expr {$g eq "" ? "the library" : "family $g"}] in [llength $files] files" 2 } }
+    # receivers: driven by any family, so the lowest of every family's
+    set r [dict create]
+    foreach k {vih vil vin vol vrest} {
+        dict set r $k [lindex [lsort -real [lmap g $sim::families {dict get $G $g $k}]] 0]
+    }
+    dict set G rcv $r
     set out $build/levels/$corner.tcl
     file mkdir [file dirname $out]
     set fh [open $out.tmp w]
     puts $fh "# reduced-swing levels at $corner (checks/levels.tcl merge; [llength $files] cells)"
     puts $fh [list set vdd $vdd]
     puts $fh [list set margin $MARGIN]
-    puts $fh [list set vih $vih]
-    puts $fh [list set vih_cell $who]
-    puts $fh [list set vil $vil]
-    puts $fh [list set vil_cell $whol]
-    puts $fh [list set vin $vin]
-    puts $fh [list set vol $vol]
-    puts $fh [list set vrest [expr {$vrest eq "" ? $vdd : $vrest}]]
-    puts $fh [list set vrest_cell $whor]
+    dict for {g d} $G {
+        dict for {k v} $d { puts $fh [list set $k[expr {$g eq "" ? "" : "_$g"}] $v] }
+    }
     close $fh
     file rename -force $out.tmp $out
-    puts "levels $corner: switching points $vil ($whol) .. $vih ($who) V; outputs high >= $vin V, low <= $vol V"
+    set msg {}
+    foreach g $sim::families {
+        set d [dict get $G $g]
+        lappend msg "$g switching points [dict get $d vil] ([dict get $d vil_cell]) .. [dict get $d vih] ([dict get $d vih_cell]) V, outputs high >= [dict get $d vin] V, low <= [dict get $d vol] V"
+    }
+    puts "levels $corner: [join $msg {; }]"
     exit 0
 }
 
@@ -264,6 +302,8 @@ foreach l $lines { puts $fh $l }
 if {$vih ne ""} { puts $fh [format "vih %.3f" $vih] }
 if {$vil ne ""} { puts $fh [format "vil %.3f" $vil] }
 foreach r $rest { puts $fh [format "rest %s %.3f" {*}$r] }
+# a receiver: no reduced-swing output (every family drives its inputs)
+if {![llength $rsout]} { puts $fh "outputs full" }
 close $fh
 if {$fail} {
     file delete $out.tmp

@@ -16,7 +16,8 @@
 # vector 5 ns.  warmup_cycles + 1 warm-up cycles (one more than the
 # characterizer found necessary) with the nominal slews (0.06 ns full
 # swing, 0.1 ns reduced swing) and the table's load, then the measured
-# cycle with the table's slew.  The previous vector (the data of the
+# cycle with the table's slew; every other output carries its own nominal
+# load (the second load index of its own tables).  The previous vector (the data of the
 # warm-up cycles) is not taken from the file: every data vector is
 # simulated and the largest delay kept, which is what the table must hold;
 # the log says whether that vector is the stated previous_vector.
@@ -119,6 +120,18 @@ proc vectors {pins} {
     return $out
 }
 proc vtext {a} { return [join [lmap {p b} $a {string cat $p = $b}] " "] }
+# an output's nominal load: the second load index of its own delay tables
+# (what the other outputs carry while one output's table is measured)
+proc nomload {o} {
+    global pins
+    foreach t [lib::groups [dict get $pins $o] timing] {
+        foreach n {cell_rise cell_fall} {
+            set g [lindex [lib::groups $t $n] 0]
+            if {$g ne ""} { return [lindex [lib::table $g] 1 1] }
+        }
+    }
+    sim::die "libarc: output $o has no delay table" 2
+}
 proc ns {t} { return [format %.6gn $t] }
 # a PWL source from an initial level and {start ramp level} edges
 proc pwl {name node v0 edges} {
@@ -134,7 +147,7 @@ proc pwl {name node v0 edges} {
 
 set work $build/libarc/$corner
 file mkdir $work
-file copy -force $build/models/spiceinit $work/.spiceinit
+sim::spiceinit $work
 set ports [lrange [regexp -all -inline {\S+} [sim::instance $pex $cell]] 1 end-1]
 
 set lines {}; set worst 0.0; set fails 0
@@ -184,7 +197,7 @@ for {set pt 0} {$pt < $npts} {incr pt} {
         }
         append deck "X$k [join $nodes] $cell\nVdd$k vdd_$k 0 $vdd\nCl$k [string tolower $out]_$k 0 ${load}p\n"
         foreach o [dict keys $pins] {
-            if {$o ne $out && [lib::attr [dict get $pins $o] direction] eq "output"} { append deck "Cx${o}_$k [string tolower $o]_$k 0 [lindex $i2 1]p\n" }
+            if {$o ne $out && [lib::attr [dict get $pins $o] direction] eq "output"} { append deck "Cx${o}_$k [string tolower $o]_$k 0 [nomload $o]p\n" }
         }
         set E [dict create]; set v0 [dict create]
         foreach p $ins { dict set E $p {} }

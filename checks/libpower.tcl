@@ -2,7 +2,10 @@
 # simulation, for three stated activity patterns.
 #
 # Patterns (one instance each, the same deck): "random" (a new random data
-# vector every cycle, fixed seed), "toggle" (the data alternate between all
+# vector every cycle, fixed seed, 64 cycles: OpenSTA works from the
+# pattern's densities and duties, long-run figures; over 16 cycles an AND3
+# met its one evaluating vector not once, and what its quiet cycles draw
+# hangs on which vector follows which), "toggle" (the data alternate between all
 # ones and all zeros), "held" (all ones every cycle; domino cells only: a
 # static cell held draws only its leakage).  A domino cell: CLK
 # 10 ns, 50 % duty, 0.06 ns slew (20-80 %); its data change 0.5 ns into each
@@ -45,7 +48,7 @@ if {$cg eq ""} {
     sim::die "libpower: no cell $cell in $libfile" 2
 }
 set T 10.0; set DOFF 0.5; set WU 2; set TOL 0.10
-set NRAND 16; set NFIX 6
+set NRAND 64; set NFIX 6
 
 set vmap [dict create]
 foreach s [lindex $lroot 3] {
@@ -200,7 +203,7 @@ dict for {name seq} $pats {
 append deck ".tran 20p [ns $tmax] 0 100p\n.control\nrun\n$meas.endc\n.end\n"
 set f $work/$cell.sp
 set fh [open $f w]; puts -nonewline $fh $deck; close $fh
-file copy -force $build/models/spiceinit $work/.spiceinit
+sim::spiceinit $work
 set log [sim::ngspice $f]
 
 # OpenSTA: a one-cell netlist per pattern (the same netlist, activities reset)

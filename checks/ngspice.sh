@@ -5,11 +5,12 @@
 #
 # When a transient stops with "Timestep too small" (ngspice's Newton
 # iteration fails at one time point and the step is cut to nothing: seen on
-# the extracted cells at an input breakpoint, where the same deck runs
-# through with other time points), the deck runs again with the solver
-# settled differently, first the charge tolerance tightened (chgtol 1e-16),
-# then Gear integration; nothing about the circuit, its sources or its
-# measurements changes.  The log then starts with a line saying which
+# the extracted cells at input breakpoints, where the same deck runs through
+# with other time points; the models' .spiceinit sets chgtol 1e-16, which
+# avoids it on every bench seen), the deck runs again with the solver set
+# differently, first Gear integration, then ngspice's default charge
+# tolerance; nothing about the circuit, its sources or its measurements
+# changes.  The log then starts with a line saying which
 # settings gave it.  Exit status: ngspice's, of the last run.
 #   usage: checks/ngspice.sh DECK [LOG]
 deck=$1; log=${2:-$1.log}
@@ -21,7 +22,7 @@ ngspice -b "$base" > "$log" 2>&1
 rc=$?
 grep -q "Timestep too small" "$log" || exit $rc
 at=$(grep -m1 -o "Timestep too small; time = [^,]*" "$log" | sed 's/.*= //')
-for opt in ".options chgtol=1e-16" ".options method=gear"; do
+for opt in ".options method=gear" ".options chgtol=1e-14"; do
   retry=".${base%.*}.retry.${base##*.}"
   { head -n 1 "$base"; echo "$opt"; tail -n +2 "$base"; } > "$retry"
   ngspice -b "$retry" > "$log.tmp" 2>&1

@@ -10,14 +10,16 @@
 #     during precharge; other cells are checked at the end of each vector
 #     (half the period);
 #   - the levels are the corner's, measured by the flow (checks/levels.tcl,
-#     build/levels/<corner>.tcl): vin = the highest switching point of any
-#     reduced-swing input of the library + 0.10 V.
+#     build/levels/<corner>.tcl), of the cell's family (sim::family; a
+#     receiver takes the lowest of every family's): vin = the highest
+#     switching point of any reduced-swing input of the family or of a
+#     receiver + 0.10 V.
 #     * data inputs are driven at VDD and, for a cell of the reduced-swing
 #       families (it has a V_REF pin), also at vin;
 #     * a reduced-swing output (every path from it to VPWR passes an nFET
 #       whose gate is V_REF: the clamp; found in the schematic) must be high
 #       at >= vin and <= VDD + 0.05 V, i.e. it reaches every reduced-swing
-#       input of the library with 0.10 V above its switching point; other
+#       input it may drive with 0.10 V above its switching point; other
 #       outputs >= 90 % of VDD; low means <= vol (10 % of VDD, or less if an
 #       input switches below 0.2 VDD).
 #   - measured and reported (build/sim/<cell>.<corner>.n<n>.txt): each
@@ -46,9 +48,6 @@ set pex $build/ext/$cell.pex.spice
 set sch $build/sch/$cell.spice
 set vmod $::env(NW_ROOT)/verilog/$cell.v
 foreach f [list $pex $sch $vmod] { if {![file exists $f]} { sim::die "sim $cell: missing $f" 2 } }
-set lv [sim::levels $corner]
-set vin [dict get $lv vin]
-set vol [dict get $lv vol]
 
 set work $build/sim/$cell.$corner.n$n
 file delete -force $work
@@ -63,6 +62,12 @@ set table [sim::truth_table $cell $vmod $ins $outs $work]
 set domino [expr {"CLK" in $ins}]
 set data [expr {$domino ? [lsearch -all -inline -not -exact $ins CLK] : $ins}]
 set rsout [sim::reduced_outputs $sch $cell $outs]
+# the levels of the cell's family (a receiver: the lowest of every family's;
+# a cell without V_REF: the library's)
+set group [expr {!$hasref ? "library" : (![llength $rsout] ? "rcv" : [sim::family $cell])}]
+set lv [expr {$group eq "library" ? [sim::levels $corner] : [sim::group_levels $corner $group]}]
+set vin [dict get $lv vin]
+set vol [dict get $lv vol]
 # delays of reduced-swing outputs are measured at half the level they must reach
 set rsth [dict create]
 foreach o $rsout { dict set rsth $o [expr {$vin/2.0}] }
@@ -148,7 +153,7 @@ set rest [sim::rest_levels $cell $pex $work $proc $temp $vdd $vref $ins $outs $t
 set out $build/sim/$cell.$corner.n$n.txt
 set fh [open $out w]
 puts $fh "cell $cell corner $corner process $proc temp $temp vdd $vdd n $n vref [format %.3f $vref]"
-puts $fh [format "levels vin %.3f vol %.3f (build/levels/%s.tcl); clock %s" $vin $vol $corner \
+puts $fh [format "levels %s vin %.3f vol %.3f (build/levels/%s.tcl); clock %s" $group $vin $vol $corner \
     [expr {$domino ? "[format %.4g [expr {$T*1e9}]] ns" : "none"}]]
 dict for {o vs} $swing {
     set vs [lsort -real $vs]

@@ -68,6 +68,27 @@ proc sim::levels {corner} {
     return $d
 }
 
+# The reduced-swing families: cells whose reduced-swing outputs drive one
+# another's reduced-swing inputs.  rjb_ (Rjoub's output clamp) is one; ssd_
+# and ssdv_ (the proposed circuit, either body tie) are the other.  A
+# receiver (reduced-swing inputs, full-swing outputs: ssd_rcv_*) takes the
+# outputs of either family.  A reduced-swing net joins cells of one family
+# (and receivers); the levels are per family (checks/levels.tcl).
+proc sim::family {cell} { return [expr {[string match rjb_* $cell] ? "rjb" : "ssd"}] }
+set sim::families {ssd rjb}
+# The levels a cell is checked at: its family's (a receiver: the lowest of
+# every family's, since any may drive it).  group: a family or "rcv".
+# Returns dict vdd, margin, vih, vil, vin, vol, vrest (as sim::levels).
+proc sim::group_levels {corner group} {
+    set d [sim::levels $corner]
+    set out [dict create vdd [dict get $d vdd] margin [dict get $d margin]]
+    foreach k {vih vil vin vol vrest} {
+        if {![dict exists $d ${k}_$group]} { sim::die "levels of $corner: no $k for $group (build/levels/$corner.tcl is older than checks/levels.tcl: make it again)" 2 }
+        dict set out $k [dict get $d ${k}_$group]
+    }
+    return $out
+}
+
 # {dir name dir name ...} of an ANSI-style Verilog module header
 proc sim::verilog_ports {file} {
     set fh [open $file]; set txt [read $fh]; close $fh
@@ -127,12 +148,21 @@ proc sim::models {proc} {
     return $m
 }
 
+# The models' .spiceinit (ngspice reads it from the deck's folder) put into
+# dir: copied under a name of its own, then renamed, so that benches running
+# in parallel in one folder never see it half-written.
+proc sim::spiceinit {dir} {
+    set tmp $dir/.spiceinit.[pid]
+    file copy -force [file normalize $::env(NW_BUILD)/models/spiceinit] $tmp
+    file rename -force $tmp $dir/.spiceinit
+}
+
 # Run ngspice on deck `file` in its folder (checks/ngspice.sh); returns its
 # output (also in file.log).
 # (meas: 1 = a .meas that finds nothing is no error: "Error: measure ...")
 proc sim::ngspice {file {meas 0}} {
     set dir [file dirname $file]
-    file copy -force [file normalize $::env(NW_BUILD)/models/spiceinit] $dir/.spiceinit
+    spiceinit $dir
     catch {exec [file normalize $::env(NW_ROOT)/checks/ngspice.sh] $file $file.log}
     set fh [open $file.log]; set out [read $fh]; close $fh
     set chk $out

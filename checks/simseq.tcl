@@ -69,7 +69,11 @@ proc finish {} {
     global out lines fail cell corner
     lappend lines [expr {$fail ? "result FAIL ($fail)" : "result PASS"}]
     set fh [open $out w]; puts $fh [join $lines \n]; close $fh
-    if {$fail} { puts stderr "newswing: simseq $cell $corner: $fail checks failed (see $out)"; exit 1 }
+    if {$fail} {
+        foreach l [lrange [lsearch -all -inline -glob $lines "*FAIL"] 0 7] { puts stderr "  $l" }
+        puts stderr "newswing: simseq $cell $corner: $fail checks failed (see $out)"
+        exit 1
+    }
     puts "simseq $cell $corner: pass"
     exit 0
 }

@@ -24,7 +24,7 @@
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05
 .subckt ssd_and4_1 A B C D CLK V_REF X VGND VNB VPB VPWR
-XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPC PRE CLK XC XC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPK PRE X XC XC sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNA PRE A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -32,8 +32,8 @@ XMNB N1 B N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNC N2 C N3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMND N3 D N4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNF N4 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
+XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPI X PRE YC YC sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNI X PRE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

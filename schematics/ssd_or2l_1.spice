@@ -26,14 +26,14 @@
 * @vih tt_025C_1v80 1.05
 * @vih ss_100C_1v80 1.05
 .subckt ssd_or2l_1 A B CLK V_REF X VGND VNB VPB VPWR
-XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL2 VPWR V_REF XC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPC PRE CLK XC XC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPK PRE X XC XC sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNA PRE A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 XMNB PRE B N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 XMNF N1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
-XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNL1A VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
+XMNL1B VPWR V_REF YC VNB sky130_fd_pr__nfet_01v8_lvt w=0.51 l=0.15
 XMPI X PRE YC YC sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNI X PRE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -62,9 +62,9 @@ LIB_TESTS += $(BRAUN_TESTS)
 
 # the damaged copy: a[1] and a[2] swapped inside the extracted dom block
 $(T)/dmg_braun_lvs_swap.res: $(T)/braun_dom_lvs.res blocks/braun/damage.tcl
-	@$(REC) --expect-fail dmg_braun_lvs_swap $(BRAUN_RUN) dom dmglvs
+	@$(REC) --expect-fail 'lvs: FAIL: .*(netlists-differ|pin-mismatch)' dmg_braun_lvs_swap $(BRAUN_RUN) dom dmglvs
 $(T)/dmg_braun_quick_swap.res: $(call bdir,dom)/braun_dom.pex.spice $(BRAUN_BENCH) $(MODELS)
-	@$(REC) --expect-fail dmg_braun_quick_swap $(BRAUN_RUN) dom bench ext-swap $(BRAUN_CORNER_TEST) $(BRAUN_QUICK_NS) quick
+	@$(REC) --expect-fail 'braun bench: braun_dom .* [1-9][0-9]* of [0-9]+ product bits wrong' dmg_braun_quick_swap $(BRAUN_RUN) dom bench ext-swap $(BRAUN_CORNER_TEST) $(BRAUN_QUICK_NS) quick
 DAMAGE_TESTS += dmg_braun_lvs_swap dmg_braun_quick_swap
 
 # reports/braun.md: 1 MHz and 5 MHz (period 1000 and 200 ns)

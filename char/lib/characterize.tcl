@@ -649,14 +649,12 @@ proc ch::arc_inst {info k a e prev from W slew} {
             set cyc [expr {$from eq "dc" ? [concat [lrepeat $W $prev] [list $V]] : [list $V]}]
             lassign [dom_waves $info $k $cyc $from $prev $r] s t
             dict set t te [expr {$e eq "a" ? [dict get $t tr] : [dict get $t tf]}]
-            dict set t ew [expr {$e eq "a" ? [list [dict get $t tr] [dict get $t tf]] : [list [dict get $t tf] [dict get $t tend]]}]
         }
         data {
             set V [datavec $info [dict merge [dict get $a asg] [list $p 1]]]
             set cyc [expr {$from eq "dc" ? [concat [lrepeat $W $prev] [list $V]] : [list $V]}]
             lassign [dom_waves $info $k $cyc $from $prev [nomramp $info CLK] [list $p $r] $::ch::DEXT] s t
             dict set t te [dict get $t tl]
-            dict set t ew [list [dict get $t tl] [dict get $t tf]]
         }
         comb {
             lassign [comb_states $a $e] S0 S1
@@ -666,7 +664,6 @@ proc ch::arc_inst {info k a e prev from W slew} {
             # the measured phase lengthened like a domino data arc's evaluate
             lassign [comb_waves $info $k $ph $from $S0 $p $r $::ch::DEXT] s t
             dict set t te [dict get $t tm]
-            dict set t ew [list [dict get $t tm] [dict get $t tend]]
         }
     }
     return [list $s $t]
@@ -886,6 +883,8 @@ proc ch::swarm_plan {info dir res} {
         }
     }
     lappend jobs [list [write_deck $dir swarm "$d[deck_end [expr {$W*$T - $SNAPB + 0.05}] $m]"] warm_parse $map]
+    lassign [pairs_deck $info $W] text seq
+    lappend jobs [list [write_deck $dir pairs $text] pairs_parse $seq]
     lassign [clkpower_deck $info $W] text pk
     lappend jobs [list [write_deck $dir clkpower $text] clkpower_parse $pk]
     return $jobs
@@ -922,6 +921,8 @@ proc ch::screen_plan {info dir res} {
                 foreach x $medges {
                     if {[dict get $a kind] eq "clk"} { set te [expr {$x eq "a" ? [dict get $t tr] : [dict get $t tf]}] } else { set te [dict get $t te] }
                     append m [meas_arc $x $info $k $p [dict get $a edges $x in] $o [dict get $a edges $x out] $te]
+                    # a comb arc's energy after each previous vector (ch::power)
+                    if {[dict get $a kind] eq "comb"} { append m [meas_q s$x $k {*}[lindex [edge_times $a $x $t] 1]] }
                 }
                 lappend map [list $k $ai $medges $P]
                 # run until the last measured edge has surely ended
@@ -936,16 +937,28 @@ proc ch::screen_plan {info dir res} {
 }
 proc ch::screen_parse {info res f map} {
     set r [results $f]
-    set best [dict create]; set scr [dict create]
+    set best [dict create]; set scr [dict create]; set esc [dict create]
+    set arcs [arcs $info]
+    set vdd [vdd $info]
     foreach x $map {
         lassign $x k ai medges P
         foreach e $medges {
+            if {[dict get [lindex $arcs $ai] kind] eq "comb"} {
+                dict lappend esc $ai,$e [expr {-$vdd * [need $r s${e}q_$k $f] * 1e12}]
+            }
             set dl [need $r ${e}d_$k $f]
             dict lappend scr $ai,$e [list [vtext $P] [format %.4f [expr {$dl*1e9}]]]
             if {![dict exists $best $ai,$e] || $dl > [lindex [dict get $best $ai,$e] 0] * (1 + 1e-4)} { dict set best $ai,$e [list $dl $P] }
         }
     }
     dict set res prev [dict map {key val} $best {lindex $val 1}]
+    # a comb arc's energy: what the worst-delay previous vector gives, and
+    # the mean over every previous vector (ch::power takes the mean)
+    dict for {key l} $esc {
+        set i [lsearch -exact [lmap x [dict get $scr $key] {lindex $x 0}] [vtext [dict get $res prev $key]]]
+        set sum 0.0; foreach e $l { set sum [expr {$sum + $e}] }
+        dict set res eprev $key [list [lindex $l $i] [expr {$sum / [llength $l]}]]
+    }
     # a precharge (falling_edge) arc takes its evaluate arc's previous
     # vector when that one's delay is within SETTLE_TOL of the worst (one
     # grid for both edges)
@@ -969,7 +982,9 @@ proc ch::screen_parse {info res f map} {
 # data pins at a vector that keeps every output quiet for either value of
 # the pin; its energy = cycle W (rise) and W+1 (fall) less the quiet
 # instance's at the nominal CLK slew.  A pin with no such vector has none
-# (its every edge switches an output).
+# (its every edge switches an output).  One more instance per evaluating
+# vector holds it (ch::eval_states); the quiet states' energies come from
+# the run through every ordered pair (ch::pairs_deck, parsed before this).
 proc ch::clkpower_deck {info W} {
     variable T; variable NOM
     set d [deck_head $info "CLK with a quiet vector; data pins' own energy"]
@@ -983,15 +998,17 @@ proc ch::clkpower_deck {info W} {
         append m [meas_q c $k $tw [expr {$tw + $T}]] [meas_q e $k [expr {$tw + $T}] [expr {$tw + 2*$T}]]
         incr k
     }
-    # the other quiet vectors, at the nominal CLK slew
-    set qk {}
-    foreach q [quiet_vectors $info] {
-        if {$q eq $Q} continue
-        lassign [dom_waves $info $k [lrepeat [expr {$W+2}] $q] dc {} [nomramp $info CLK]] src t
+    # every evaluating vector held, at the nominal CLK slew and loads: what
+    # its evaluate and precharge draw in a steady cycle
+    set ek {}
+    set quiet [lmap q [quiet_vectors $info] {vtext $q}]
+    foreach v [assignments [dict get $info data]] {
+        if {[vtext $v] in $quiet} continue
+        lassign [dom_waves $info $k [lrepeat [expr {$W+2}] $v] dc {} [nomramp $info CLK]] src t
         append d [inst $info $k] $src [out_loads $info $k {}]
         set tw [expr {$W*$T}]
         append m [meas_q a $k [expr {$tw + $T/2}] [expr {$tw + $T}]] [meas_q b $k [expr {$tw + $T}] [expr {$tw + 1.5*$T}]]
-        lappend qk [vtext $q] $k
+        lappend ek [vtext $v] $k
         incr k
     }
     set pk {}
@@ -1009,7 +1026,38 @@ proc ch::clkpower_deck {info W} {
         lappend pk $p $k
         incr k
     }
-    return [list "$d[deck_end [dict get $t tend] $m $::ch::TMAX_ENERGY]" [list $pk $qk]]
+    return [list "$d[deck_end [dict get $t tend] $m $::ch::TMAX_ENERGY]" [list $pk $ek]]
+}
+# Every data vector after every data vector (a de Bruijn sequence, each
+# ordered pair once), after W cycles of its first vector, at the nominal
+# CLK slew and loads: what a cycle of a quiet state draws depends on the
+# state before it (internal nodes a previous evaluate discharged are charged
+# again).  Each cycle's precharge and evaluate windows are measured.
+proc ch::pairs_deck {info W} {
+    variable T
+    set d [deck_head $info "every ordered pair of data vectors"]
+    set vecs [assignments [dict get $info data]]
+    set seq [lmap x [sim::debruijn [llength $vecs]] {lindex $vecs $x}]
+    lappend seq [lindex $seq 0]
+    lassign [dom_waves $info 0 [concat [lrepeat $W [lindex $seq 0]] $seq] dc {} [nomramp $info CLK]] src t
+    append d [inst $info 0] $src [out_loads $info 0 {}]
+    set m ""
+    for {set c 1} {$c < [llength $seq]} {incr c} {
+        set tc [expr {($W + $c)*$T}]
+        append m [meas_q p$c 0 $tc [expr {$tc + $T/2}]] [meas_q v$c 0 [expr {$tc + $T/2}] [expr {$tc + $T}]]
+    }
+    return [list "$d[deck_end [dict get $t tend] $m $::ch::TMAX_ENERGY]" $seq]
+}
+proc ch::pairs_parse {info res f seq} {
+    set vdd [vdd $info]
+    set r [results $f]
+    set E {}
+    for {set c 1} {$c < [llength $seq]} {incr c} {
+        lappend E [list [lindex $seq $c-1] [lindex $seq $c] \
+            [expr {-$vdd * [need $r p${c}q_0 $f] * 1e12}] [expr {-$vdd * [need $r v${c}q_0 $f] * 1e12}]]
+    }
+    dict set res pairs $E
+    return $res
 }
 # every data vector whose evaluation switches no output
 proc ch::quiet_vectors {info} {
@@ -1033,9 +1081,14 @@ proc ch::pin_quiet {info p} {
 }
 proc ch::clkpower_parse {info res f ctx} {
     variable NOM
-    lassign $ctx pk qk
+    lassign $ctx pk ek
     set vdd [vdd $info]
     set r [results $f]
+    set ev [dict create]
+    foreach {key k} $ek {
+        dict set ev $key [list [expr {-$vdd * [need $r aq_$k $f] * 1e12}] [expr {-$vdd * [need $r bq_$k $f] * 1e12}]]
+    }
+    dict set res evalheld $ev
     set R {}; set F {}
     for {set k 0} {$k < 5} {incr k} {
         lappend R [expr {-$vdd * [need $r aq_$k $f] * 1e12}]
@@ -1051,15 +1104,38 @@ proc ch::clkpower_parse {info res f ctx} {
     dict set res pinpower $own
     # CLK's own energy per data state: the quiet vector's table shifted by
     # the state's difference at the nominal slew; evaluating states keep the
-    # quiet vector's (what their output tables are less)
-    set Q [quiet_vector $info]
+    # quiet vector's here (what their output tables are less), shifted once
+    # the output tables exist (ch::eval_states)
+    # a quiet state's, from the run through every ordered pair: its evaluate
+    # (rise) the mean of its evaluate windows over every state before it;
+    # its precharge (fall) the mean of the precharge windows that follow it,
+    # over every state after it, less the own energy of the data pins that
+    # change in them (what follows an evaluating state is its outputs'
+    # precharge: those states are held instead, ch::eval_states)
+    set quiet [lmap q [quiet_vectors $info] {vtext $q}]
+    set sp [dict create]; set sv [dict create]; set np [dict create]; set nv [dict create]
+    foreach x [dict get $res pairs] {
+        lassign $x u v ep ev
+        if {[vtext $v] in $quiet} {
+            dict incr nv [vtext $v]
+            dict set sv [vtext $v] [expr {([dict exists $sv [vtext $v]] ? [dict get $sv [vtext $v]] : 0) + $ev}]
+        }
+        if {[vtext $u] in $quiet} {
+            foreach p [dict get $info data] {
+                set bu [dict get $u $p]; set bv [dict get $v $p]
+                if {$bu == $bv || ![dict exists $own $p]} continue
+                set ep [expr {$ep - [lindex [dict get $own $p] [expr {$bv ? 0 : 1}]]}]
+            }
+            dict incr np [vtext $u]
+            dict set sp [vtext $u] [expr {([dict exists $sp [vtext $u]] ? [dict get $sp [vtext $u]] : 0) + $ep}]
+        }
+    }
     set st [dict create]
     foreach a [assignments [dict get $info data]] {
         set key [vtext $a]
-        if {[dict exists $qk $key]} {
-            set k [dict get $qk $key]
-            set dr [expr {-$vdd * [need $r aq_$k $f] * 1e12 - [lindex $R $NOM]}]
-            set df [expr {-$vdd * [need $r bq_$k $f] * 1e12 - [lindex $F $NOM]}]
+        if {[dict exists $nv $key] && [dict exists $np $key]} {
+            set dr [expr {[dict get $sv $key] / [dict get $nv $key] - [lindex $R $NOM]}]
+            set df [expr {[dict get $sp $key] / [dict get $np $key] - [lindex $F $NOM]}]
             dict set st $key [list $a [lmap x $R {expr {$x + $dr}}] [lmap x $F {expr {$x + $df}}]]
         } else {
             dict set st $key [list $a $R $F]
@@ -1235,7 +1311,12 @@ proc ch::edge_times {a e t} {
     switch [dict get $a kind] {
         clk  { return [expr {$e eq "a" ? [list [dict get $t tr] [list [dict get $t tr] [dict get $t tf]]] : [list [dict get $t tf] [list [dict get $t tf] [dict get $t tend]]]}] }
         data { return [list [dict get $t tl] [list [dict get $t tl] [dict get $t tf]]] }
-        comb { return [list [dict get $t tm] [list [dict get $t tm] [dict get $t tend]]] }
+        comb {
+            # energy: the edge to the end of its phase in the steady cycle
+            # (T/2): a slow output not settled by then is turned back by the
+            # next vector, so what it would draw later is never drawn
+            return [list [dict get $t tm] [list [dict get $t tm] [expr {[dict get $t tm] + $::ch::T/2}]]]
+        }
     }
 }
 proc ch::grid_parse {info res f ctx} {
@@ -1508,6 +1589,14 @@ proc ch::power {info res} {
             lassign [event $info $a $e] before after
             set S [switching $info $before $after]
             set E [dict get $res grid $ai,$e energy]
+            # a comb arc's grid ran after its worst-delay previous vector; its
+            # energy is the mean over every previous vector (what a slow
+            # output crept up to before the edge costs there: an input
+            # held, or toggled every phase)
+            if {[dict exists $res eprev $ai,$e]} {
+                lassign [dict get $res eprev $ai,$e] ew em
+                set E [lmap x $E {expr {$x + $em - $ew}}]
+            }
             set C [loads $info $o]
             set out {}
             if {$o eq [primary $info $S]} {
@@ -1549,6 +1638,38 @@ proc ch::power {info res} {
     }
     return $groups
 }
+# CLK's own energy in an evaluating data state: the output tables hold the
+# energy of each arc's own vector (after its worst previous vector); a state
+# that discharges more or fewer internal nodes draws more or less.  With the
+# state held every cycle (the steady cycle, nominal CLK slew and loads),
+# the evaluate (CLK rising) and the precharge (CLK falling) draw Ea, Eb; the
+# Liberty gives CLK's quiet energy plus, for each output the state switches,
+# its CLK table and OpenSTA's 1/2 C VDD^2 at the nominal point.  The state's
+# CLK tables are the quiet ones shifted by the difference, so that OpenSTA's
+# sum equals what the cell draws with that state held.
+proc ch::eval_states {info res} {
+    variable NOM
+    set vdd [vdd $info]
+    set st [dict get $res clkstates]
+    set k [expr {5*$NOM + $NOM}]
+    dict for {key E} [dict get $res evalheld] {
+        lassign $E Ea Eb
+        lassign [dict get $st $key] a R F
+        set on [dict merge $a {CLK 1}]; set off [dict merge $a {CLK 0}]
+        set PR [lindex $R $NOM]; set PF [lindex $F $NOM]
+        foreach o [switching $info $off $on] {
+            set half [expr {0.5 * [lindex [loads $info $o] $NOM] * $vdd * $vdd}]
+            set up [expr {[outbit $info $on $o] ? "rise" : "fall"}]
+            set dn [expr {$up eq "rise" ? "fall" : "rise"}]
+            set PR [expr {$PR + [lindex [dict get $res power $o CLK $up] $k] + $half}]
+            set PF [expr {$PF + [lindex [dict get $res power $o CLK $dn] $k] + $half}]
+        }
+        set dr [expr {$Ea - $PR}]; set df [expr {$Eb - $PF}]
+        dict set st $key [list $a [lmap x $R {expr {$x + $dr}}] [lmap x $F {expr {$x + $df}}]]
+    }
+    dict set res clkstates $st
+    return $res
+}
 # the input assignments before and after an arc edge
 proc ch::event {info a e} {
     set asg [dict get $a asg]; set p [dict get $a pin]
@@ -1583,7 +1704,7 @@ proc ch::run_cells {corner cells jobs} {
     foreach c $cells {
         set dir $top/$c
         file delete -force $dir; file mkdir $dir
-        file copy -force [file normalize $::env(NW_BUILD)/models/spiceinit] $dir/.spiceinit
+        sim::spiceinit $dir
         dict set infos $c [cell_info $c $corner $dir]
         dict set res $c [dict create]
     }
@@ -1605,6 +1726,7 @@ proc ch::run_cells {corner cells jobs} {
     foreach c $cells {
         set i [dict get $infos $c]
         if {[dict get $i kind] in {domino comb}} { dict set res $c power [power $i [dict get $res $c]] }
+        if {[dict get $i kind] eq "domino"} { dict set res $c [eval_states $i [dict get $res $c]] }
     }
     puts "characterize $corner: [llength $cells] cells, decks per phase (settle swarm screen warm approach grid cons mpw) [join $ndecks { }],\
           [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s on $jobs jobs"
@@ -1729,7 +1851,9 @@ proc ch::liberty {corner cells infos res} {
     append L " *   vector of the phase before each measured state) that gives the\n"
     append L " *   largest delay at the middle table point, of every vector tried.\n"
     append L " *   Domino data arcs: CLK rises with the data pin low, the pin rises\n"
-    append L " *   [format %g $::ch::DLATE] ns later.  The tables hold for a [format %g $T] ns clock.\n *\n"
+    append L " *   [format %g $::ch::DLATE] ns later.  The tables hold for a [format %g $T] ns clock.\n"
+    append L " *   While one output's table is measured, every other output carries\n"
+    append L " *   its own nominal load (the second load index of its own tables).\n *\n"
     append L " * Power (internal_power, pJ per event; leakage nW): the energy of an event\n"
     append L " *   is the energy from every supply of the cell (VPWR, VPB, V_REF, VPWRA)\n"
     append L " *   in the event's window (evaluate: CLK rise to CLK fall; precharge: CLK\n"
@@ -1737,12 +1861,20 @@ proc ch::liberty {corner cells infos res} {
     append L " *   ONCE across the outputs: of the outputs switching together the one with\n"
     append L " *   the largest load axis (then the first by name) carries it, less the\n"
     append L " *   shares of the others, each of which carries only what its own load adds\n"
-    append L " *   (its energy less its energy extrapolated to no load).  A domino\n"
+    append L " *   (its energy less its energy extrapolated to no load).  A\n"
+    append L " *   combinational arc's energy is the mean over every previous vector\n"
+    append L " *   (at the middle table point; its delay tables take the worst one).  A domino\n"
     append L " *   output's CLK tables are less the CLK pin's own energy (CLK's\n"
     append L " *   internal_power, measured with a quiet vector), counted on every CLK edge;\n"
-    append L " *   CLK's own energy is stated per data state (when): a quiet state's\n"
-    append L " *   as measured (at the nominal slew, shifted by the quiet vector's slew\n"
-    append L " *   dependence), an evaluating state's the quiet vector's.\n"
+    append L " *   CLK's own energy is stated per data state (when), each the quiet\n"
+    append L " *   vector's table shifted at every slew: a quiet state's by what its\n"
+    append L " *   evaluate draws on average over every state before it, and its\n"
+    append L " *   precharge over every state after it less the own energy of the data\n"
+    append L " *   pins that change in it (one run through every ordered pair of data\n"
+    append L " *   vectors); an evaluating state's by what\n"
+    append L " *   that state, held every cycle at the nominal point, draws beyond its\n"
+    append L " *   outputs' CLK tables and their 1/2 C VDD^2 (vector-dependent charge of\n"
+    append L " *   internal nodes).\n"
     append L " *   Every output table is less 1/2 C VDD^2 (C its load, VDD = $vdd V), the\n"
     append L " *   switching energy OpenSTA adds on every output transition whatever the\n"
     append L " *   output's swing: so internal + switching = what the cell draws, also for\n"

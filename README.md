@@ -96,13 +96,24 @@ and refused by every other target.
 
 Each corner's reduced-swing levels are measured by the flow, not stated by
 hand: `checks/levels.tcl` finds the switching point of every reduced-swing
-input of the library (DC for static cells, the lowest level that evaluates
-within the phase of the stated clock for domino cells); every reduced-swing
-output must then reach that highest switching point + 0.10 V, and every
-reduced-swing input is checked at that level.  The stated clock is
-`sim::period` (checks/simlib.tcl): 10 ns except where reports/corners.md
-measured a limit.  Figures the library does not yet reach are listed in
-`reports/gaps.md` (printed by CI after the test summary).
+input (DC for static cells, the lowest level that evaluates within the
+phase of the stated clock for domino cells).  The levels are per family:
+a reduced-swing net joins cells of one family (`ssd_`/`ssdv_`, or `rjb_`)
+and receivers (`ssd_rcv_*`, which take either family's outputs).  A
+family's outputs must reach the highest switching point of its own inputs
+and of the receivers + 0.10 V, and its reduced-swing inputs are checked at
+that level; a receiver is checked at the lowest such level of any family.
+The stated clock is `sim::period` (checks/simlib.tcl): 10 ns except where
+reports/corners.md measured a limit.  Figures the library does not yet
+reach are listed in `reports/gaps.md` (printed by CI after the test
+summary); `make corners` rewrites its corners section.
+
+Every ngspice run goes through `checks/ngspice.sh`, which reruns a deck
+whose transient stopped with "Timestep too small" with Gear integration
+(the models' `.spiceinit` sets chgtol 1e-16, which avoided that stop on
+every bench run here).  A damaged copy (`tests/cases/`) counts as caught
+only when its check fails *and* the log gives the reason the check exists
+(`scripts/record.sh --expect-fail REASON`).
 
 ## Liberty
 
