@@ -70,7 +70,7 @@ foreach f $FAMS {
     lappend pc [list [expr {($k+1)*$T}] 0]
     puts $fh [sim::pwl a a $pa 50e-12]\n[sim::pwl b b $pb 50e-12]\n[sim::pwl clk CLK $pc 50e-12]
     set tstop [expr {($k+1)*$T + $H}]
-    puts $fh ".tran 20p [format %.12g $tstop]\n.control\nrun"
+    puts $fh ".tran 20p [format %.12g $tstop] 0 $sim::TMAX\n.control\nrun"
     set j 0
     foreach s $samples {
         lassign $s k v ph t

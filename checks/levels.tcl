@@ -16,7 +16,9 @@
 #         at 0, then evaluation with them stepped to a level v at the start
 #         of the phase, 50 ps edges), v = 0.50 .. 1.30 V in 25 mV steps and
 #         VDD; the switching point is the lowest v at which every output that
-#         w raises ends the evaluation above half its level with v = VDD.
+#         w raises ends the evaluation above half its level with v = VDD,
+#         scanning down from 1.30 V (found in two runs: every 0.1 V, then
+#         the 25 mV steps below the lowest 0.1 V step that works).
 #       Writes build/levels/<corner>/<cell>.txt:
 #         trip <word> <output> rise|fall <V>      (one line per sweep)
 #         vih <V> / vil <V>                       (highest rise / lowest fall)
@@ -167,16 +169,21 @@ for {set v 1} {$v < (1 << $nd)} {incr v} {
     if {[llength $ch]} { lappend sweeps $w $ch }
 }
 
-set f $work/trip.sp
-set fh [open $f w]
-puts $fh "* $cell switching points at $corner\n.include [sim::models $proc]\n.include $pex\n.temp $temp"
-puts $fh "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVvref V_REF 0 $vref"
-puts $fh [sim::instance $pex $cell]
-foreach o $outs { puts $fh "Cl$o $o 0 5f" }
+set head "* $cell switching points at $corner\n.include [sim::models $proc]\n.include $pex\n.temp $temp\n"
+append head "Vvpwr VPWR 0 $vdd\nVvpb VPB 0 $vdd\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVvref V_REF 0 $vref\n"
+append head "[sim::instance $pex $cell]\n"
+foreach o $outs { append head "Cl$o $o 0 5f\n" }
+# the levels a domino input is tried at (25 mV steps, then VDD): first every
+# 0.1 V (COARSE), then the three 25 mV steps below the lowest coarse level
+# that works (the same answer as every 25 mV step, at a third of the cycles)
 set GRID {}
 for {set m 500} {$m <= 1300} {incr m 25} { lappend GRID [format %.3f [expr {$m/1000.}]] }
-lappend GRID $vdd
+set COARSE {}
+for {set m 500} {$m <= 1300} {incr m 100} { lappend COARSE [format %.3f [expr {$m/1000.}]] }
 if {!$domino} {
+    set f $work/trip.sp
+    set fh [open $f w]
+    puts -nonewline $fh $head
     puts $fh "Vs s 0 0"
     foreach i $data { puts $fh "Vg$i g$i 0 0\nB$i $i 0 V = v(s)*v(g$i)" }
     puts $fh ".control\nset wr_singlescale\nset wr_vecnames"
@@ -189,34 +196,81 @@ if {!$domino} {
         incr k
     }
     puts $fh ".endc\n.end"
-} else {
-    # one cycle per (word, level): CLK low first half, inputs stepped at the
-    # CLK rise and back to 0 at its fall
+    close $fh
+    sim::ngspice $f
+}
+# One deck of domino cycles, one per {word level}: CLK low first half, the
+# word's inputs stepped to the level at the CLK rise and back to 0 at its
+# fall.  Sets got(word,output,level,e|p): the output 20 ps before the end of
+# the evaluation (e) and of the precharge (p).
+proc dom_run {name cycles} {
+    global head ins data vdd corner work cell got sweeps
     set T [sim::period $corner]; set H [expr {$T/2.0}]; set edge 50e-12
     foreach i $ins { set pts($i) [list [list 0 0]] }
     set k 0; set meas {}
-    foreach {w ch} $sweeps {
-        foreach v $GRID {
-            set ts [expr {($k+1)*$T}]
-            lappend pts(CLK) [list [expr {$ts+$H}] $vdd] [list [expr {$ts+$T}] 0]
-            foreach i $data b [split $w ""] {
-                if {$b} { lappend pts($i) [list [expr {$ts+$H}] $v] [list [expr {$ts+$T}] 0] }
-            }
-            foreach o $ch {
-                lappend meas [list $w $v $o [expr {$ts+$T-20e-12}] e]
-                lappend meas [list $w $v $o [expr {$ts+$H-20e-12}] p]
-            }
-            incr k
+    foreach c $cycles {
+        lassign $c w v
+        set ts [expr {($k+1)*$T}]
+        lappend pts(CLK) [list [expr {$ts+$H}] $vdd] [list [expr {$ts+$T}] 0]
+        foreach i $data b [split $w ""] {
+            if {$b} { lappend pts($i) [list [expr {$ts+$H}] $v] [list [expr {$ts+$T}] 0] }
         }
+        foreach o [dict get $sweeps $w] {
+            lappend meas [list $w $v $o [expr {$ts+$T-20e-12}] e]
+            lappend meas [list $w $v $o [expr {$ts+$H-20e-12}] p]
+        }
+        incr k
     }
+    set f $work/$name.sp
+    set fh [open $f w]
+    puts -nonewline $fh $head
     foreach i $ins { puts $fh [sim::pwl $i $i $pts($i) $edge] }
-    puts $fh ".tran 20p [format %.12g [expr {($k+1)*$T}]]\n.control\nrun"
+    puts $fh ".tran 20p [format %.12g [expr {($k+1)*$T}]] 0 $sim::TMAX\n.control\nrun"
     set j 0
     foreach m $meas { puts $fh "meas tran m$j FIND v([lindex $m 2]) AT=[format %.12g [lindex $m 3]]"; incr j }
     puts $fh ".endc\n.end"
+    close $fh
+    set log [sim::ngspice $f]
+    set j 0
+    foreach m $meas {
+        lassign $m w v o - ph
+        if {![regexp -nocase "\\ym$j\\s*=\\s*(\\S+)" $log -> x]} { sim::die "levels $cell: no sample m$j in $f.log" }
+        set got($w,$o,$v,$ph) $x
+        incr j
+    }
 }
-close $fh
-set log [sim::ngspice $f]
+# the lowest level, scanning down from 1.3 V through `levels` (those tried
+# for word w), at which output o still switches as it does at VDD; "" if
+# none
+proc lowest {w o levels} {
+    global got vdd outs
+    set rise [expr {[string index [outword $w] [lsearch -exact $outs $o]] == 1}]
+    set full $got($w,$o,$vdd,e)
+    set lo ""
+    foreach v [lsort -real -decreasing $levels] {
+        set x $got($w,$o,$v,e)
+        set ok [expr {$rise ? $x >= 0.5*$full : $x <= 0.5*$got($w,$o,$v,p)}]
+        if {$ok} { set lo $v } else break
+    }
+    return $lo
+}
+if {$domino} {
+    set cyc {}
+    foreach {w ch} $sweeps { foreach v [concat $COARSE [list $vdd]] { lappend cyc [list $w $v] } }
+    dom_run trip $cyc
+    set cyc {}
+    foreach {w ch} $sweeps {
+        set tried($w) $COARSE
+        set fine {}
+        foreach o $ch {
+            set lo [lowest $w $o $COARSE]
+            if {$lo eq ""} continue
+            foreach v $GRID { if {$v < $lo && $v > $lo - 0.1 + 1e-6 && $v ni $fine} { lappend fine $v } }
+        }
+        foreach v $fine { lappend cyc [list $w $v]; lappend tried($w) $v }
+    }
+    if {[llength $cyc]} { dom_run trip_fine $cyc }
+}
 
 # the input level where output column j crosses the middle of its swing,
 # in sweep order (the file's row order)
@@ -259,13 +313,6 @@ if {!$domino} {
         incr k
     }
 } else {
-    set j 0
-    foreach m $meas {
-        lassign $m w v o - ph
-        if {![regexp -nocase "\\ym$j\\s*=\\s*(\\S+)" $log -> x]} { sim::die "levels $cell: no sample m$j in $f.log" }
-        set got($w,$o,$v,$ph) $x
-        incr j
-    }
     foreach {w ch} $sweeps {
         foreach o $ch {
             # an output the word raises must end the evaluation above half
@@ -273,12 +320,7 @@ if {!$domino} {
             # precharge node such as CON) below half its precharged level
             set rise [expr {[string index [outword $w] [lsearch -exact $outs $o]] == 1}]
             set full $got($w,$o,$vdd,e)
-            set lo ""
-            foreach v [lreverse [lrange $GRID 0 end-1]] {
-                set x $got($w,$o,$v,e)
-                set ok [expr {$rise ? $x >= 0.5*$full : $x <= 0.5*$got($w,$o,$v,p)}]
-                if {$ok} { set lo $v } else break
-            }
+            set lo [lowest $w $o $tried($w)]
             set dn [expr {$rise ? "rise" : "fall"}]
             if {$lo eq "" || ($rise && $full < 0.2)} { lappend lines [format "trip %s %s %s none (%.3f V with inputs at VDD)" $w $o $dn $full]; incr fail; continue }
             lappend lines [format "trip %s %s %s %.3f (in %.1f ns; %.3f V with inputs at VDD)" $w $o $dn $lo [expr {[sim::period $corner]*5e8}] $full]

@@ -12,15 +12,19 @@
 # tolerance; nothing about the circuit, its sources or its measurements
 # changes.  The log then starts with a line saying which
 # settings gave it.  Exit status: ngspice's, of the last run.
+# With NW_NGSPICE_TIMES set, a line "<seconds> <deck>" is appended to that
+# file for every run (profiling the benches).
 #   usage: checks/ngspice.sh DECK [LOG]
 deck=$1; log=${2:-$1.log}
+t0=$(date +%s%N)
+times() { [ -n "${NW_NGSPICE_TIMES:-}" ] && echo "$(( ($(date +%s%N) - t0) / 1000000 )) $dir/$base" >> "$NW_NGSPICE_TIMES"; return 0; }
 [ -f "$deck" ] || { echo "newswing: ngspice.sh: no deck $deck" >&2; exit 2; }
 dir=$(dirname "$deck"); base=$(basename "$deck")
 case $log in /*) ;; *) log=$PWD/$log ;; esac
 cd "$dir" || exit 2
 ngspice -b "$base" > "$log" 2>&1
 rc=$?
-grep -q "Timestep too small" "$log" || exit $rc
+grep -q "Timestep too small" "$log" || { times; exit $rc; }
 at=$(grep -m1 -o "Timestep too small; time = [^,]*" "$log" | sed 's/.*= //')
 for opt in ".options method=gear" ".options chgtol=1e-14"; do
   retry=".${base%.*}.retry.${base##*.}"
@@ -29,6 +33,7 @@ for opt in ".options method=gear" ".options chgtol=1e-14"; do
   rc=$?
   { echo "* newswing: rerun with '$opt': the first run's time step collapsed at t = $at s"; cat "$log.tmp"; } > "$log"
   rm -f "$log.tmp" "$retry"
-  grep -q "Timestep too small" "$log" || exit $rc
+  grep -q "Timestep too small" "$log" || { times; exit $rc; }
 done
+times
 exit $rc

@@ -39,6 +39,13 @@ proc sim::kit_vdd_range {} {
     set vdd_range [list [lindex $vs 0] [lindex $vs end]]
 }
 
+# The largest time step of the logic and level benches (sim.tcl, levels.tcl,
+# chain.tcl), which sample settled levels at the end of each phase: with
+# 100 ps instead of the 20 ps print step, ssd_fa_sum_1's 2.6 us run took a
+# third of the time, its samples moved by at most 0.1 mV and its delays by
+# at most 0.5 %.  (The Liberty's tables keep 20 ps: transitions need it.)
+set sim::TMAX 100p
+
 # The stated clock of the domino cells at a corner: the period (s) of a
 # 50 % duty cycle clock (precharge = CLK low, the first half) at which every
 # cell is signed off (checks/sim.tcl) and which the Liberty files state as
@@ -246,7 +253,7 @@ proc sim::run {cell pex work proc temp vdd vref vih ins data outs seq domino {T 
     puts $fh [instance $pex $cell]
     foreach o $outs { puts $fh "Cl$o $o 0 5f" }
     foreach i $ins { puts $fh [pwl $i $i $pts($i) $edge] }
-    puts $fh ".tran 20p [format %.12g $tstop]\n.control\nrun"
+    puts $fh ".tran 20p [format %.12g $tstop] 0 $sim::TMAX\n.control\nrun"
     set j 0
     set hx [format %.4g [expr {$vdd/2.0}]]
     foreach s $samples {

@@ -11,7 +11,7 @@ MACRO ssd_or3_1
   PIN V_REF
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.292500 ;
+    ANTENNAGATEAREA 0.229500 ;
     PORT
       LAYER met2 ;
         RECT 0.620 0.680 0.760 1.870 ;
@@ -113,10 +113,10 @@ MACRO ssd_or3_1
         RECT 2.215 4.375 3.305 4.545 ;
         RECT 1.985 2.805 2.155 3.745 ;
         RECT 3.705 2.805 3.875 5.045 ;
-        RECT 4.815 4.685 4.985 5.015 ;
+        RECT 4.815 4.635 4.985 4.965 ;
         RECT 0.495 1.025 0.665 1.355 ;
-        RECT 0.375 0.415 0.545 0.745 ;
-        RECT 0.835 0.415 1.005 2.805 ;
+        RECT 0.375 0.455 0.545 0.785 ;
+        RECT 0.835 0.455 1.005 2.805 ;
         RECT 1.865 2.635 2.155 2.805 ;
         RECT 3.520 2.635 3.875 2.805 ;
         RECT 1.865 2.030 2.035 2.635 ;
@@ -125,8 +125,8 @@ MACRO ssd_or3_1
         RECT 2.130 1.410 2.300 1.740 ;
         RECT 2.560 1.125 2.730 1.740 ;
         RECT 3.520 1.490 3.690 2.635 ;
-        RECT 5.275 1.810 5.445 5.015 ;
-        RECT 5.735 4.685 5.905 5.015 ;
+        RECT 5.275 1.810 5.445 4.965 ;
+        RECT 5.735 4.635 5.905 4.965 ;
         RECT 6.155 2.015 6.325 4.440 ;
         RECT 1.700 0.795 1.930 1.125 ;
         RECT 2.500 0.795 2.730 1.125 ;
@@ -144,8 +144,8 @@ MACRO ssd_or3_1
         RECT 2.615 4.810 3.935 4.950 ;
         RECT 2.615 4.765 2.905 4.810 ;
         RECT 3.645 4.765 3.935 4.810 ;
-        RECT 4.785 2.960 5.015 4.995 ;
-        RECT 5.705 2.960 5.935 4.995 ;
+        RECT 4.785 2.960 5.015 4.945 ;
+        RECT 5.705 2.960 5.935 4.945 ;
         RECT 2.410 2.310 4.635 2.340 ;
         RECT 2.335 2.200 4.635 2.310 ;
         RECT 2.335 2.080 2.625 2.200 ;
@@ -163,16 +163,16 @@ MACRO ssd_or3_1
         RECT 4.420 1.485 4.710 1.530 ;
         RECT 6.085 1.485 6.375 1.530 ;
         RECT 1.700 0.845 1.990 1.075 ;
-        RECT 0.315 0.650 0.605 0.695 ;
-        RECT 1.775 0.650 1.915 0.845 ;
-        RECT 0.315 0.510 1.915 0.650 ;
+        RECT 0.315 0.690 0.605 0.735 ;
+        RECT 1.775 0.690 1.915 0.845 ;
+        RECT 0.315 0.550 1.915 0.690 ;
         RECT 3.535 0.590 3.675 1.460 ;
         RECT 6.425 1.260 6.715 1.305 ;
         RECT 4.710 1.120 6.715 1.260 ;
         RECT 4.710 0.635 4.850 1.120 ;
         RECT 6.425 1.075 6.715 1.120 ;
         RECT 4.635 0.590 4.925 0.635 ;
-        RECT 0.315 0.465 0.605 0.510 ;
+        RECT 0.315 0.505 0.605 0.550 ;
         RECT 3.535 0.450 4.925 0.590 ;
         RECT 4.635 0.405 4.925 0.450 ;
         RECT 6.575 0.240 6.805 0.610 ;

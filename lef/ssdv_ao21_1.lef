@@ -21,7 +21,7 @@ MACRO ssdv_ao21_1
   PIN V_REF
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.292500 ;
+    ANTENNAGATEAREA 0.229500 ;
     PORT
       LAYER met2 ;
         RECT 3.380 0.680 3.520 1.870 ;
@@ -113,10 +113,10 @@ MACRO ssdv_ao21_1
         RECT 0.195 1.000 0.880 1.170 ;
         RECT 0.710 0.920 0.880 1.000 ;
         RECT 1.055 0.690 1.225 2.550 ;
-        RECT 1.485 1.520 1.655 5.015 ;
-        RECT 1.915 2.635 2.085 5.015 ;
-        RECT 2.345 4.685 2.515 5.015 ;
-        RECT 2.775 4.685 2.945 5.015 ;
+        RECT 1.485 1.520 1.655 4.965 ;
+        RECT 1.915 2.635 2.085 4.965 ;
+        RECT 2.345 4.635 2.515 4.965 ;
+        RECT 2.775 4.635 2.945 4.965 ;
         RECT 2.680 3.385 2.850 4.365 ;
         RECT 2.680 3.215 3.475 3.385 ;
         RECT 2.100 2.295 2.270 2.375 ;
@@ -135,12 +135,12 @@ MACRO ssdv_ao21_1
         RECT 3.165 0.415 3.335 0.915 ;
       LAYER met1 ;
         RECT 0.595 4.610 0.825 5.200 ;
-        RECT 2.315 4.705 2.545 4.995 ;
+        RECT 2.315 4.655 2.545 4.945 ;
         RECT 0.595 3.660 0.825 3.735 ;
-        RECT 2.360 3.660 2.500 4.705 ;
+        RECT 2.360 3.660 2.500 4.655 ;
         RECT 0.595 3.520 2.500 3.660 ;
         RECT 0.595 3.445 0.825 3.520 ;
-        RECT 2.745 2.960 2.975 4.995 ;
+        RECT 2.745 2.960 2.975 4.945 ;
         RECT 3.320 1.855 3.580 1.870 ;
         RECT 0.595 1.755 0.825 1.830 ;
         RECT 1.455 1.755 1.685 1.830 ;

@@ -9,7 +9,7 @@
 #   rails_dblrows  placement with the double rows left in during
 #                  tapcell/pdngen (the pdngen trap)               -> rail check
 #   lvs_vref_swap  routed netlist with two V_REF nets swapped     -> LVS
-#   vref_overload  two generators' loads on one generator         -> V_REF load check
+#   vref_overload  every generator's loads on one generator       -> V_REF load check
 #   drc_sliver     merged GDS with a met1 sliver by a rail        -> kit KLayout deck
 #   survive_swap   routed netlist without an ssd_clkdly_1, with an
 #                  ssd_and2_1 swapped for rjb_and2_1              -> survival check

@@ -3,8 +3,8 @@
 #
 #   tclsh blocks/dense/netlist.tcl OUT.v [SEED] [PER_CELL] [GENS_PER_KIND]
 #
-# Defaults: seed 8; PER_CELL auto = about 200 newswing logic instances, at
-# least 6 of every logic cell; GENS_PER_KIND auto = at least 6 of each V_REF
+# Defaults: seed 8; PER_CELL auto = about 100 newswing logic instances, at
+# least 3 of every logic cell; GENS_PER_KIND auto = at least 6 of each V_REF
 # generator (every cell whose LEF V_REF pin is an OUTPUT), more if the clamp
 # gates need them (15 % spare).  The power-gating cells ("* @pg" in their
 # schematic) are left to the power-gated block (blocks/pg).
@@ -15,8 +15,9 @@
 #     second-stage domino cells (its CLKD);
 #   - data: flop Q / block inputs (full swing) -> first-stage domino cells ->
 #     second-stage domino cells / ssd_inv_rs / receivers; reduced-swing
-#     outputs (ssd_, ssdv_, rjb_, inv_rs) feed only domino inputs or receivers
-#     (ssd_rcv_*), full-swing nets (hd, dom_, receivers) feed hd logic and flops;
+#     outputs (ssd_, ssdv_, rjb_, inv_rs) feed only domino inputs of their
+#     own family (sim::family: ssd/ssdv or rjb) or receivers (ssd_rcv_*),
+#     full-swing nets (hd, dom_, receivers) feed hd logic and flops;
 #     fa_sum's CON comes from an fa_carry's CON;
 #   - V_REF: each V_REF input on the net of one generator, first fit over a
 #     shuffled list, never above the generator's stated load (its schematic:
@@ -91,8 +92,10 @@ proc inst {master name conns} {
     foreach {p n} $conns { lappend c ".$p\($n\)" }
     lappend body "  $master $name ([join $c {, }]);"
 }
-# pools of driven nets per cluster k: pool(full,k) full swing, pool(rs,k)
-# reduced swing, pool(con,k) fa CON; loads per net
+# pools of driven nets per cluster k: pool(full,k) full swing,
+# pool(rs_<family>,k) reduced swing of a family, pool(con,k) fa CON; loads
+# per net
+proc fam {c} { return [expr {[string match rjb_* $c] ? "rjb" : "ssd"}] }
 array set pool {}
 set loads [dict create]
 proc driven {kind k net} { global pool loads; lappend pool($kind,$k) $net; dict set loads $net 0 }
@@ -117,9 +120,9 @@ proc src {kinds k} {
 set logic {}; set gensl {}; set logicl {}
 foreach c $cells { if {[dict get $info $c kind] eq "gen"} { lappend gensl $c } else { lappend logicl $c } }
 if {![llength $gensl]} { nl::die "no V_REF generator in the library" }
-# auto: about 200 newswing logic instances, at least 6 of each cell; enough
+# auto: about 100 newswing logic instances, at least 3 of each cell; enough
 # generators of each kind for the clamp gates with 15 % to spare
-if {$per eq "auto"} { set per [expr {max(6, int(round(200.0 / [llength $logicl])))}] }
+if {$per eq "auto"} { set per [expr {max(3, int(round(100.0 / [llength $logicl])))}] }
 if {$gens eq "auto"} {
     set g 0; set cap 0
     foreach c $logicl { incr g [expr {$per * [dict get $info $c gates]}] }
@@ -228,15 +231,23 @@ proc domino {l k clk kinds} {
     inst $c u_${c}_$j $conns
     foreach o $outs {
         lassign $o p n
-        if {$p eq "CON"} { driven con $k $n } elseif {[dict get $info $c swing] eq "full"} { driven full $k $n } else { driven rs $k $n }
+        if {$p eq "CON"} { driven con $k $n } elseif {[dict get $info $c swing] eq "full"} { driven full $k $n } else { driven rs_[fam $c] $k $n }
     }
 }
 set j 0
 foreach l $stage1 { set k [expr {$j % $ncl}]; incr j; domino $l $k [leaf $k] full }
 set j 0
-foreach l $stage2 { set k [expr {$j % $ncl}]; incr j; domino $l $k [dly_for $k] {rs full} }
+foreach l $stage2 {
+    set k [expr {$j % $ncl}]; incr j
+    set c [lindex $l 0]
+    domino $l $k [dly_for $k] [expr {[string match dom_* $c] ? {full} : [list rs_[fam $c] full]}]
+}
 set j 0
-foreach l $rcv    { set k [expr {$j % $ncl}]; incr j; domino $l $k "" rs }
+foreach l $rcv {
+    set k [expr {$j % $ncl}]; incr j
+    set c [lindex $l 0]
+    domino $l $k "" [expr {[string match ssd_rcv_* $c] ? {rs_ssd rs_rjb} : [list rs_[fam $c]]}]
+}
 
 # hd logic on full-swing nets, then the flops' D inputs
 set hdlogic {}

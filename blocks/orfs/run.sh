@@ -30,11 +30,12 @@ out=$NW_BUILD/orfs
 extra=()
 target=
 if [ "$mode" = damage_rows ]; then
-  # through detailed route only (the rail check reads the routed DEF; ORFS's
-  # own finish-stage connectivity check may or may not stop such a run)
+  # through placement only: the rail check reads the placed cells and the
+  # power grid's followpins, both there after placement (routing adds
+  # nothing it reads)
   out=$NW_BUILD/damaged/orfs_rows
   extra=(PDN_TCL=$FLOW_HOME/platforms/sky130hd/pdn.tcl POST_PDN_TCL=)
-  target=route
+  target=place
 fi
 work=$out/work
 chk=$out/check
@@ -87,8 +88,8 @@ fi
 
 rm -rf "$chk"; mkdir -p "$chk"
 if [ "$mode" = damage_rows ]; then
-  [ -f "$res/5_route.odb" ] || { echo "orfs: no $res/5_route.odb" >&2; exit 2; }
-  echo "read_db $res/5_route.odb; write_def $chk/$top.def" > "$chk/write_def.tcl"
+  [ -f "$res/3_place.odb" ] || { echo "orfs: no $res/3_place.odb" >&2; exit 2; }
+  echo "read_db $res/3_place.odb; write_def $chk/$top.def" > "$chk/write_def.tcl"
   openroad -exit -no_init "$chk/write_def.tcl" > "$chk/write_def.log" 2>&1 || { tail -3 "$chk/write_def.log"; exit 2; }
   NWB_OUT=$chk "$NW_ROOT/blocks/flow/block.sh" "$here/block.cfg" rails
   rc=$?

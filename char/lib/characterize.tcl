@@ -49,8 +49,12 @@ namespace eval ch {
     variable LOADS {0.0005 0.0015 0.004 0.009 0.02}
     variable NOM 1      ;# index of the nominal slew / load (warm-up edges, other outputs)
     variable MID 2      ;# index of the screening point (slew and load)
-    # constraint tables: slew indices (related CLK x constrained data)
-    variable CIDX  {0 2 4}
+    # constraint tables: slew indices of the related CLK (a domino constraint
+    # moves little with CLK's slew: 0.07 ns over 0.02 .. 1.0 ns, linear) and
+    # of the constrained data pin (it moves by ~0.7 ns over 0.03 .. 2.0 ns,
+    # not linearly: three points)
+    variable CIDX_CLK  {0 4}
+    variable CIDX_DATA {0 2 4}
     variable CLOAD 1
     # the steady cycle
     variable T 10.0      ;# ns: clock period (domino) / input period (comb), 50 % duty
@@ -1421,9 +1425,10 @@ proc ch::mpw_parse {info res f ctx} {
 
 # ---------------------------------------------------------------- phase 5: constraints
 # Per data pin, on its arc to the first output it switches, from the
-# snapshot of W cycles with the constrained vector (the pin high): setup
-# (the pin falls s before CLK rises) and hold (it falls h after), at CIDX x
-# CIDX slews, offsets scaled by the CLK -> output delay; one reference
+# approach snapshot of W cycles with the constrained vector (the pin high)
+# and the measured cycle's precharge up to `lead` before CLK rises: setup
+# (the pin falls s before CLK rises) and hold (it falls h after), at
+# CIDX_CLK x CIDX_DATA slews, offsets scaled by the CLK -> output delay; one reference
 # instance (the pin stays high) per deck.  Times between 50 % crossings.
 # the minimum-pulse warm-ups: W cycles of each output's own vector at its
 # max_capacitance (from the grids), one instance per output
@@ -1452,8 +1457,51 @@ proc ch::mpw_plan {info dir res} {
     }
     return $jobs
 }
+# Approach snapshots of the constraint decks: from each data pin's warm-up
+# snapshot (W cycles of its constrained vector), the precharge of the
+# measured cycle with the data unchanged, up to `lead` before CLK rises:
+# lead covers the earliest data edge a constraint deck starts (the largest
+# setup offset, half a CLK -> output delay, plus half the slowest data ramp),
+# so every instance of a deck simulates only from there.
+proc ch::consap_plan {info dir res} {
+    variable CIDX_CLK; variable CIDX_DATA; variable CLOAD; variable SETUP_OFFS
+    if {[dict get $info kind] ne "domino"} { return {} }
+    set c [dict get $info cell]
+    set arcs [arcs $info]
+    set d [deck_head $info "constraint approach snapshots"]
+    set m ""; set k 0; set map {}; set leads {}; set tstop 0
+    foreach p [dict get $info data] {
+        set a [cons_arc $info $arcs $p]
+        if {$a eq ""} continue
+        set o [dict get $a out]
+        set dc 0.0; set ai -1
+        foreach x $arcs {
+            incr ai
+            if {[dict get $x kind] ne "clk" || [dict get $x out] ne $o} continue
+            foreach ci $CIDX_CLK { set dc [expr {max($dc, [lindex [dict get $res grid $ai,a delay] [expr {5*$ci + $CLOAD}]])}] }
+        }
+        set rd [ramp [lindex [slews $info $p] [lindex [lsort -integer $CIDX_DATA] end]]]
+        set lead [expr {[lindex [lsort -real $SETUP_OFFS] end] * $dc + 0.5*$rd + 0.2}]
+        set V [datavec $info [dict merge [dict get $a asg] [list $p 1]]]
+        lassign [dom_waves $info $k [list $V] snap $V [nomramp $info CLK]] src t
+        set ts [expr {[dict get $t tr] - $lead}]
+        append d [ic [lindex $::ch::SNAP($c,cons|$p) 0] $k] [inst $info $k] $src [out_loads $info $k [dict create $o [lindex [loads $info $o] $CLOAD]]]
+        append m [meas_snap $info $k $ts]
+        set tstop [expr {max($tstop, $ts + 0.05)}]
+        lappend map [list consn|$p [list $k]]
+        dict set leads $p $lead
+        incr k
+    }
+    if {!$k} { return {} }
+    return [list [list [write_deck $dir consap "$d[deck_end $tstop $m]"] consap_parse [list $map $leads]]]
+}
+proc ch::consap_parse {info res f ctx} {
+    lassign $ctx map leads
+    dict set res conslead $leads
+    return [warm_parse $info $res $f $map]
+}
 proc ch::cons_plan {info dir res} {
-    variable CIDX; variable CLOAD; variable SETUP_OFFS; variable HOLD_OFFS; variable SNAPB; variable T
+    variable CIDX_CLK; variable CIDX_DATA; variable CLOAD; variable SETUP_OFFS; variable HOLD_OFFS; variable SNAPB; variable T
     if {[dict get $info kind] ne "domino"} { return {} }
     set c [dict get $info cell]
     set vdd [vdd $info]
@@ -1468,21 +1516,23 @@ proc ch::cons_plan {info dir res} {
         set orf [dict get $ax edges a out]
         set g [dict get $res grid $ci_arc,a]
         set V [datavec $info [dict merge [dict get $a asg] [list $p 1]]]
-        set snap [lindex $::ch::SNAP($c,cons|$p) 0]
+        set snap [lindex $::ch::SNAP($c,consn|$p) 0]
+        set lead [dict get $res conslead $p]
         set vp [dict get $info level $p]; set vo [dict get $info level $o]
         set cl [dict create $o [lindex [loads $info $o] $CLOAD]]
         set SC [slews $info CLK]; set SD [slews $info $p]
         set decks {}
-        foreach ci $CIDX {
+        foreach ci $CIDX_CLK {
             set dc [lindex [dict get $g delay] [expr {5*$ci + $CLOAD}]]
             set rc [ramp [lindex $SC $ci]]
-            foreach di $CIDX {
+            foreach di $CIDX_DATA {
                 set rd [ramp [lindex $SD $di]]
                 set insts [list [list 0 ref 0]]; set k 1
                 foreach x $SETUP_OFFS { lappend insts [list $k setup [expr {$x * $dc}]]; incr k }
                 foreach x $HOLD_OFFS { lappend insts [list $k hold [expr {$x * $dc + 0.5*$rd}]]; incr k }
-                set tb $SNAPB
-                set trs [expr {$tb + $T/2}]
+                # t = 0: the approach snapshot, CLK low, `lead` before it rises
+                set tb 0.0
+                set trs $lead
                 set tc [expr {$trs + 0.5*$rc}]
                 set tstop [expr {$tc + 3.0*$dc + 0.5}]
                 set d [deck_head $info "setup/hold of $p against CLK on $o, CLK slew [lindex $SC $ci], $p slew [lindex $SD $di]"]
@@ -1491,7 +1541,7 @@ proc ch::cons_plan {info dir res} {
                     lassign $it k type off
                     set on [pnode $o $k]
                     append d [ic $snap $k] [inst $info $k] [out_loads $info $k $cl]
-                    append d "Vclk_$k [pnode CLK $k] 0 PWL(0 $vdd [ns $tb] $vdd [ns [expr {$tb + [nomramp $info CLK]}]] 0 [ns $trs] 0 [ns [expr {$trs + $rc}]] $vdd)\n"
+                    append d "Vclk_$k [pnode CLK $k] 0 PWL(0 0 [ns $trs] 0 [ns [expr {$trs + $rc}]] $vdd)\n"
                     foreach q [dict get $info data] {
                         set lv [lev $info $q [dict get $V $q]]
                         if {$q ne $p || $type eq "ref"} { append d "V[pnode $q $k] [pnode $q $k] 0 $lv\n"; continue }
@@ -1709,7 +1759,7 @@ proc ch::run_cells {corner cells jobs} {
         dict set res $c [dict create]
     }
     set ndecks {}
-    foreach phase {settle swarm screen warm approach grid cons mpw} {
+    foreach phase {settle swarm screen warm approach grid consap cons mpw} {
         set all {}
         foreach c $cells {
             set i [dict get $infos $c]
@@ -1728,7 +1778,7 @@ proc ch::run_cells {corner cells jobs} {
         if {[dict get $i kind] in {domino comb}} { dict set res $c power [power $i [dict get $res $c]] }
         if {[dict get $i kind] eq "domino"} { dict set res $c [eval_states $i [dict get $res $c]] }
     }
-    puts "characterize $corner: [llength $cells] cells, decks per phase (settle swarm screen warm approach grid cons mpw) [join $ndecks { }],\
+    puts "characterize $corner: [llength $cells] cells, decks per phase (settle swarm screen warm approach grid consap cons mpw) [join $ndecks { }],\
           [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s on $jobs jobs"
     return [list $infos $res]
 }
@@ -1791,7 +1841,7 @@ proc ch::is_level_shifter {info} {
 }
 
 proc ch::liberty {corner cells infos res} {
-    variable SLEWS_FS; variable SLEWS_RS; variable LOADS; variable CIDX; variable T; variable NOM
+    variable SLEWS_FS; variable SLEWS_RS; variable LOADS; variable CIDX_CLK; variable CIDX_DATA; variable T; variable NOM
     lassign [sim::corner $corner] proc temp vdd
     set lib newswing__$corner
     set done {}; set pending {}
@@ -1948,8 +1998,8 @@ proc ch::liberty {corner cells infos res} {
             append L "  power_lut_template (pwr_${tag}_[xname $d]) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"$si\");\n    index_2 (\"$li\");\n  }\n"
         }
         append L "  power_lut_template (pwr_slew_$tag) {\n    variable_1 : input_transition_time;\n    index_1 (\"$si\");\n  }\n"
-        set ci [join [lmap x $CIDX {lindex $SLEWS_FS $x}] ", "]
-        set di [join [lmap x $CIDX {lindex $sl $x}] ", "]
+        set ci [join [lmap x $CIDX_CLK {lindex $SLEWS_FS $x}] ", "]
+        set di [join [lmap x $CIDX_DATA {lindex $sl $x}] ", "]
         append L "  lu_table_template (cons_fs_$tag) {\n    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;\n    index_1 (\"$ci\");\n    index_2 (\"$di\");\n  }\n"
     }
     foreach c $done { append L [lib_cell [dict get $infos $c] [dict get $res $c] $vdd $vcap] }
@@ -2046,7 +2096,7 @@ proc ch::lib_cell {info r vdd vcap} {
             set k [dict get $r cons $p]
             foreach {type tt} {setup non_seq_setup_rising hold non_seq_hold_rising} {
                 append L "      timing () {\n        related_pin : CLK;\n        timing_type : $tt;\n"
-                append L [table "        " fall_constraint cons_fs_[stag $info $p] [lmap x [dict get $k $type] {lindex $x 2}] 3] "      }\n"
+                append L [table "        " fall_constraint cons_fs_[stag $info $p] [lmap x [dict get $k $type] {lindex $x 2}] [llength $::ch::CIDX_DATA]] "      }\n"
             }
         }
         append L "    }\n"

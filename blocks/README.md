@@ -64,13 +64,15 @@ a Liberty with V_REF as a pin and chosen attributes; never writes `lib/`).
 
 ## The dense block (`dense/`)
 
-`dense/netlist.tcl` (seed 8): about 200 newswing logic instances (every
-logic cell at least 6 times), at least 6 of each V_REF generator, and about
-300 sky130_fd_sc_hd buf_1/inv_1/nand2_1/dfxtp_1/clkbuf_1, about 500
-instances; the power-gating cells (`* @pg` in their schematic) belong to
+`dense/netlist.tcl` (seed 8): about 100 newswing logic instances (every
+logic cell at least 3 times), at least 6 of each V_REF generator, and about
+150 sky130_fd_sc_hd buf_1/inv_1/nand2_1/dfxtp_1/clkbuf_1, about 250
+instances (twice that took 6 min of detailed routing on a 2-core machine,
+too much for CI's hour); the power-gating cells (`* @pg` in their schematic) belong to
 `blocks/pg`. It is wired as a domino block: flops and block inputs feed
 first-stage domino cells on the clock-tree leaves, `ssd_clkdly_1` clocks the
-second stage, reduced-swing outputs feed only domino inputs or receivers,
+second stage, reduced-swing outputs feed only domino inputs of their own
+family (ssd/ssdv or rjb) or receivers,
 full-swing nets feed hd logic and flops, `fa_sum`'s CON comes from an
 `fa_carry`. One cluster per generator; an instance takes 7 in 8 of its
 sources from its own cluster (a netlist wired at random took 9 min to route
@@ -146,8 +148,9 @@ then the cells; `ADDITIONAL_LIBS`; `ADDITIONAL_GDS` from `build/gds`),
 installed): V_REF load, the kit's KLayout deck, Magic + netgen LVS, the rail
 check (`NWB_NETMAP=VDD=VPWR,VSS=VGND`), and every newswing instance of the
 synthesized netlist still in 6_final. `run.sh damage_rows` runs the recipe
-with the platform's own `pdn.tcl` (rows not hidden): ORFS finishes with 0
-router violations, and the rail check finds VDD followpins on VSS rails.
+with the platform's own `pdn.tcl` (rows not hidden) through placement (run
+on to the end it finishes with 0 router violations): the rail check finds
+VDD followpins on VSS rails.
 While `lib/` still declares V_REF a pg_pin (Yosys then rejects `.V_REF()`),
 `run.sh` uses a copy with V_REF an ordinary pin (`flow/libpatch.tcl`) and
 says so. `reports/orfs.md` has the figures of the last run.
@@ -159,12 +162,12 @@ says so. `reports/orfs.md` has the figures of the last run.
 | `rails_moved` | one ssd_and2_1 moved one hd row up in the DEF | rail check |
 | `rails_dblrows` | placement with the double rows left in during tapcell/pdngen | rail check (VPWR followpins on VGND rails) |
 | `lvs_vref_swap` | two V_REF nets swapped in the routed netlist | LVS |
-| `vref_overload` | a second generator's loads moved onto the first | V_REF load check (over 48 clamp gates) |
+| `vref_overload` | every other generator's loads moved onto the first | V_REF load check (over 48 clamp gates) |
 | `drc_sliver` | a met1 sliver by a rail in the merged GDS | kit KLayout deck (m1.1, m1.2) |
 | `survive_swap` | an ssd_clkdly_1 gone, an ssd_and2_1 made rjb_and2_1 | survival check |
 | `vtools_pgpin` | the Liberty with V_REF a pg_pin | V_REF tool check (OpenSTA links 0 V_REF pins, Yosys rejects the port) |
 | `keep_bare` | resizer and CTS without dont_touch, Liberty made ordinary (`libpatch.tcl bare`) | keep.tcl (ssd_clkdly_1 removed) |
-| `dmg_orfs_rows` | ORFS with the platform's pdn.tcl | rail check on 6_final |
+| `dmg_orfs_rows` | ORFS with the platform's pdn.tcl, through placement | rail check on 3_place |
 
 ## OpenROAD traps (measured here)
 

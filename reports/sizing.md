@@ -531,3 +531,24 @@ cannot move down (diffusion to the VPWR n-well 0.34). A gate that fits (W <= 0.5
 0.05 V at tt and ff_100C and nothing at ss_100C. That is too little to ship a cell for:
 the lvt option waits for the next release (as the mission plans), with its own row
 position for the lvt stack.
+
+## 8. Corner sizes (the kit's corners, -40 .. 125 C)
+
+The clock, levels and sign-off at every corner are `make corners`'s (reports/corners.md);
+what is still not met is listed in reports/gaps.md. The device choices below were made with
+`char/sizing/corners.tcl` (schematic level, every kit corner, 1.8 V, 5 fF) and
+`char/sizing/patchpex.tcl` (the same change applied to the extracted netlists before the
+layout was redrawn), then signed off on the redrawn extractions. The figures are quoted in
+the schematics' headers, where the sizes live.
+
+| device | was | now | why (measured) |
+|---|---|---|---|
+| clamps MNL1*, MNL2* (gate V_REF), ssd/ssdv/rjb and the inverters | nfet_01v8 0.65/0.15 | nfet_01v8_lvt 0.51/0.15 | ~0.1 V more swing at every corner (ssd_or3_1 at tt_n40C: X high 1.04 V with nfet_01v8, ssd_or2_1 with lvt 1.14 V); that is what lets the precharge and output pFETs, whose sources sit at the clamp level, switch at ss/sf/fs -40 C. 0.51: the widest lvt nFET in an hd nFET band whose lvtn keeps 0.19 um from the cell edge (tech/template.tcl, `nw::nband_lo_yb`) |
+| receiver clamps MNLA/B | nfet_01v8 0.65 | nfet_01v8_lvt 0.515 | A fall -> X fall at ss_n40C 8.2 -> 2.8 ns; at fs_n40C the receiver did not fall at all with nfet_01v8 |
+| receiver pair MN1, MN2 | nfet_01v8 0.65 | nfet_01v8_lvt 0.59 | with nfet_01v8 the pair did not flip at fs_n40C (A at 1.0 V, 20 ns); lvt: DC switching point 0.47 .. 0.68 V over the 16 corners |
+| keeper MPK, ssd/ssdv | pfet_01v8_hvt 0.42/0.15 | unchanged | L 0.35 lowers the level that evaluates within the phase at fs_n40C by 0.05 V (fa_sum 1.000 -> 0.950 V) but needs a wider XC island than the minimum-pitch strip the generator draws; not drawn yet |
+| keeper MPK, rjb | pfet_01v8_hvt 0.42/1.0 | unchanged | L 2.0 lowers it by a further 0.075 V at fs_n40C but does not fit the upper row beside the output stage |
+
+The levels are per family (README, checks/levels.tcl): the rjb cells' switching points
+(rjb_fa_sum_1 1.000 V at tt_025C, 1.125 V at fs_n40C) no longer set what the ssd outputs
+must reach (ssd_and4_1 0.925 V at tt_025C, the highest of the ssd/ssdv family).
