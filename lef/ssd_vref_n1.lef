@@ -1,3 +1,4 @@
+# ssd_vref_n1: not for a working block: at 1.8 V no reduced-swing cell of this library works with V_REF from this generator (n = 1, VDD - 1 Vthn; reports/n_sweep.md); use ssd_vref_n0
 VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;

@@ -29,6 +29,9 @@
 * DC V_REF on the extracted netlist, 1.8 V: 1.429 (tt_025C), 1.484
 * (ss_100C), 1.372 (ff_n40C), 1.272 (ss_n40C), 1.586 V (ff_100C); bands
 * rounded outwards 0.05 V:
+* What it is for: the n sweep (reports/n_sweep.md) and the block tests.  No
+* reduced-swing cell of this library works with its V_REF at 1.8 V:
+* @status not for a working block: at 1.8 V no reduced-swing cell of this library works with V_REF from this generator (n = 1, VDD - 1 Vthn; reports/n_sweep.md); use ssd_vref_n0
 * @vref
 * @vref tt_025C_1v80 1.40 1.45 48
 * @vref ss_100C_1v80 1.45 1.50 48

@@ -162,6 +162,7 @@ namespace eval nw {
     variable dev
     array set dev {}
     variable ports {}
+    variable status ""
     variable term
     array set term {}
 }
@@ -251,10 +252,14 @@ proc nw::ty {j} { return [expr {[r li_trk_y0] + $j*[r li_trk_py]}] }
 
 # --- schematic: the one place that holds devices, sizes and pins --------
 proc nw::read_schematic {file cellname} {
-    variable dev; variable ports
+    variable dev; variable ports; variable status
     array unset dev; array set dev {}
     if {![file readable $file]} { die "schematic $file not found for $cellname" }
     set fh [open $file]; set txt [read $fh]; close $fh
+    # "* @status <text>": what the cell is for, when that is not the obvious
+    # (the LEF, the Liberty and the datasheet carry it)
+    set status ""
+    regexp -line {^\*\s*@status\s+(.*\S)\s*$} $txt -> status
     # join continuation lines
     regsub -all {\n\+} $txt { } txt
     set in 0
@@ -1090,6 +1095,7 @@ proc nw::write_gds_lef {builddir cellname} {
     set f $builddir/lef/$cellname.lef
     set fh [open $f]; set txt [read $fh]; close $fh
     regsub -line {^\s*NOWIREEXTENSIONATPIN\s+\S+\s*;\s*\n} $txt {} txt
+    if {$nw::status ne ""} { set txt "# $cellname: $nw::status\n$txt" }
     set fh [open $f w]; puts -nonewline $fh $txt; close $fh
 }
 

@@ -27,7 +27,8 @@
 #   vref     blocks/flow/vrefload.tcl on $top.v: one generator per V_REF net,
 #            within its stated load
 #   pnr      OpenROAD blocks/flow/pnr.tcl -> $top.def, $top.routed.v, 0 DRT violations
-#   gds      def2stream.py (klayout -zz) -> $top.gds, every cell found
+#   gds      def2stream.py (klayout -zz) -> $top.gds, every cell found; the
+#            block's pins copied onto their drawing layers (pins_to_drawing.py)
 #   drc      kit deck sky130A_mr.drc (feol, beol, offgrid) -> $top.lyrdb, 0 items
 #   lvs      Magic extraction of $top.gds, netgen vs $top.routed.v + schematics + hd SPICE
 #   rails    blocks/flow/railcheck.tcl on $top.def, 0 errors
@@ -123,6 +124,8 @@ step_gds() {
   # KLayout makes an empty dummy for a macro missing from the LEFs: a failure
   if grep -E "Macro not found|\[ERROR\]|creating dummy" "$out/def2stream.log" >&2; then return 1; fi
   need_file "$out/$top.gds" || return 1
+  # the block's pins are metal too: onto the drawing layers the DRC reads
+  klayout -zz -rd gds="$out/$top.gds" -r "$flow/pins_to_drawing.py" || { echo "block: pins_to_drawing.py failed" >&2; return 1; }
 }
 
 step_drc() {

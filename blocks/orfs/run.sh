@@ -103,6 +103,8 @@ for f in 6_final.gds 6_final.def 6_final.odb 1_2_yosys.v; do
   [ -f "$res/$f" ] || { echo "orfs: no $res/$f (run ORFS first)" >&2; exit 2; }
 done
 cp "$res/6_final.gds" "$chk/$top.gds"
+# the block's pins are metal too: onto the drawing layers the DRC reads
+klayout -zz -rd gds="$chk/$top.gds" -r "$NW_ROOT/blocks/flow/pins_to_drawing.py" || exit 2
 cp "$res/6_final.def" "$chk/$top.def"
 cp "$res/1_2_yosys.v" "$chk/$top.v"
 # the routed netlist with supplies, taps and fill, for LVS

@@ -79,7 +79,9 @@ namespace eval ch {
     # ngspice accuracy of every deck
     variable TSTEP 20p
     variable TMAX_CONS 100p   ;# constraint decks (interpolated between offsets anyway)
-    variable TMAX_RANK 50p    ;# screening and minimum-pulse decks (ranking, thresholds)
+    variable TMAX_RANK 50p    ;# minimum-pulse decks (thresholds)
+    variable TMAX_SCREEN 200p ;# the previous-vector screening (a ranking: 0.2 % against 50p, 30 % faster)
+    variable TMAX_SNAP 100p   ;# decks that only keep node voltages (warm-up and approach snapshots)
     variable TMAX_ENERGY 100p ;# decks that measure only energies
     variable RELTOL 0.001
 }
@@ -214,6 +216,9 @@ proc ch::cell_info {cell corner work} {
     dict set i vref_in [expr {"V_REF" in $sup && "V_REF" in $ports}]
     set k [kind $schtxt $vtxt $ins $outs]
     dict set i kind [lindex $k 0]
+    # "* @status <text>" in the schematic: carried into the cell's group
+    set st ""; regexp -line {^\*\s*@status\s+(.*\S)\s*$} $schtxt -> st
+    dict set i status $st
     if {[lindex $k 0] eq "pending"} { dict set i why [lindex $k 1]; return $i }
     if {[lindex $k 0] eq "vref"} {
         # "* @vref <corner> <lo> <hi> <gates>": the stated limit in clamp gates
@@ -886,7 +891,7 @@ proc ch::swarm_plan {info dir res} {
             incr k
         }
     }
-    lappend jobs [list [write_deck $dir swarm "$d[deck_end [expr {$W*$T - $SNAPB + 0.05}] $m]"] warm_parse $map]
+    lappend jobs [list [write_deck $dir swarm "$d[deck_end [expr {$W*$T - $SNAPB + 0.05}] $m $::ch::TMAX_SNAP]"] warm_parse $map]
     lassign [pairs_deck $info $W] text seq
     lappend jobs [list [write_deck $dir pairs $text] pairs_parse $seq]
     lassign [clkpower_deck $info $W] text pk
@@ -936,7 +941,7 @@ proc ch::screen_plan {info dir res} {
             }
         }
     }
-    lappend jobs [list [write_deck $dir screen "$d[deck_end $tstop $m $::ch::TMAX_RANK]"] screen_parse $map]
+    lappend jobs [list [write_deck $dir screen "$d[deck_end $tstop $m $::ch::TMAX_SCREEN]"] screen_parse $map]
     return $jobs
 }
 proc ch::screen_parse {info res f map} {
@@ -957,11 +962,16 @@ proc ch::screen_parse {info res f map} {
     }
     dict set res prev [dict map {key val} $best {lindex $val 1}]
     # a comb arc's energy: what the worst-delay previous vector gives, and
-    # the mean over every previous vector (ch::power takes the mean)
+    # what the steady cycle gives, the input toggling every phase (the
+    # previous vector is the edge's end state: ch::power takes that)
     dict for {key l} $esc {
-        set i [lsearch -exact [lmap x [dict get $scr $key] {lindex $x 0}] [vtext [dict get $res prev $key]]]
-        set sum 0.0; foreach e $l { set sum [expr {$sum + $e}] }
-        dict set res eprev $key [list [lindex $l $i] [expr {$sum / [llength $l]}]]
+        lassign [split $key ,] ai e
+        set names [lmap x [dict get $scr $key] {lindex $x 0}]
+        set i [lsearch -exact $names [vtext [dict get $res prev $key]]]
+        set S1 [lindex [comb_states [lindex $arcs $ai] $e] 1]
+        set j [lsearch -exact $names [vtext [dict filter $S1 script {p b} {expr {$p in [dict get $info ins]}}]]]
+        if {$j < 0} { sim::die "[dict get $info cell]: no screened previous vector equals the end state of arc $key" 2 }
+        dict set res eprev $key [list [lindex $l $i] [lindex $l $j]]
     }
     # a precharge (falling_edge) arc takes its evaluate arc's previous
     # vector when that one's delay is within SETTLE_TOL of the worst (one
@@ -1192,7 +1202,7 @@ proc ch::warm_plan {info dir res} {
         }
         lappend map [list $key $ks]
     }
-    return [list [list [write_deck $dir warm "$d[deck_end [expr {$tsnap + 0.05}] $m]"] warm_parse $map]]
+    return [list [list [write_deck $dir warm "$d[deck_end [expr {$tsnap + 0.05}] $m $::ch::TMAX_SNAP]"] warm_parse $map]]
 }
 proc ch::warm_parse {info res f map} {
     set r [results $f]
@@ -1237,7 +1247,7 @@ proc ch::approach_plan {info dir res} {
         }
         lappend map [list n|$g $ks]
     }
-    return [list [list [write_deck $dir approach "$d[deck_end $tstop $m]"] warm_parse $map]]
+    return [list [list [write_deck $dir approach "$d[deck_end $tstop $m $::ch::TMAX_SNAP]"] warm_parse $map]]
 }
 # grid groups: (arc, previous vector) -> {arc-index edges previous-vector};
 # the edges of an arc that share a previous vector share a grid
@@ -1447,7 +1457,7 @@ proc ch::mpwarm_job {info dir res} {
         lappend map [list mpw|$o [list $k]]
         incr k
     }
-    return [list [write_deck $dir mpwarm "$d[deck_end [expr {$W*$T - $SNAPB + 0.05}] $m]"] warm_parse $map]
+    return [list [write_deck $dir mpwarm "$d[deck_end [expr {$W*$T - $SNAPB + 0.05}] $m $::ch::TMAX_SNAP]"] warm_parse $map]
 }
 proc ch::mpw_plan {info dir res} {
     if {[dict get $info kind] ne "domino"} { return {} }
@@ -1493,7 +1503,7 @@ proc ch::consap_plan {info dir res} {
         incr k
     }
     if {!$k} { return {} }
-    return [list [list [write_deck $dir consap "$d[deck_end $tstop $m]"] consap_parse [list $map $leads]]]
+    return [list [list [write_deck $dir consap "$d[deck_end $tstop $m $::ch::TMAX_SNAP]"] consap_parse [list $map $leads]]]
 }
 proc ch::consap_parse {info res f ctx} {
     lassign $ctx map leads
@@ -1640,9 +1650,10 @@ proc ch::power {info res} {
             set S [switching $info $before $after]
             set E [dict get $res grid $ai,$e energy]
             # a comb arc's grid ran after its worst-delay previous vector; its
-            # energy is the mean over every previous vector (what a slow
-            # output crept up to before the edge costs there: an input
-            # held, or toggled every phase)
+            # energy is the steady cycle's (the input toggling every phase):
+            # a slow output that sat longer crept further, and its next
+            # edge costs more (ssdv_inv_rs_1: 0.13 fJ toggling, 1.24 fJ
+            # after a held phase)
             if {[dict exists $res eprev $ai,$e]} {
                 lassign [dict get $res eprev $ai,$e] ew em
                 set E [lmap x $E {expr {$x + $em - $ew}}]
@@ -1912,8 +1923,8 @@ proc ch::liberty {corner cells infos res} {
     append L " *   the largest load axis (then the first by name) carries it, less the\n"
     append L " *   shares of the others, each of which carries only what its own load adds\n"
     append L " *   (its energy less its energy extrapolated to no load).  A\n"
-    append L " *   combinational arc's energy is the mean over every previous vector\n"
-    append L " *   (at the middle table point; its delay tables take the worst one).  A domino\n"
+    append L " *   combinational arc's energy is the steady cycle's, its input toggling\n"
+    append L " *   every phase (its delay tables take the worst previous vector).  A domino\n"
     append L " *   output's CLK tables are less the CLK pin's own energy (CLK's\n"
     append L " *   internal_power, measured with a quiet vector), counted on every CLK edge;\n"
     append L " *   CLK's own energy is stated per data state (when), each the quiet\n"
@@ -2010,7 +2021,9 @@ proc ch::liberty {corner cells infos res} {
 proc ch::lib_cell {info r vdd vcap} {
     variable NOM
     set c [dict get $info cell]; set kind [dict get $info kind]
-    set L "  cell ($c) {\n    area : [dict get $info area];\n    dont_use : true;\n"
+    set L "  cell ($c) {\n"
+    if {[dict exists $info status] && [dict get $info status] ne ""} { append L "    /* [string map {*/ * /* /} [dict get $info status]] */\n" }
+    append L "    area : [dict get $info area];\n    dont_use : true;\n"
     if {$kind eq "vref"} { append L "    dont_touch : true;\n" }
     set ls [is_level_shifter $info]
     if {$ls} {

@@ -12,7 +12,7 @@ $(D)/drc_spacing/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice $(MOD
 $(T)/dmg_drc_spacing_magic.res: $(D)/drc_spacing/.ready
 	@$(REC) --expect-fail '\(li\.3\)' dmg_drc_spacing_magic env NW_BUILD=$(D)/drc_spacing checks/run.sh drc_magic dom_and2_1
 $(T)/dmg_drc_spacing_klayout.res: $(T)/dmg_drc_spacing_magic.res
-	@$(REC) --expect-fail '^[0-9]+ li\.3$' dmg_drc_spacing_klayout env NW_BUILD=$(D)/drc_spacing checks/run.sh drc_klayout dom_and2_1
+	@$(REC) --expect-fail '^[0-9]+ li\.3$$' dmg_drc_spacing_klayout env NW_BUILD=$(D)/drc_spacing checks/run.sh drc_klayout dom_and2_1
 
 DMG_CELL_lvs_contact := dom_and2_1
 DMG_KIND_lvs_contact := mag
@@ -38,7 +38,7 @@ DMG_CELL_lef_pin_moved := dom_and2_1
 DMG_KIND_lef_pin_moved := lef
 $(D)/lef_pin_moved/.ready: $(B)/mag/dom_and2_1.mag $(B)/sch/dom_and2_1.spice
 $(T)/dmg_lef_pin_moved.res: $(D)/lef_pin_moved/.ready
-	@$(REC) --expect-fail 'LEF shape differs from the layout's pin shape' dmg_lef_pin_moved env NW_BUILD=$(D)/lef_pin_moved checks/run.sh lefchk dom_and2_1
+	@$(REC) --expect-fail 'LEF shape differs from the layout.s pin shape' dmg_lef_pin_moved env NW_BUILD=$(D)/lef_pin_moved checks/run.sh lefchk dom_and2_1
 
 DAMAGE_TESTS += dmg_drc_spacing_magic dmg_drc_spacing_klayout dmg_lvs_contact dmg_inner_cut_sim \
                 dmg_swap_clk_a_lvs dmg_swap_clk_a_sim dmg_lef_pin_moved

@@ -17,7 +17,7 @@ holds the figures.
 | `style.tcl` | the cells of each version; pins, directions and V_REF gates read from `verilog/`, `$NW_BUILD/sch/` and the kit SPICE (`blocks/flow/netlib.tcl`) |
 | `gen.tcl` | writes the structural Verilog (the LVS reference), a SPICE subcircuit for schematic-level runs, the clock plan and the V_REF groups |
 | `logic.tcl` | Icarus Verilog on the generated netlist with the cells' models: all 256 products |
-| `block.cfg` | the block flow's config (`BRAUN_STYLE`), 70 % utilization |
+| `block.cfg` | the block flow's config (`BRAUN_STYLE`), 60 % utilization |
 | `run.sh` | the steps the block flow does not have: Magic drc(full) of the merged GDS, extraction with parasitics, benches, OpenSTA, the damaged copy, the highest frequency |
 | `pex.tcl`, `drc_magic.tcl` | Magic: hierarchical extraction with every parasitic capacitance (as the cells' sign-off); drc(full) |
 | `spef.tcl`, `sta.tcl` | OpenRCX parasitics; OpenSTA: CON setups, product by the CLK fall, maximum clock |
