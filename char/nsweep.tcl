@@ -1,4 +1,4 @@
-# The n sweep (issue 3): V_REF = VDD - n diode drops, n = 0, 1, 2, on a chain
+# The n sweep: V_REF = VDD - n diode drops, n = 0, 1, 2, on a chain
 # of real extracted cells at 1.8 V, 9 corners (tt/ss/ff x 25C, -40C, 100C).
 #
 #   chain  (style = ssd, ssdv, rjb; cell = <style>_and2_1, build/ext/*.pex.spice)

@@ -40,15 +40,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set pex $build/ext/$cell.pex.spice
 foreach f [list $pex $libfile] { if {![file exists $f]} { sim::die "libarc $cell: missing $f" 2 } }
 if {[catch {lib::read $libfile} lroot]} { sim::die "libarc: cannot parse $libfile: $lroot" 2 }
-set cg [lib::group $lroot cell $cell]
+if {[catch {lib::cell_group $lroot $libfile $cell why} cg]} { sim::die "libarc: $cg" 2 }
 if {$cg eq ""} {
     # a cell the Liberty header lists as not characterized yet: nothing to check
-    set fh [open $libfile]; set hdr [read $fh 20000]; close $fh
-    if {[regexp "Not characterized yet\[^\n\]*\n(?: \\*   \[^\n\]*\n)*? \\*   $cell: (\[^\n\]*)" $hdr -> why]} {
-        puts "libarc $cell $corner: not in $libfile (its header: $why): nothing to check"
-        exit 0
-    }
-    sim::die "libarc: no cell $cell in $libfile" 2
+    puts "libarc $cell $corner: not in $libfile (its header: $why): nothing to check"
+    exit 0
 }
 set PERIOD 10.0; set DOFF 0.5; set DLATE 0.9; set TOL 0.05
 set NOMSLEW [dict create fs 0.06 rs 0.1]
@@ -73,17 +69,11 @@ foreach ch [split "$commit $cell $corner" ""] { set seed [expr {($seed * 131 + [
 expr {srand($seed)}
 proc pick {n} { return [expr {int(rand() * $n)}] }
 
-# levels: a pin's *_signal_level names a voltage_map entry; default VDD
-set vmap [dict create]
-foreach s [lindex $lroot 3] {
-    if {[lindex $s 0] eq "complex" && [lindex $s 1] eq "voltage_map"} { dict set vmap [lindex $s 2 0] [lindex $s 2 1] }
-}
+set vmap [lib::voltage_map $lroot]
 proc level {pg attr} {
     global vmap vdd
-    set n [lib::attr $pg $attr]
-    if {$n eq ""} { return $vdd }
-    if {![dict exists $vmap $n]} { sim::die "libarc: level $n has no voltage_map" 2 }
-    return [dict get $vmap $n]
+    if {[catch {lib::pin_level $vmap $pg $attr $vdd} v]} { sim::die "[file rootname [file tail [info script]]]: $v" 2 }
+    return $v
 }
 set pins [dict create]; set ins {}; set clk ""
 foreach p [lib::groups $cg pin] {
@@ -104,7 +94,7 @@ proc tag {p} { global vdd; return [expr {[lv $p] == $vdd ? "fs" : "rs"}] }
 
 # a Liberty function evaluated in Tcl
 # an output's function: "function", or "nw_function" (a plain buffer stated apart)
-proc pfunc {p} { set f [lib::attr $p function]; if {$f eq ""} { set f [lib::attr $p nw_function] }; return $f }
+proc pfunc {p} { return [lib::pin_function $p] }
 proc fval {func asg} {
     if {[catch {lib::outval $func $::clkpin $asg} v]} { sim::die "[file tail [info script]]: cannot evaluate function \"[string range $func 0 80]\": $v" 2 }
     return $v
@@ -121,16 +111,10 @@ proc vectors {pins} {
 }
 proc vtext {a} { return [join [lmap {p b} $a {string cat $p = $b}] " "] }
 # an output's nominal load: the second load index of its own delay tables
-# (what the other outputs carry while one output's table is measured)
 proc nomload {o} {
     global pins
-    foreach t [lib::groups [dict get $pins $o] timing] {
-        foreach n {cell_rise cell_fall} {
-            set g [lindex [lib::groups $t $n] 0]
-            if {$g ne ""} { return [lindex [lib::table $g] 1 1] }
-        }
-    }
-    sim::die "libarc: output $o has no delay table" 2
+    if {[catch {lib::nominal_load [dict get $pins $o]} c]} { sim::die "[file rootname [file tail [info script]]]: $c" 2 }
+    return $c
 }
 proc ns {t} { return [format %.6gn $t] }
 # a PWL source from an initial level and {start ramp level} edges

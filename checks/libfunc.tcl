@@ -23,7 +23,7 @@ if {[catch {lib::read $libfile} lroot]} { sim::die "libfunc: cannot parse $libfi
 
 # an output's function: "function", or "nw_function" (a plain buffer stated
 # apart so that resizers do not remove it; see the Liberty header)
-proc pfunc {p} { set f [lib::attr $p function]; if {$f eq ""} { set f [lib::attr $p nw_function] }; return $f }
+proc pfunc {p} { return [lib::pin_function $p] }
 set bad 0; set ncell 0; set nout 0
 foreach cg [lib::groups $lroot cell] {
     set cell [lindex $cg 2 0]

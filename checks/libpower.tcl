@@ -28,7 +28,7 @@ source [file join [file dirname [info script]] simlib.tcl]
 source [file join [file dirname [info script]] .. char lib libparse.tcl]
 
 # an output's function: "function", or "nw_function" (a plain buffer stated apart)
-proc pfunc {p} { set f [lib::attr $p function]; if {$f eq ""} { set f [lib::attr $p nw_function] }; return $f }
+proc pfunc {p} { return [lib::pin_function $p] }
 lassign $argv cell corner libfile
 if {$libfile eq ""} { sim::die "usage: tclsh checks/libpower.tcl CELL CORNER LIB" 2 }
 lassign [sim::corner $corner] proc temp vdd
@@ -37,28 +37,20 @@ set pex $build/ext/$cell.pex.spice
 foreach f [list $pex $libfile] { if {![file exists $f]} { sim::die "libpower $cell: missing $f" 2 } }
 if {[catch {exec which sta}]} { sim::die "libpower: sta (OpenSTA) is not on PATH" 2 }
 if {[catch {lib::read $libfile} lroot]} { sim::die "libpower: cannot parse $libfile: $lroot" 2 }
-set cg [lib::group $lroot cell $cell]
+if {[catch {lib::cell_group $lroot $libfile $cell why} cg]} { sim::die "libpower: $cg" 2 }
 if {$cg eq ""} {
     # a cell the Liberty header lists as not characterized yet: nothing to check
-    set fh [open $libfile]; set hdr [read $fh 20000]; close $fh
-    if {[regexp "Not characterized yet\[^\n\]*\n(?: \\*   \[^\n\]*\n)*? \\*   $cell: (\[^\n\]*)" $hdr -> why]} {
-        puts "libpower $cell $corner: not in $libfile (its header: $why): nothing to check"
-        exit 0
-    }
-    sim::die "libpower: no cell $cell in $libfile" 2
+    puts "libpower $cell $corner: not in $libfile (its header: $why): nothing to check"
+    exit 0
 }
 set T 10.0; set DOFF 0.5; set WU 2; set TOL 0.10
 set NRAND 64; set NFIX 6
 
-set vmap [dict create]
-foreach s [lindex $lroot 3] {
-    if {[lindex $s 0] eq "complex" && [lindex $s 1] eq "voltage_map"} { dict set vmap [lindex $s 2 0] [lindex $s 2 1] }
-}
+set vmap [lib::voltage_map $lroot]
 proc level {pg attr} {
     global vmap vdd
-    set n [lib::attr $pg $attr]
-    if {$n eq ""} { return $vdd }
-    return [dict get $vmap $n]
+    if {[catch {lib::pin_level $vmap $pg $attr $vdd} v]} { sim::die "[file rootname [file tail [info script]]]: $v" 2 }
+    return $v
 }
 set pins [dict create]; set ins {}; set outs {}; set clk ""
 foreach p [lib::groups $cg pin] {
@@ -80,15 +72,11 @@ proc fval {func asg} {
     return $v
 }
 # the nominal load of an output: the second load index of its delay tables
+# an output's nominal load: the second load index of its own delay tables
 proc nomload {o} {
     global pins
-    foreach t [lib::groups [dict get $pins $o] timing] {
-        foreach n {cell_rise cell_fall} {
-            set g [lindex [lib::groups $t $n] 0]
-            if {$g ne ""} { return [lindex [lib::table $g] 1 1] }
-        }
-    }
-    sim::die "libpower: output $o has no delay table" 2
+    if {[catch {lib::nominal_load [dict get $pins $o]} c]} { sim::die "[file rootname [file tail [info script]]]: $c" 2 }
+    return $c
 }
 proc ns {t} { return [format %.6gn $t] }
 

@@ -10,8 +10,8 @@
 *
 * Sizes (schematic-level ngspice, combined models, VDD 1.8 V, 5 fF on CO and
 * CON, 50 ps edges, 10 ns cycle, every vector entered from every other one:
-* build/sizing/issue3/vec.md and vmin_dom_fa.md; hold rows from the same
-* bench, char/sizing/issue3.tcl vec_deck):
+* build/sizing/cells/vec.md and vmin_dom_fa.md; hold rows from the same
+* bench, char/sizing/cells.tcl vec_deck):
 *   MNA1, MNB1, MNC, MNA2, MNB2, MNF  nfet_01v8 0.65/0.15: widest single
 *              finger of the nFET band; CLK->CO / CON fall 208 ps
 *              tt_025C_1v80, 268 ps ss_100C_1v80 (worst vector).

@@ -11,8 +11,8 @@
 *
 * Sizes (schematic-level ngspice, combined models, VDD 1.8 V, 5 fF on S,
 * 50 ps edges, 10 ns cycle, every vector entered from every other one:
-* build/sizing/issue3/vec.md; keeper and hold rows from the same bench,
-* char/sizing/issue3.tcl vec_deck, inputs swept to 1.80 V):
+* build/sizing/cells/vec.md; keeper and hold rows from the same bench,
+* char/sizing/cells.tcl vec_deck, inputs swept to 1.80 V):
 *   MNA1..MNC1, MNK, MNA2..MNC2, MNF  nfet_01v8 0.65/0.15: widest single
 *              finger of the nFET band; CLK->S 175 ps tt_025C_1v80, 227 ps
 *              ss_100C_1v80 (worst vector).

@@ -10,7 +10,7 @@
 *   source VPWR), not fully off while CO is high at V_REF - Vthn.
 *
 * Sizes: the draft sizes, kept.  Schematic-level bench (char/sizing/
-* issue3.tcl vec and vmin; build/sizing/issue3/vec.md, rjbfa_vmin.md): n = 0,
+* cells.tcl vec and vmin; build/sizing/cells/vec.md, rjbfa_vmin.md): n = 0,
 * VDD 1.8 V, 5 fF on CO and CON, 62.5 ps edges, 10 ns cycle, every vector
 * entered from every other one:
 *   MPC        pfet_01v8 0.42/0.15: CON back to 1.80 V within the 5 ns

@@ -20,11 +20,11 @@
 *              already high then; smallest.
 *   MNO / MPO  nfet 0.65 / pfet_01v8 1.0: CLKD rise 10-90 % 132 / 146 ps
 *              (MPO 0.65: 196 / 223 ps and rise delay +26 / +32 ps).
-* Long enough: char/sizing/issue3.tcl skew (sum half on an ideal delayed
+* Long enough: char/sizing/cells.tcl skew (sum half on an ideal delayed
 * clock, every 3-input vector pair, tt/ss_100C/ff_n40C/ff_100C, input high
 * 1.8 and 1.05 V) needs the sum clock to rise at most 25 ps (ssd), 0 (ssdv, dom),
 * 125 ps (rjb, ss_100C, 1.05 V) after CLK; the carry's CON falls (to 0.55 V
-* ssd / 0.9 V rjb, dom) within 289 ps (ssd) / 364 ps (rjb) of CLK.  The issue3
+* ssd / 0.9 V rjb, dom) within 289 ps (ssd) / 364 ps (rjb) of CLK.  The cells.tcl
 * chain bench with this cell's extracted netlist clocking the sum half (+7.5 fF
 * on CLKD) passes for ssd, ssdv, rjb and dom at tt, ss_100C, ff_n40C and
 * ff_100C (ss_n40C fails with an ideal clock too: not the delay).

@@ -15,7 +15,7 @@
 *
 * Sizes (schematic-level ngspice, 1.8 V, n = 0, 5 fF on every output, 50 ps
 * edges, 10 ns cycle, every vector entered from every other one;
-* char/sizing/issue3.tcl vec/vmin and variants of it):
+* char/sizing/cells.tcl vec/vmin and variants of it):
 *   MNL2A/B    nfet_01v8 2 x 0.65/0.15 (two fingers): CON is an output; its
 *              5-ns level with 1.8 V inputs is 1.095 V (tt_025C) / 1.100 V
 *              (ss_100C) with two fingers against 1.061 / 1.062 V with one,

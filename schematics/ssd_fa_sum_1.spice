@@ -16,7 +16,7 @@
 *
 * Sizes (schematic-level ngspice, 1.8 V, n = 0, 5 fF on every output, 50 ps
 * edges, 10 ns cycle, every vector entered from every other one;
-* char/sizing/issue3.tcl vec/vmin/chain and variants of them):
+* char/sizing/cells.tcl vec/vmin/chain and variants of them):
 *   MNL2       nfet_01v8 0.65/0.15, one finger: a second finger slows CLK->S
 *              778 -> 799 ps (tt_025C) and 854 -> 883 ps (ss_100C) with 1.05 V
 *              inputs, +0.2 fJ/cycle, S level unchanged.

@@ -23,7 +23,7 @@
 *   against MB0's 0.43 fF at V_REF.  It sets the ripple: 16 ssd_and2_1 cells
 *   (48 clamp gates) evaluating every 10 ns dip V_REF to 1.728 / 1.725 /
 *   1.725 V (tt_025C / ss_100C / ff_n40C; 75 mV at worst, under 5 % of VDD);
-*   64 cells (192 gates) dip it to 1.652 V (148 mV) (char/sizing/issue3.tcl
+*   64 cells (192 gates) dip it to 1.652 V (148 mV) (char/sizing/cells.tcl
 *   vrefcap, vreftran; schematic-level generator, 5 fF per output, 1.8 V).
 *
 * Limit: one generator serves at most 48 clamp gates (16 ssd_and2_1 cells),
@@ -31,7 +31,7 @@
 * (vreftran above).  The DC test below loads V_REF with those 48 clamp gates
 * (nfet_01v8 0.65/0.15, drain VPWR: the largest gate leakage); the kit's
 * models give these gates no measurable DC leakage (V_REF 1.800 V with 0 to
-* 3000 gates, issue3.tcl vref), so the DC level does not set the limit.
+* 3000 gates, cells.tcl vref), so the DC level does not set the limit.
 * DC V_REF on the extracted netlist, 1.8 V: 1.800 V at all five corners;
 * bands rounded outwards 0.05 V:
 * @vref

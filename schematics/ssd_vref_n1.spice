@@ -17,7 +17,7 @@
 *   V_REF min 1.369 / 1.419 / 1.327 V against 1.429 / 1.505 / 1.372 V at rest
 *   (tt_025C / ss_100C / ff_n40C: 86 mV at worst, under 5 % of VDD); 64
 *   cells (192 gates): 1.319 / 1.337 / 1.281 V (168 mV)
-*   (char/sizing/issue3.tcl vrefcap, vreftran; schematic-level generator,
+*   (char/sizing/cells.tcl vrefcap, vreftran; schematic-level generator,
 *   5 fF per output, 1.8 V).
 *
 * Limit: one generator serves at most 48 clamp gates (16 ssd_and2_1 cells),
@@ -25,7 +25,7 @@
 * (vreftran above).  The DC test below loads V_REF with those 48 clamp gates
 * (nfet_01v8 0.65/0.15, drain VPWR: the largest gate leakage); the kit's
 * models give these gates no measurable DC leakage (V_REF unchanged from 0 to
-* 3000 gates, issue3.tcl vref), so the DC level does not set the limit.
+* 3000 gates, cells.tcl vref), so the DC level does not set the limit.
 * DC V_REF on the extracted netlist, 1.8 V: 1.429 (tt_025C), 1.484
 * (ss_100C), 1.372 (ff_n40C), 1.272 (ss_n40C), 1.586 V (ff_100C); bands
 * rounded outwards 0.05 V:

@@ -209,3 +209,45 @@ proc lib::clockpin {cg} {
     foreach p [groups $cg pin] { if {[attr $p clock] eq "true"} { return [lindex $p 2 0] } }
     return ""
 }
+
+# ---------------------------------------------------------------- the checks' common reading
+# The cell group of `cell` in a parsed Liberty (root) read from `file`; ""
+# when the file's header lists the cell as not characterized yet (its
+# reason in whyvar), an error when the cell is not there at all.
+proc lib::cell_group {root file cell {whyvar ""}} {
+    set cg [group $root cell $cell]
+    if {$cg ne ""} { return $cg }
+    set fh [open $file]; set hdr [::read $fh 20000]; close $fh
+    if {[regexp "Not characterized yet\[^\n\]*\n(?: \\*   \[^\n\]*\n)*? \\*   $cell: (\[^\n\]*)" $hdr -> why]} {
+        if {$whyvar ne ""} { upvar 1 $whyvar w; set w $why }
+        return ""
+    }
+    error "no cell $cell in $file"
+}
+# voltage_map of a parsed Liberty: dict name -> volts
+proc lib::voltage_map {root} {
+    set vmap [dict create]
+    foreach s [lindex $root 3] {
+        if {[lindex $s 0] eq "complex" && [lindex $s 1] eq "voltage_map"} { dict set vmap [lindex $s 2 0] [lindex $s 2 1] }
+    }
+    return $vmap
+}
+# the level (V) a pin's *_signal_level attribute names, vdd without one
+proc lib::pin_level {vmap pg attr vdd} {
+    set n [attr $pg $attr]
+    if {$n eq ""} { return $vdd }
+    if {![dict exists $vmap $n]} { error "level $n has no voltage_map" }
+    return [dict get $vmap $n]
+}
+# an output's function: "function", or "nw_function" (a plain buffer stated apart)
+proc lib::pin_function {p} { set f [attr $p function]; if {$f eq ""} { set f [attr $p nw_function] }; return $f }
+# an output pin's nominal load (pF): the second load index of its delay tables
+proc lib::nominal_load {p} {
+    foreach t [groups $p timing] {
+        foreach n {cell_rise cell_fall} {
+            set g [lindex [groups $t $n] 0]
+            if {$g ne ""} { return [lindex [table $g] 1 1] }
+        }
+    }
+    error "output [lindex $p 2 0] has no delay table"
+}

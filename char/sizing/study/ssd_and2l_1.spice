@@ -1,4 +1,4 @@
-* Study input, not a library cell (char/sizing/issue3.tcl steps lvt, lvthold):
+* Study input, not a library cell (char/sizing/cells.tcl steps lvt, lvthold):
 * ssd_and2_1 with nfet_01v8_lvt data devices.  See reports/sizing.md,
 * "nfet_01v8_lvt pull-down option", for why it is not in this release.
 *
@@ -11,13 +11,13 @@
 *   MNA, MNB   nfet_01v8_lvt 0.65/0.15 (ssd_and2_1: nfet_01v8).  Lowest data
 *              input high that still evaluates every vector pair (n = 0,
 *              schematic level, 1.8 V, 5 fF, 62.5 ps ramps, 10 ns cycle;
-*              char/sizing/issue3.tcl lvt): 0.75 V at tt_025C and ss_100C,
+*              char/sizing/cells.tcl lvt): 0.75 V at tt_025C and ss_100C,
 *              0.70 V at ff_100C, against 0.80 / 0.80 / 0.85 V with
 *              nfet_01v8: 0.05-0.15 V more margin below the 1.05 V of an ssd
 *              stage; CLK->X at 1.05 V inputs 499 / 502 / 250 ps against
 *              572 / 574 / 318 ps.  Leakage of the lvt stack against the
 *              keeper: a 500 ns evaluate of a 0-vector at 1.05 V inputs keeps
-*              X below 0.018 V (tt, ss_100C, ff_100C; issue3.tcl lvthold).
+*              X below 0.018 V (tt, ss_100C, ff_100C; cells.tcl lvthold).
 *              Neither works at n = 1 (reports/n_sweep.md), nor at ss_n40C.
 *   MNF        stays nfet_01v8: its gate is CLK, full swing.
 * Stated swing of X (n = 0), as ssd_and2_1 (extracted: 1.117 V tt,

@@ -1,10 +1,10 @@
-# Schematic-level verification of the issue-3 cells (reports/sizing.md,
-# "Issue 3 cells"): full adder halves (ssd/dom/rjb), the delayed clock, the
+# Schematic-level verification of the cells beyond the AND2 study (reports/sizing.md,
+# its later sections): full adder halves (ssd/dom/rjb), the delayed clock, the
 # receivers, the V_REF generators, the lead's ssd_and3_1/or2_1/and2_2 and the
 # nfet_01v8_lvt pull-down option.
-#   usage: tclsh char/sizing/issue3.tcl STEP...
+#   usage: tclsh char/sizing/cells.tcl STEP...
 #   STEP: vec vmin skew chain clkdly rcv vref vrefcap vreftran lvt  (each
-#         writes build/sizing/issue3/<step>.md and prints it)
+#         writes build/sizing/cells/<step>.md and prints it)
 # Needs build/sizing/rec/state.tcl (tclsh char/sizing/sizing.tcl rec vref clamp)
 # for the n=1 V_REF levels, and build/models (make models).
 set I3STEPS $argv
@@ -12,7 +12,7 @@ set ::env(OMP_NUM_THREADS) 1
 set ::env(OMP_WAIT_POLICY) PASSIVE
 set argv {rec}
 source [file join [file dirname [info script]] sizing.tcl]
-set OUT $BUILD/issue3
+set OUT $BUILD/cells
 file mkdir $OUT
 proc report {name txt} { global OUT; set fh [open $OUT/$name.md w]; puts $fh $txt; close $fh; puts $txt }
 

@@ -1,4 +1,4 @@
-# Cell area before and after the generator (issue 13)
+# Cell area before and after the domino generator
 
 Width in sites of 0.46 um (cells are 5.44 um high); area in um2; the ratio is to
 sky130_fd_sc_hd__and2_1 (2.30 x 2.72 = 6.26 um2).  *Before*: the committed LEFs of
@@ -47,7 +47,7 @@ Only the library's domino cells (dom_, rjb_, ssd_, ssdv_) and the ssd_ support
 cells are listed; the receivers (ssd_rcv_*) and the power-gating cells are
 drawn by their own owners.
 
-Why some hand cells grew by one site (all for the template rules of issue 13):
+Why some hand cells grew by one site (all for the abutment rules of tech/template.tcl):
 
 - dom_fa_carry_1, dom_fa_sum_1: a poly contact at the right side (MPK's
   gate) sat 0.18 / 0.155 from the edge with its NPC; rule npc_side wants the

@@ -513,7 +513,7 @@ Open points for the lead:
 ## 7. nfet_01v8_lvt pull-down option (not in this release)
 
 Study: `ssd_and2_1` with its data devices MNA, MNB in nfet_01v8_lvt
-(`char/sizing/study/ssd_and2l_1.spice`; `tclsh char/sizing/issue3.tcl lvt lvthold`).
+(`char/sizing/study/ssd_and2l_1.spice`; `tclsh char/sizing/cells.tcl lvt lvthold`).
 Schematic level, n = 0, 1.8 V, 5 fF, 62.5 ps ramps, 10 ns cycle, every vector pair;
 "lowest input" = the lowest data-input high at which every vector still evaluates right.
 
