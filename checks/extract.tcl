@@ -1,6 +1,6 @@
 # Magic extraction of one cell: build/ext/<cell>.lvs.spice (devices only, for
 # netgen) and build/ext/<cell>.pex.spice (with every parasitic capacitance,
-# ext2spice cthresh 0, for ngspice).
+# ext2spice cthresh 0, for ngspice), its capacitors in a fixed order.
 source $env(NW_ROOT)/checks/lib.tcl
 chk::run {
     set cell  [chk::env CELL]
@@ -20,4 +20,5 @@ chk::run {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice -p $out -o $build/ext/$cell.pex.spice
+    chk::canonical_caps $build/ext/$cell.pex.spice
 }

@@ -68,3 +68,27 @@ proc chk::magic_drc {report} {
 proc chk::cellscale {} {
     return [expr {[lindex [magic::tech lambda] 0]*0.01/[lindex [magic::tech lambda] 1]}]
 }
+
+# Magic writes a cell's coupling capacitances in an order that changes from
+# run to run (hash order): the same netlist, ordered differently, moves
+# ngspice's results in the fourth digit, and the Liberty would differ from
+# one rebuild to the next.  Rewrite a SPICE netlist with its capacitor lines
+# sorted by their two nodes (each pair in name order) and numbered again.
+proc chk::canonical_caps {file} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set out {}; set caps {}; set k 0
+    foreach line [concat [split [string trimright $txt \n] \n] [list ""]] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[regexp {^C\d+$} [lindex $w 0]] && [llength $w] == 4} {
+            lassign [lsort [lrange $w 1 2]] a b
+            lappend caps [list $a $b [lindex $w 3]]
+            continue
+        }
+        # a run of capacitor lines ends: put it back sorted, in place
+        foreach c [lsort -index 0 [lsort -index 1 $caps]] { lappend out "C$k [join $c { }]"; incr k }
+        set caps {}
+        lappend out $line
+    }
+    set fh [open $file.tmp w]; puts -nonewline $fh [join $out \n]; close $fh
+    file rename -force $file.tmp $file
+}

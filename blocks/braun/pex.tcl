@@ -13,4 +13,5 @@ chk::run {
     ext2spice lvs; ext2spice cthresh 0
     ext2spice -p $out/pex -o $out/$top.pex.spice
     if {![file exists $out/$top.pex.spice]} { chk::fail "extraction of $top wrote no netlist" }
+    chk::canonical_caps $out/$top.pex.spice
 }
