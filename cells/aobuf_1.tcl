@@ -19,13 +19,9 @@ nw::cell_begin aobuf_1 12 island
 
 set yb 0.815
 set W [nw::devp MP1 w]
-set tapw 0.41
-# strip: 0.3 + 3 gates + 2 inner contact regions + 0.285
-set x2 [expr {1.46 + 0.18 + $tapw + 0.3 + 3*0.15 + 2*0.28 + 0.285 + 0.18}]
-lassign [nw::island 1.46 0.635 $x2 [expr {$yb+$W+0.18}] left $tapw] xt t1 t2 xb
-nw::stack $xb $yb {VPWRA MP2A X MP2B VPWRA MP1 AN} -endext {0.015 0}
+lassign [nw::island_strip 1.46 $yb {VPWRA MP2A X MP2B VPWRA MP1 AN}] xt t1 t2 xb x2
 set xx [nw::tx_of MP2A.d]; set xan [nw::tx_of MP1.d]
-set xva [lsort -real [lmap k [array names nw::term VPWRA@*] {lindex $nw::term($k) 0}]]
+set xva [nw::columns VPWRA]
 
 # nFETs in the margins
 nw::stack 0.145 0.235 {VGND MN2 X}
@@ -61,11 +57,5 @@ nw::mcon $xx $yx
 nw::mcon $xxn 0.56 v
 nw::m1 [list $xx $yx $xxn $yx $xxn 0.56]
 
-# VPWRA
-set ym 1.0
-nw::mcon $xt $ym
-foreach x $xva { nw::mcon $x $ym }
-nw::m1 [list $xt $ym [lindex $xva end] $ym] 0.23
-set xv [nw::supply_pin VPWRA 5 power]
-nw::via1 $xv $ym h
+nw::island_supply VPWRA $xt $xva 1.0 5
 nw::cell_end

@@ -19,12 +19,9 @@ nw::cell_begin aobuf_4 14 island
 
 set yb 0.815
 set W [nw::devp MP1 w]
-set tapw 0.41
-set x2 [expr {1.46 + 0.18 + $tapw + 0.3 + 5*0.15 + 4*0.28 + 0.285 + 0.18}]
-lassign [nw::island 1.46 0.635 $x2 [expr {$yb+$W+0.18}] left $tapw] xt t1 t2 xb
-nw::stack $xb $yb {VPWRA MP2A X MP2B VPWRA MP2C X MP2D VPWRA MP1 AN} -endext {0.015 0}
-set xva [lsort -real [lmap k [array names nw::term VPWRA@*] {lindex $nw::term($k) 0}]]
-set xxs [lsort -real [lmap k [array names nw::term X@*] {lindex $nw::term($k) 0}]]
+lassign [nw::island_strip 1.46 $yb {VPWRA MP2A X MP2B VPWRA MP2C X MP2D VPWRA MP1 AN}] xt t1 t2 xb
+set xva [nw::columns VPWRA]
+set xxs [nw::columns X]
 set xan [nw::tx_of MP1.d]
 
 # upper row: nFET strip, contact columns over the pFET strip's
@@ -60,11 +57,5 @@ set yx 3.855
 foreach x $xxs { nw::li [list $x 1.5 $x 4.7] }
 nw::pin X output [expr {[lindex $xxs 0]-0.085}] [expr {$yx-0.14}] [expr {[lindex $xxs end]+0.085}] [expr {$yx+0.14}]
 
-# VPWRA
-set ym 1.0
-nw::mcon $xt $ym
-foreach x $xva { nw::mcon $x $ym }
-nw::m1 [list $xt $ym [lindex $xva end] $ym] 0.23
-set xv [nw::supply_pin VPWRA 6 power]
-nw::via1 $xv $ym h
+nw::island_supply VPWRA $xt $xva 1.0 6
 nw::cell_end

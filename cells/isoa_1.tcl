@@ -21,11 +21,8 @@ nw::cell_begin isoa_1 14 island
 
 set yb 0.815
 set W [nw::devp MPA w]
-set tapw 0.41
-set x2 [expr {1.46 + 0.18 + $tapw + 0.3 + 5*0.15 + 4*0.28 + 0.285 + 0.18}]
-lassign [nw::island 1.46 0.635 $x2 [expr {$yb+$W+0.18}] left $tapw] xt t1 t2 xb
-nw::stack $xb $yb {VPWRA MPA Y MPB VPWRA MPOA X MPOB VPWRA MPS SB} -endext {0.015 0}
-set xva [lsort -real [lmap k [array names nw::term VPWRA@*] {lindex $nw::term($k) 0}]]
+lassign [nw::island_strip 1.46 $yb {VPWRA MPA Y MPB VPWRA MPOA X MPOB VPWRA MPS SB}] xt t1 t2 xb
+set xva [nw::columns VPWRA]
 set c0 [lindex $xva 0]; set c2 [lindex $xva 1]; set c4 [lindex $xva 2]
 set c1 [nw::tx_of MPA.d]; set c3 [nw::tx_of MPOA.d]; set c5 [nw::tx_of MPS.d]
 
@@ -68,11 +65,5 @@ nw::poly [list $g3 $yy $g4 $yy]
 nw::pcont $g3 $yy v v
 nw::li [list $c0 $yy $g3 $yy]
 
-# VPWRA
-set ym 1.0
-nw::mcon $xt $ym
-foreach x $xva { nw::mcon $x $ym }
-nw::m1 [list $xt $ym $c4 $ym] 0.23
-set xv [nw::supply_pin VPWRA 6 power]
-nw::via1 $xv $ym h
+nw::island_supply VPWRA $xt $xva 1.0 6 $c4
 nw::cell_end

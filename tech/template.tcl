@@ -629,6 +629,38 @@ proc nw::T {key} {
     return $term($key)
 }
 proc nw::tx_of {key} { return [lindex [T $key] 0] }
+# the x of every contact column of a net, left to right
+proc nw::columns {net} {
+    variable term
+    return [lsort -real [lmap k [array names term $net@*] {lindex $term($k) 0}]]
+}
+# An island's supply (VPWRA): its tap column xt and the source columns xs
+# joined on met1 (0.23 wide) at height y, from xt to x2 (default the last
+# source column), and a via1 to the supply's met2 pin on track `track`.
+proc nw::island_supply {net xt xs y track {x2 ""}} {
+    mcon $xt $y
+    foreach x $xs { mcon $x $y }
+    if {$x2 eq ""} { set x2 [lindex [lsort -real $xs] end] }
+    m1 [list $xt $y $x2 $y] 0.23
+    via1 [supply_pin $net $track power] $y h
+}
+# An n-well island with its tap at the left (0.41 wide), 0.635 above the
+# bottom edge, holding one p-diffusion strip `items` (net dev net ... as
+# nw::stack, all of one W) bottom-aligned at yb: the island as wide as the
+# strip needs (0.30 at its ends, 0.28 per inner contact, the gates' L).
+# Draws both; returns {xt t1 t2 xb} as nw::island, and the island's right
+# edge x2.
+proc nw::island_strip {x1 yb items} {
+    set tapw 0.41
+    set devs {}; set nets {}
+    foreach {n d} $items { lappend nets $n; if {$d ne ""} { lappend devs $d } }
+    set L 0.0; foreach d $devs { set L [expr {$L + [devp $d l]}] }
+    set W [devp [lindex $devs 0] w]
+    set x2 [expr {$x1 + 0.18 + $tapw + 0.3 + $L + ([llength $nets] - 2)*0.28 + 0.285 + 0.18}]
+    set isl [island $x1 0.635 $x2 [expr {$yb + $W + 0.18}] left $tapw]
+    stack [lindex $isl 3] $yb $items -endext {0.015 0}
+    return [concat $isl [list $x2]]
+}
 
 # Contact columns joined on met1: an mcon at each x at height y (orientation
 # o), met1 from the leftmost to the rightmost.
