@@ -279,6 +279,8 @@ LIB_TESTS += $(foreach c,$(CORNERS),libfunc.$(c) libmono.$(c)) libresize
 include blocks/blocks.mk
 # the 4x4 Braun multiplier in four domino styles and the hd reference (blocks/braun/braun.mk)
 include blocks/braun/braun.mk
+# use case 3: the power-gated block (blocks/pg/pg.mk)
+include blocks/pg/pg.mk
 
 # damaged copies (tests/cases): each must be caught by the check meant for it
 include tests/cases/cases.mk
@@ -323,7 +325,10 @@ levels: ; @$(MAKE) --no-print-directory -s $(foreach k,$(RUN_CORNERS),$(B)/level
 chain:  ; @$(MAKE) --no-print-directory -s -k $(foreach k,$(RUN_CORNERS),$(T)/chain.$(k).res); scripts/summary.sh $(foreach k,$(RUN_CORNERS),chain.$(k))
 corners: | setup
 	@$(MAKE) --no-print-directory -k $(foreach k,$(RUN_CORNERS),$(B)/corners/$(k).ok) || true
-	@libs="$(foreach k,$(filter $(MORE_CORNERS),$(RUN_CORNERS)),$(if $(wildcard $(B)/corners/$(k).ok),lib/$(LIBNAME)__$(k).lib))"; \
+	@# the corners that passed in this run (tested when this line runs: make
+	@# expands a recipe before its first line, so no $$(wildcard) here)
+	@libs=""; for k in $(filter $(MORE_CORNERS),$(RUN_CORNERS)); do \
+	  [ -f $(B)/corners/$$k.ok ] && libs="$$libs lib/$(LIBNAME)__$$k.lib"; done; \
 	  [ -z "$$libs" ] || $(MAKE) --no-print-directory -k $$libs || true
 	@tclsh scripts/corners_report.tcl $(if $(CORNER),$(B)/corners.md,-gaps reports/gaps.md reports/corners.md) $(RUN_CORNERS) -- $(filter-out $(VREF_CELLS) $(PG_CELLS),$(CELLS))
 	@scripts/summary.sh $(foreach k,$(RUN_CORNERS),$(call corner_ids,$(k)))

@@ -68,7 +68,8 @@ BLOCK_TESTS := block_dense block_dense_drc block_dense_lvs block_dense_rails blo
 blocks: | setup
 	@$(MAKE) --no-print-directory -k $(foreach t,$(BLOCK_TESTS),$(T)/$(t).res) || true
 	@scripts/summary.sh $(BLOCK_TESTS)
-# the ORFS recipe's figures as a report (reports/orfs.md)
+# the ORFS recipe's figures as a report (reports/orfs.md; make regenerates it)
 orfs: reports/orfs.md
+reports: reports/orfs.md
 reports/orfs.md: $(T)/block_orfs.res $(T)/dmg_orfs_rows.res blocks/orfs/report.sh
 	@blocks/orfs/report.sh $(T) > $@.tmp && mv $@.tmp $@ && echo "wrote $@"

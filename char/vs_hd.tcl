@@ -111,6 +111,7 @@ proc kit_sch {name} {
 # the kit cell extracted from the kit's layout with our extraction
 proc kit_ext {name} {
     set out $::WORK/kit
+    file mkdir $out
     set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/$::env(PDK)/libs.tech/magic/$::env(PDK).magicrc]
     set ::env(CELL) $name; set ::env(NW_MAGDIR) $::KITREF/mag
     set keep $::env(NW_BUILD); set ::env(NW_BUILD) $out

@@ -7,6 +7,10 @@
 #                off-leakage (SLEEP = VPWRA = VDD, VPWR at 0: the current out
 #                of VPWRA), each against the schematic's stated bound
 #                "* @ron <corner> <max ohm>" / "* @ioff <corner> <max A>".
+#   kind bleeder no logic: a stated DC test.  On-resistance (SLEEP at VDD,
+#                VPWR held at 50 mV: Ron = 50 mV / I) and off-leakage (SLEEP
+#                0, VPWR at VDD: the current into VPWR), against the
+#                schematic's stated bounds as for a header.
 #   kind aobuf   X follows A with VPWR up, and while VPWR (and VPB) are
 #                ramped down to 0 and held there: the output is powered from
 #                VPWRA and must keep its level.
@@ -17,8 +21,10 @@
 #                and low, then two retention cycles (Q = 1, then Q = 0):
 #                SAVE pulse, VPWR ramped below 0.1 V and held, VPWR back,
 #                RESTORE pulse, Q must read the saved value, then one more
-#                clock edge.  The gated inputs (CLK, D, RESET_B) are driven by
-#                sources that collapse with VPWR; SAVE / RESTORE are
+#                clock edge; a save of 0 first, so that each retention save
+#                writes into a balloon holding the other value.  The gated
+#                inputs (CLK, D, RESET_B) are driven by sources that
+#                collapse with VPWR; SAVE / RESTORE are
 #                always-on.  Also measured (reported): CLK->Q, RESET_B->Q,
 #                setup and hold of D.
 # For the logic kinds the expected outputs come from the cell's Verilog
@@ -54,7 +60,7 @@ foreach line [split [read $fh] \n] {
     if {[regexp {^\*\s*@(ron|ioff)\s+(\S+)\s+(\S+)} $line -> k c v]} { dict set stated $k $c $v }
 }
 close $fh
-if {$kind ni {header aobuf iso retff}} { sim::die "simseq $cell: schematic states no known \"* @pg <kind>\" (header aobuf iso retff)" 2 }
+if {$kind ni {header bleeder aobuf iso retff}} { sim::die "simseq $cell: schematic states no known \"* @pg <kind>\" (header bleeder aobuf iso retff)" 2 }
 
 set work $build/sim/$cell.$corner.seq
 file delete -force $work
@@ -117,6 +123,33 @@ if {$kind eq "header"} {
     set ion [expr {-$ion}]; set ioff [expr {-$ioff}]
     set ron [expr {$ion > 0 ? $dv/$ion : 1e30}]
     foreach {k v unit what} [list ron $ron ohm "on-resistance (SLEEP 0, VPWR = VPWRA - 50 mV)" ioff $ioff A "off-leakage (SLEEP = VPWRA = $vdd V, VPWR 0)"] {
+        set s [format "%-5s %-52s %.4g %s" $k $what $v $unit]
+        if {![dict exists $stated $k $corner]} { bad "$s: the schematic states no @$k bound for $corner"; continue }
+        set lim [dict get $stated $k $corner]
+        append s "  (stated max $lim)"
+        if {$v <= $lim} { note "$s  ok" } else { bad $s }
+    }
+    finish
+}
+
+# ============================ bleeder: DC test ===============================
+if {$kind eq "bleeder"} {
+    set f $work/dc.sp
+    set fh [deckhead $f]
+    set dv 0.05
+    puts $fh [inst on  {SLEEP s_on VPWR v_on VPB v_on}]
+    puts $fh [inst off {SLEEP s_off VPWR v_off VPB v_off}]
+    puts $fh "Vs_on s_on 0 $vdd\nVv_on v_on 0 $dv"
+    puts $fh "Vs_off s_off 0 0\nVv_off v_off 0 $vdd"
+    puts $fh "Vgnd VGND 0 0\nVnb VNB 0 0"
+    puts $fh ".control\nop\nprint i(Vv_on) i(Vv_off)\n.endc\n.end"
+    close $fh
+    set o [sim::ngspice $f]
+    if {![regexp -nocase {i\(vv_on\)\s*=\s*(\S+)} $o -> ion] || ![regexp -nocase {i\(vv_off\)\s*=\s*(\S+)} $o -> ioff]} { sim::die "simseq $cell: no currents in $f.log" }
+    # current into VPWR = - i(source)
+    set ion [expr {-$ion}]; set ioff [expr {-$ioff}]
+    set ron [expr {$ion > 0 ? $dv/$ion : 1e30}]
+    foreach {k v unit what} [list ron $ron ohm "on-resistance (SLEEP $vdd V, VPWR at 50 mV)" ioff $ioff A "off-leakage (SLEEP 0, VPWR $vdd V)"] {
         set s [format "%-5s %-52s %.4g %s" $k $what $v $unit]
         if {![dict exists $stated $k $corner]} { bad "$s: the schematic states no @$k bound for $corner"; continue }
         set lim [dict get $stated $k $corner]
@@ -221,6 +254,13 @@ switch -- $kind {
         # a rising edge with RESET_B low: Q stays 0
         cyc $t 1; ev [expr {$t+3}] RESET_B 1; incr t $P
         cyc $t 1; incr t $P
+        # a save of 0 with the domain awake: the balloon holds 0, so each
+        # retention save below writes into a balloon holding the opposite
+        # value (the save is ratioed: the balloon must not overwrite the
+        # slave through the save devices)
+        cyc $t 0; incr t $P
+        ev [expr {$t-3}] SAVE 1; ev [expr {$t-2}] SAVE 0
+        sa [expr {$t-1}]
         # retention cycles: capture v, save, sleep, wake, restore, one edge
         foreach v {1 0} {
             cyc $t $v; incr t $P

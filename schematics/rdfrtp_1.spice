@@ -30,6 +30,15 @@
 * VPWR is back at VDD; the first CLK rise >= 1 ns after RESTORE falls.
 * SAVE and RESTORE low at all other times.  (checks/simseq.tcl runs exactly
 * this with 1 ns pulses, 2.5 ns from VPWR back at VDD to RESTORE.)
+* SAVE edge at the pin: 0.2 ns 0-100 % at most (0.16 ns 10-90 %).  The save
+* is ratioed: while SAVE rises, MNS1 / MNS2 also let a balloon holding the
+* other value pull the slave's 1 node (t or s, held by two series pFETs)
+* down.  Saving into a balloon holding the other value, on the extraction
+* (linear SAVE ramps): 0.2 ns passes at tt 25, ss 100, ff -40, sf 25,
+* fs 25 C; 0.5 ns fails at ff -40 C; 1 ns fails at tt, sf and fs 25 C.  Drive
+* SAVE from an aobuf_4 (blocks/pg checks the edge at the flops).  A save
+* that only gates pull-downs with the slave's nodes (as the restore does)
+* would lift the limit: reports/gaps.md.
 *
 * Sizes (schematic-level runs, 1.8 V): every latch / gate device nfet 0.42,
 * pfet 0.42 / 0.15; output MPQ 2 x 0.42 / MNQ 2 x 0.42.  Balloon pull-ups

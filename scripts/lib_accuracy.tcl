@@ -71,7 +71,10 @@ foreach j $jobs {
     if {$what ne "arc"} continue
     set a [dict get $out_of $k,$c,arc]; set p [dict get $out_of $k,$c,power]
     set pts {}
-    foreach {- tab sim err v} [regexp -all -inline {table (\S+) ns, steady-cycle worst (\S+) ns .*? off by (\S+) %[^:]*: (\w+)} $a] {
+    # one match per line (-line): in Tcl a regular expression whose first
+    # quantifier is greedy makes a later .*? greedy too, so across lines it
+    # would swallow every point but the last
+    foreach {- tab sim err v} [regexp -all -inline -line {table (\S+) ns, steady-cycle worst (\S+) ns .* off by (\S+) %[^:]*: (\w+)} $a] {
         lappend pts "$tab / $sim ([format %+.1f [expr {100.0*($tab-$sim)/$sim}]] %)"
     }
     set worst "-"
@@ -79,7 +82,7 @@ foreach j $jobs {
     if {![llength $pts]} { set pts [list "did not run: [string range [string trim $a] 0 120]"] }
     set pw {}
     foreach pat {random toggle held} {
-        if {[regexp "$pat *: .*?off by (\\S+) %\[^:\]*: (\\w+)" $p -> e v]} { lappend pw "$e %[expr {$v eq "pass" ? "" : " FAIL"}]"; incr nall; if {$v ne "pass"} { incr nbad } } else { lappend pw "-" }
+        if {[regexp -line "$pat *: .*off by (\\S+) %\[^:\]*: (\\w+)" $p -> e v]} { lappend pw "$e %[expr {$v eq "pass" ? "" : " FAIL"}]"; incr nall; if {$v ne "pass"} { incr nbad } } else { lappend pw "-" }
     }
     append L "| $k | $c | [join $pts {; }] | $worst | [join $pw { / }] |\n"
 }

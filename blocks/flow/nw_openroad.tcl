@@ -24,7 +24,8 @@
 #   nw::pdn PITCH OFFSET ?PWR GND?  the same (met1 + met4) and pdngen
 # Order matters: global_connect skips instances marked dont_touch (ODB-0383),
 # so connect the supplies first, then nw::dont_touch.
-#   nw::supply_signal_nets      V_REF / VPWRA nets made SIGNAL nets (routed
+#   nw::supply_signal_nets      V_REF / VPWRA nets (and the VPWRA terms of the
+#                               masters) made SIGNAL (routed
 #                               to their driver / block pin by the router)
 #   nw::count_masters           dict master -> count of newswing instances
 namespace eval nw { variable lifted {} }
@@ -164,6 +165,13 @@ proc nw::wrap_cts {} {
 }
 
 proc nw::supply_signal_nets {} {
+    # VPWRA is USE POWER in the cells' LEF (it is a supply); the router
+    # takes only SIGNAL pins, so the masters' VPWRA terms become SIGNAL in
+    # this database (the LEF files are not touched)
+    foreach m [nw::masters] {
+        set t [[[ord::get_db] findMaster $m] findMTerm VPWRA]
+        if {$t ne "NULL"} { $t setSigType SIGNAL }
+    }
     foreach n [nw::vref_nets] { $n setSigType SIGNAL }
 }
 
