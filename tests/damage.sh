@@ -8,8 +8,10 @@ D=$NW_BUILD/damaged/$case_
 rm -rf "$D"; mkdir -p "$D/sch" "$D/log" "$D/ext" "$D/lef" "$D/gds" "$D/mag"
 cp "$NW_BUILD/sch/$cell.spice" "$D/sch/"
 ln -s "$NW_BUILD/models" "$D/models"
-# the corners' reduced-swing levels the simulation checks read
-[ -d "$NW_BUILD/levels" ] && ln -s "$NW_BUILD/levels" "$D/levels"
+# the corners' reduced-swing levels the simulation checks read: linked even
+# before they exist (a clean parallel build makes this copy first); the
+# simulation checks of a damaged copy depend on the levels they read
+ln -s "$NW_BUILD/levels" "$D/levels"
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
 if [ "$kind" = mag ]; then
   CASE=$case_ CELL=$cell DAMAGED=$D $MAGIC "$NW_ROOT/tests/cases/apply.tcl" > "$D/log/damage.log" 2>&1 \

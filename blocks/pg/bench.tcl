@@ -239,8 +239,17 @@ proc pgb::deck {blockdir corner prog work} {
     }
     puts $fh ".endc\n.end"
     close $fh
+    # the solver's charge tolerance: the models' spiceinit sets 1e-16 C (the
+    # cells' sign-off); the report's runs (full) keep it, for the nA
+    # leakage figures.  make test's runs (quick, swap) take ngspice's
+    # default, 1e-14 C: on this block at tt the same q samples, the rail at
+    # 7.1 instead of 7.8 uV, the SAVE edge 0.135 instead of 0.125 ns (the
+    # check's limit 0.16 ns), in a quarter of the time (126 s instead of
+    # 475 s); the awake idle current (83 instead of 46 nA) is not a check.
+    set init [string trim [slurp $::env(NW_BUILD)/models/spiceinit]]
+    if {$prog ne "full"} { set init [join [lsearch -all -inline -not -regexp [split $init \n] {chgtol}] \n] }
     set fo [open $work/.spiceinit w]
-    puts $fo "[string trim [slurp $::env(NW_BUILD)/models/spiceinit]]\nset num_threads=1"
+    puts $fo "$init\nset num_threads=1"
     close $fo
     return [dict create file $work/bench.sp corner $corner prog $prog vdd $vdd checks $checks sleep_ns $TS period $P]
 }

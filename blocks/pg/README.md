@@ -15,7 +15,7 @@ buffers, its outputs isolated. `reports/power_gating.md` holds the figures.
 | `gen.tcl` | the netlist: `blocks/braun/gen.tcl ssd` (the one description of the array) wrapped with the registers, headers, bleeders, aobufs and isolation cells |
 | `block.cfg` | the block flow's config; `PG_HEADER` (hdr_hvt_8, hdr_hvt_4) and `PG_NHEADERS` (8) choose the headers |
 | `run.sh` | steps beyond the block flow: Magic drc(full), extraction with parasitics, the bench |
-| `bench.tcl` | the ngspice sleep-cycle bench on the extracted block |
+| `bench.tcl` | the ngspice sleep-cycle bench on the extracted block (make test's runs with ngspice's default charge tolerance, the report's with the cells' 1e-16 C: see its comments) |
 | `hdleak.tcl` | the static hd Braun's idle current (for the report's comparison) |
 | `report.tcl`, `pg.mk` | reports/power_gating.md; the make rules |
 
