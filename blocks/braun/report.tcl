@@ -48,7 +48,7 @@ proc breakdown {r w} {
     set clock [expr {[g $e clkpin] + [g $e clk]}]
     set d [dict create clock $clock vref [g $e vref] logic [g $e logic] rcv [g $e rcv] inputs [g $e inputs] \
         other [expr {[g $e tie] + [g $e well]}]]
-    dict set d total [expr {[join [dict values $d] +]}]
+    dict set d total [tcl::mathop::+ {*}[dict values $d]]
     return $d
 }
 proc tot {r w} { set b [breakdown $r $w]; return [expr {[llength $b] ? [dict get $b total] : ""}] }
@@ -79,7 +79,7 @@ foreach s $styles {
         dict incr n $role
         dict set a $role [expr {[dict get $a $role] + [area $cell]}]
     }
-    set atot [expr {[join [dict values $a] +]}]
+    set atot [tcl::mathop::+ {*}[dict values $a]]
     set g [join [lmap {net d} [dict get $plan vref] {dict get $d gates}] ", "]
     set pnr [dir $s]/braun_$s.pnr.txt
     append L "| $s | [dict get $n logic] | [dict get $n clk] | [dict get $n rcv] | [dict get $n vref][expr {[dict get $n vref] ? " ($g; 48)" : ""}] | [dict get $n tie] | [f1 $atot] | [f1 [dict get $a clk]] | [f1 [kv $pnr core_um2]] | [kv $pnr utilization] % |\n"

@@ -98,6 +98,21 @@ append m "150 ns after SLEEP falls (50 ns, then one precharge cycle of 100 ns), 
 append m "every cycle above; the rail itself is back within the time in the\n"
 append m "table. The hd static Braun's idle current is its DC supply current on its extraction with\n"
 append m "a = b = 0 and a = b = 15, averaged (blocks/pg/hdleak.tcl).\n\n"
+# plainly, from the figures of the first choice at each corner
+append m "## Reading the figures\n\n"
+set h0 [lindex $choices 0]
+foreach k $CORNERS {
+    set fg [dict get [dict get $R $h0 $k] fig]
+    set a {}; set s {}
+    for {set n 0} {[dict exists $fg before$n]} {incr n} { lappend a [dict get $fg idle${n}_na]; lappend s [dict get $fg sleep${n}_na] }
+    set A [mean $a]; set S [mean $s]; set H [dict get $hd $k]
+    append m "- $k: asleep the gated block draws [f %.2f $S] nA from VPWRA, [f %.0f [expr {$A / $S}]] x less than awake and idle\n"
+    append m "  ([f %.1f $A] nA); the static hd Braun awake and idle draws [f %.2f $H] nA, [f %.0f [expr {$S / $H}]] x less than the gated\n"
+    append m "  domino block asleep (the always-on cells and the headers' off-leakage stay).\n"
+}
+append m "- Gating pays for itself after the break-even sleep time above (the wake recharges about 2 pF of switched\n"
+append m "  rail and the woken nodes: ~6.5 pJ); hdr_hvt_4 headers halve the header area for a lower in-rush peak and a\n"
+append m "  slower wake, with about the same sleep current (the always-on cells draw most of it, not the headers).\n\n"
 append m "## Known limits\n\n"
 append m "- VPWRA is routed as a signal net (minimum-width wires) and the bench extraction has no wire\n"
 append m "  resistance: the IR drop on VPWRA during the in-rush is not in these figures.\n"

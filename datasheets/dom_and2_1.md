@@ -17,74 +17,107 @@ CLK high: evaluate, X = A & B (inputs must be stable while CLK is high).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | full swing (0 .. VPWR) | 0.001107 |  |
-| B | input | full swing (0 .. VPWR) | 0.001211 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001795 | `clock` |
-| X | output | full swing (0 .. VPWR) | - | `CLK & A & B` |
+| A | input | full swing (0 .. VPWR) | 0.001316 |  |
+| B | input | full swing (0 .. VPWR) | 0.001363 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002058 | `clock` |
+| X | output | full swing (0 .. VPWR) | - | `A & B` |
 
 Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 0.4396 | 0.5175 |
+| CLK | CLK min pulse low (ns) | 0.3323 | 0.4682 |
+| CLK | CLK min period (ns) | 0.7720 | 0.9858 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.1120 | 0.1501 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.1793 | 0.2227 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.4869 | 0.5465 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.0438 | 0.0559 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.0715 | 0.0816 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.2049 | 0.2284 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1402 | 0.1677 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2152 | 0.2468 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.5612 | 0.6069 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0453 | 0.0465 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0561 | 0.0682 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1249 | 0.1555 |
-| A -> X (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.0995 | 0.1282 |
-| A -> X (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.1839 | 0.2186 |
-| A -> X (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.6075 | 0.6852 |
-| A -> X (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0435 | 0.0554 |
-| A -> X (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0704 | 0.0832 |
-| A -> X (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2040 | 0.2258 |
-| B -> X (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1066 | 0.1406 |
-| B -> X (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.1839 | 0.2225 |
-| B -> X (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5571 | 0.6222 |
-| B -> X (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0438 | 0.0561 |
-| B -> X (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0704 | 0.0818 |
-| B -> X (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2038 | 0.2275 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.02 / 0.0005 | 0.1147 | 0.1503 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.15 / 0.0040 | 0.1804 | 0.2214 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 1.0 / 0.0200 | 0.4899 | 0.5505 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.02 / 0.0005 | 0.0397 | 0.0497 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.15 / 0.0040 | 0.0676 | 0.0807 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 1.0 / 0.0200 | 0.2030 | 0.2272 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.02 / 0.0005 | 0.1426 | 0.1734 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.15 / 0.0040 | 0.2184 | 0.2510 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 1.0 / 0.0200 | 0.5665 | 0.6138 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.02 / 0.0005 | 0.0352 | 0.0404 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.15 / 0.0040 | 0.0473 | 0.0601 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 1.0 / 0.0200 | 0.1220 | 0.1544 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.02 / 0.0005 | 0.1016 | 0.1312 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.15 / 0.0040 | 0.1867 | 0.2205 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 1.0 / 0.0200 | 0.6099 | 0.6886 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.02 / 0.0005 | 0.0397 | 0.0493 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.15 / 0.0040 | 0.0677 | 0.0811 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 1.0 / 0.0200 | 0.2019 | 0.2254 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.02 / 0.0005 | 0.1105 | 0.1445 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.15 / 0.0040 | 0.1865 | 0.2248 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 1.0 / 0.0200 | 0.5599 | 0.6261 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.02 / 0.0005 | 0.0392 | 0.0493 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.15 / 0.0040 | 0.0680 | 0.0810 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 1.0 / 0.0200 | 0.2025 | 0.2264 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1658 | -0.2053 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2096 | 0.2347 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1618 | -0.1457 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.1884 | 0.2175 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.3560 | -0.3902 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.4353 | 0.4713 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2537 | -0.2805 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3663 | 0.3943 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001882 | -0.001871 |
-| CLK |  | fall_power | 0.15 / - | 0.001933 | 0.001968 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.018199 | 0.019237 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.018582 | 0.019241 |
-| X | A | rise_power | 0.15 / 0.0040 | 0.01885 | 0.019324 |
-| X | B | rise_power | 0.15 / 0.0040 | 0.018089 | 0.018876 |
+| A | (own) | rise_power | 0.15 / - | 0.000274 | 0.000438 |
+| A | (own) | fall_power | 0.15 / - | 0.00085 | 0.000845 |
+| B | (own) | rise_power | 0.15 / - | -0.000489 | -0.000486 |
+| B | (own) | fall_power | 0.15 / - | 0.001496 | 0.001412 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.002345 | -0.002316 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.002448 | 0.002494 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.00239 | -0.002368 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.003626 | 0.003705 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.002359 | -0.002342 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.00258 | 0.002698 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.002143 | -0.002244 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.002409 | 0.002447 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.026099 | 0.026247 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.011893 | 0.01265 |
+| X | A | rise_power | 0.15 / 0.0040 | 0.026881 | 0.026556 |
+| X | A | fall_power | 0.15 / 0.0040 | 0.012019 | 0.012821 |
+| X | B | rise_power | 0.15 / 0.0040 | 0.025943 | 0.025935 |
+| X | B | fall_power | 0.15 / 0.0040 | 0.012019 | 0.012821 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.454231 |
-| ss_100C_1v80 | 3.727992 |
+| tt_025C_1v80 | 0.454232 |
+| ss_100C_1v80 | 3.729143 |
 
 ## Devices (schematics/dom_and2_1.spice)
 
@@ -107,6 +140,8 @@ defines it; at the table's middle point.
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
 | extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
 | extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

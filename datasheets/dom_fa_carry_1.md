@@ -12,125 +12,174 @@ CLK high: evaluate, CO = majority (A, B, CI), CON = ~CO.
 
 | width | height | area | site |
 |---|---|---|---|
-| 3.220 um (7 sites) | 5.440 um | 17.517 um2 | nw_dbl (0.46 x 5.44 um) |
+| 3.680 um (8 sites) | 5.440 um | 20.019 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | full swing (0 .. VPWR) | 0.002537 |  |
-| B | input | full swing (0 .. VPWR) | 0.002591 |  |
-| CI | input | full swing (0 .. VPWR) | 0.001094 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.0017 | `clock` |
-| CO | output | full swing (0 .. VPWR) | - | `CLK & ((A & B) | (CI & (A | B)))` |
-| CON | output | full swing (0 .. VPWR) | - | `!(CLK (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) ((A (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) B) | (CI (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) (A | B))))` |
+| A | input | full swing (0 .. VPWR) | 0.003006 |  |
+| B | input | full swing (0 .. VPWR) | 0.002785 |  |
+| CI | input | full swing (0 .. VPWR) | 0.001299 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001809 | `clock` |
+| CO | output | full swing (0 .. VPWR) | - | `(A & B) | (CI & (A | B))` |
+| CON | output | full swing (0 .. VPWR) | - | `!((A & B) | (CI & (A | B)))` |
 
 Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 0.4689 | 0.5600 |
+| CLK | CLK min pulse low (ns) | 0.3450 | 0.5266 |
+| CLK | CLK min period (ns) | 0.8139 | 1.0866 |
+| CO | max capacitance (pF) | 0.020000 | 0.020000 |
+| CO | max transition (ns) | 1.0000 | 1.0000 |
+| CON | max capacitance (pF) | 0.004000 | 0.004000 |
+| CON | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> CO (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.1400 | 0.1883 |
-| CLK -> CO (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.2190 | 0.2736 |
-| CLK -> CO (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.5325 | 0.6085 |
-| CLK -> CO (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.0512 | 0.0607 |
-| CLK -> CO (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.0741 | 0.0897 |
-| CLK -> CO (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.2085 | 0.2328 |
-| CLK -> CO (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1946 | 0.2346 |
-| CLK -> CO (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2731 | 0.3164 |
-| CLK -> CO (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.6681 | 0.7265 |
-| CLK -> CO (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0492 | 0.0528 |
-| CLK -> CO (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0613 | 0.0748 |
-| CLK -> CO (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1291 | 0.1614 |
-| A -> CO (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1274 | 0.1678 |
-| A -> CO (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.2095 | 0.2552 |
-| A -> CO (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5929 | 0.6674 |
-| A -> CO (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0516 | 0.0638 |
-| A -> CO (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0808 | 0.0944 |
-| A -> CO (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2123 | 0.2421 |
-| B -> CO (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1273 | 0.1691 |
-| B -> CO (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.2077 | 0.2543 |
-| B -> CO (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5896 | 0.6637 |
-| B -> CO (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0478 | 0.0586 |
-| B -> CO (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0774 | 0.0897 |
-| B -> CO (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2064 | 0.2340 |
-| CI -> CO (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1078 | 0.1402 |
-| CI -> CO (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.1965 | 0.2337 |
-| CI -> CO (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.6314 | 0.7146 |
-| CI -> CO (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0457 | 0.0583 |
-| CI -> CO (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0759 | 0.0896 |
-| CI -> CO (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2051 | 0.2304 |
-| CLK -> CON (falling_edge) | cell_rise | 0.02 / 0.0001 | 0.1496 | 0.1758 |
-| CLK -> CON (falling_edge) | cell_rise | 0.15 / 0.0008 | 0.2132 | 0.2380 |
-| CLK -> CON (falling_edge) | cell_rise | 1.0 / 0.0040 | 0.5915 | 0.6176 |
-| CLK -> CON (falling_edge) | rise_transition | 0.02 / 0.0001 | 0.1582 | 0.1965 |
-| CLK -> CON (falling_edge) | rise_transition | 0.15 / 0.0008 | 0.1731 | 0.2096 |
-| CLK -> CON (falling_edge) | rise_transition | 1.0 / 0.0040 | 0.3446 | 0.3869 |
-| CLK -> CON (rising_edge) | cell_fall | 0.02 / 0.0001 | 0.0862 | 0.1256 |
-| CLK -> CON (rising_edge) | cell_fall | 0.15 / 0.0008 | 0.1400 | 0.1822 |
-| CLK -> CON (rising_edge) | cell_fall | 1.0 / 0.0040 | 0.3597 | 0.4238 |
-| CLK -> CON (rising_edge) | fall_transition | 0.02 / 0.0001 | 0.0870 | 0.1280 |
-| CLK -> CON (rising_edge) | fall_transition | 0.15 / 0.0008 | 0.1052 | 0.1418 |
-| CLK -> CON (rising_edge) | fall_transition | 1.0 / 0.0040 | 0.2573 | 0.3039 |
-| A -> CON (combinational_fall) | cell_fall | 0.02 / 0.0001 | 0.0724 | 0.1018 |
-| A -> CON (combinational_fall) | cell_fall | 0.15 / 0.0008 | 0.1256 | 0.1581 |
-| A -> CON (combinational_fall) | cell_fall | 1.0 / 0.0040 | 0.4158 | 0.4751 |
-| A -> CON (combinational_fall) | fall_transition | 0.02 / 0.0001 | 0.0977 | 0.1429 |
-| A -> CON (combinational_fall) | fall_transition | 0.15 / 0.0008 | 0.1160 | 0.1593 |
-| A -> CON (combinational_fall) | fall_transition | 1.0 / 0.0040 | 0.3155 | 0.3702 |
-| B -> CON (combinational_fall) | cell_fall | 0.02 / 0.0001 | 0.0749 | 0.1073 |
-| B -> CON (combinational_fall) | cell_fall | 0.15 / 0.0008 | 0.1288 | 0.1639 |
-| B -> CON (combinational_fall) | cell_fall | 1.0 / 0.0040 | 0.4184 | 0.4799 |
-| B -> CON (combinational_fall) | fall_transition | 0.02 / 0.0001 | 0.0879 | 0.1276 |
-| B -> CON (combinational_fall) | fall_transition | 0.15 / 0.0008 | 0.1062 | 0.1481 |
-| B -> CON (combinational_fall) | fall_transition | 1.0 / 0.0040 | 0.3096 | 0.3597 |
-| CI -> CON (combinational_fall) | cell_fall | 0.02 / 0.0001 | 0.0554 | 0.0780 |
-| CI -> CON (combinational_fall) | cell_fall | 0.15 / 0.0008 | 0.1182 | 0.1417 |
-| CI -> CON (combinational_fall) | cell_fall | 1.0 / 0.0040 | 0.4595 | 0.5347 |
-| CI -> CON (combinational_fall) | fall_transition | 0.02 / 0.0001 | 0.0846 | 0.1254 |
-| CI -> CON (combinational_fall) | fall_transition | 0.15 / 0.0008 | 0.1152 | 0.1488 |
-| CI -> CON (combinational_fall) | fall_transition | 1.0 / 0.0040 | 0.3617 | 0.4149 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.1376 | 0.1817 |
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.2117 | 0.2632 |
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.5312 | 0.6044 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.0417 | 0.0520 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.0692 | 0.0845 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.2056 | 0.2318 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.1941 | 0.2352 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.2728 | 0.3167 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.6679 | 0.7262 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.0371 | 0.0475 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.0531 | 0.0675 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.1252 | 0.1585 |
+| A -> CO (combinational_rise) | cell_rise | A=1 B=0 CI=0 | 0.02 / 0.0005 | 0.1330 | 0.1745 |
+| A -> CO (combinational_rise) | cell_rise | A=1 B=0 CI=0 | 0.15 / 0.0040 | 0.2147 | 0.2627 |
+| A -> CO (combinational_rise) | cell_rise | A=1 B=0 CI=0 | 1.0 / 0.0200 | 0.6005 | 0.6786 |
+| A -> CO (combinational_rise) | rise_transition | A=1 B=0 CI=0 | 0.02 / 0.0005 | 0.0451 | 0.0582 |
+| A -> CO (combinational_rise) | rise_transition | A=1 B=0 CI=0 | 0.15 / 0.0040 | 0.0744 | 0.0918 |
+| A -> CO (combinational_rise) | rise_transition | A=1 B=0 CI=0 | 1.0 / 0.0200 | 0.2129 | 0.2435 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.1288 | 0.1706 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.2069 | 0.2537 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 1.0 / 0.0200 | 0.5896 | 0.6638 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.0412 | 0.0507 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.0705 | 0.0846 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 1.0 / 0.0200 | 0.2049 | 0.2312 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.02 / 0.0005 | 0.1089 | 0.1411 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.15 / 0.0040 | 0.1962 | 0.2329 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 1.0 / 0.0200 | 0.6316 | 0.7148 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.02 / 0.0005 | 0.0403 | 0.0518 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.15 / 0.0040 | 0.0702 | 0.0836 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 1.0 / 0.0200 | 0.2035 | 0.2288 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.0840 | 0.1193 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.1335 | 0.1725 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.3583 | 0.4189 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.0879 | 0.1276 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.1029 | 0.1431 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.2608 | 0.3107 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.1503 | 0.1762 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.2136 | 0.2384 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.5921 | 0.6178 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.1599 | 0.1958 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.1711 | 0.2086 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.3421 | 0.3856 |
+| A -> CON (combinational_fall) | cell_fall | A=1 B=0 CI=0 | 0.02 / 0.0001 | 0.0735 | 0.1054 |
+| A -> CON (combinational_fall) | cell_fall | A=1 B=0 CI=0 | 0.15 / 0.0008 | 0.1275 | 0.1609 |
+| A -> CON (combinational_fall) | cell_fall | A=1 B=0 CI=0 | 1.0 / 0.0040 | 0.4194 | 0.4804 |
+| A -> CON (combinational_fall) | fall_transition | A=1 B=0 CI=0 | 0.02 / 0.0001 | 0.1014 | 0.1476 |
+| A -> CON (combinational_fall) | fall_transition | A=1 B=0 CI=0 | 0.15 / 0.0008 | 0.1221 | 0.1680 |
+| A -> CON (combinational_fall) | fall_transition | A=1 B=0 CI=0 | 1.0 / 0.0040 | 0.3233 | 0.3835 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.0754 | 0.1081 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.1286 | 0.1630 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.4197 | 0.4814 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.0880 | 0.1271 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.1074 | 0.1466 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.3089 | 0.3602 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.02 / 0.0001 | 0.0560 | 0.0784 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.15 / 0.0008 | 0.1184 | 0.1417 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 1.0 / 0.0040 | 0.4613 | 0.5354 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.02 / 0.0001 | 0.0853 | 0.1241 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.15 / 0.0008 | 0.1130 | 0.1479 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 1.0 / 0.0040 | 0.3617 | 0.4140 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1446 | -0.1794 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2043 | 0.2605 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1468 | -0.1796 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2203 | 0.2605 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.2070 | -0.2535 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2413 | 0.2974 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2766 | -0.3134 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3906 | 0.4262 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2769 | -0.3136 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3906 | 0.4262 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.3944 | -0.4401 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.4665 | 0.5122 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.00171 | -0.001692 |
-| CLK |  | fall_power | 0.15 / - | 0.001817 | 0.001852 |
-| CO | CLK | rise_power | 0.15 / 0.0040 | 0.020058 | 0.019674 |
-| CO | CLK | fall_power | 0.15 / 0.0040 | 0.027553 | 0.029267 |
-| CO | A | rise_power | 0.15 / 0.0040 | 0.018919 | 0.018612 |
-| CO | B | rise_power | 0.15 / 0.0040 | 0.018854 | 0.018621 |
-| CO | CI | rise_power | 0.15 / 0.0040 | 0.019694 | 0.01972 |
-| CON | CLK | rise_power | 0.15 / 0.0008 | 0.026745 | 0.028186 |
-| CON | CLK | fall_power | 0.15 / 0.0008 | 0.023814 | 0.023958 |
-| CON | A | fall_power | 0.15 / 0.0008 | 0.022483 | 0.022642 |
-| CON | B | fall_power | 0.15 / 0.0008 | 0.022448 | 0.022708 |
-| CON | CI | fall_power | 0.15 / 0.0008 | 0.023408 | 0.023801 |
+| A | (own) | rise_power | 0.15 / - | -0.000455 | -0.000285 |
+| A | (own) | fall_power | 0.15 / - | 0.001782 | 0.001798 |
+| B | (own) | rise_power | 0.15 / - | -0.001064 | -0.00106 |
+| B | (own) | fall_power | 0.15 / - | 0.002764 | 0.002579 |
+| CI | (own) | rise_power | 0.15 / - | 0.002114 | 0.002416 |
+| CI | (own) | fall_power | 0.15 / - | 0.000798 | 0.000783 |
+| CLK | when !A&!B&!CI | rise_power | 0.15 / - | -0.001617 | -0.001597 |
+| CLK | when !A&!B&!CI | fall_power | 0.15 / - | 0.002014 | 0.002132 |
+| CLK | when !A&!B&CI | rise_power | 0.15 / - | -0.001466 | -0.001438 |
+| CLK | when !A&!B&CI | fall_power | 0.15 / - | 0.002147 | 0.0023 |
+| CLK | when !A&B&!CI | rise_power | 0.15 / - | -0.001187 | -0.001192 |
+| CLK | when !A&B&!CI | fall_power | 0.15 / - | 0.005662 | 0.005935 |
+| CLK | when A&!B&!CI | rise_power | 0.15 / - | -0.001324 | -0.001323 |
+| CLK | when A&!B&!CI | fall_power | 0.15 / - | 0.004188 | 0.0044 |
+| CLK | when !A&B&CI | rise_power | 0.15 / - | -0.00176 | -0.001793 |
+| CLK | when !A&B&CI | fall_power | 0.15 / - | 0.001852 | 0.001949 |
+| CLK | when A&!B&CI | rise_power | 0.15 / - | -0.001335 | -0.001483 |
+| CLK | when A&!B&CI | fall_power | 0.15 / - | 0.002047 | 0.002183 |
+| CLK | when A&B&!CI | rise_power | 0.15 / - | -0.001698 | -0.001749 |
+| CLK | when A&B&!CI | fall_power | 0.15 / - | 0.003041 | 0.003161 |
+| CLK | when A&B&CI | rise_power | 0.15 / - | -0.003245 | -0.003544 |
+| CLK | when A&B&CI | fall_power | 0.15 / - | 0.004948 | 0.005021 |
+| CO | CLK | rise_power | 0.15 / 0.0040 | 0.025964 | 0.026109 |
+| CO | CLK | fall_power | 0.15 / 0.0040 | 0.020316 | 0.021648 |
+| CO | A | rise_power | 0.15 / 0.0040 | 0.025033 | 0.025033 |
+| CO | A | fall_power | 0.15 / 0.0040 | 0.020489 | 0.021824 |
+| CO | B | rise_power | 0.15 / 0.0040 | 0.024557 | 0.024466 |
+| CO | B | fall_power | 0.15 / 0.0040 | 0.020489 | 0.021824 |
+| CO | CI | rise_power | 0.15 / 0.0040 | 0.026082 | 0.025755 |
+| CO | CI | fall_power | 0.15 / 0.0040 | 0.020489 | 0.021824 |
+| CON | CLK | rise_power | 0.15 / 0.0008 | 0.001322 | 0.001358 |
+| CON | CLK | fall_power | 0.15 / 0.0008 | -0.000796 | -0.000626 |
+| CON | A | rise_power | 0.15 / 0.0008 | 0.001314 | 0.001363 |
+| CON | A | fall_power | 0.15 / 0.0008 | -0.000802 | -0.000693 |
+| CON | B | rise_power | 0.15 / 0.0008 | 0.001314 | 0.001363 |
+| CON | B | fall_power | 0.15 / 0.0008 | -0.000862 | -0.000707 |
+| CON | CI | rise_power | 0.15 / 0.0008 | 0.001314 | 0.001363 |
+| CON | CI | fall_power | 0.15 / 0.0008 | -0.000936 | -0.000721 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.402019 |
+| tt_025C_1v80 | 0.402020 |
 | ss_100C_1v80 | 3.247886 |
 
 ## Devices (schematics/dom_fa_carry_1.spice)
@@ -156,7 +205,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.799 .. 1.800 V; CO 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.799 .. 1.800 V; CO 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.800 .. 1.800 V; CO 1.800 .. 1.800 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.800 .. 1.800 V; CO 1.800 .. 1.800 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

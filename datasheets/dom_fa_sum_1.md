@@ -14,93 +14,156 @@ half (dom_fa_carry_1, settled before CLK rises) this is the sum A^B^CI.
 
 | width | height | area | site |
 |---|---|---|---|
-| 3.680 um (8 sites) | 5.440 um | 20.019 um2 | nw_dbl (0.46 x 5.44 um) |
+| 4.140 um (9 sites) | 5.440 um | 22.522 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | full swing (0 .. VPWR) | 0.002541 |  |
-| B | input | full swing (0 .. VPWR) | 0.002463 |  |
-| CI | input | full swing (0 .. VPWR) | 0.002609 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001703 | `clock` |
-| CON | input | full swing (0 .. VPWR) | 0.001095 |  |
-| S | output | full swing (0 .. VPWR) | - | `CLK & ((A & B & CI) | ((A | B | CI) & CON))` |
+| A | input | full swing (0 .. VPWR) | 0.00301 |  |
+| B | input | full swing (0 .. VPWR) | 0.002634 |  |
+| CI | input | full swing (0 .. VPWR) | 0.002779 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001806 | `clock` |
+| CON | input | full swing (0 .. VPWR) | 0.001298 |  |
+| S | output | full swing (0 .. VPWR) | - | `(A & B & CI) | ((A | B | CI) & CON)` |
 
 Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 0.4710 | 0.5574 |
+| CLK | CLK min pulse low (ns) | 0.3321 | 0.4600 |
+| CLK | CLK min period (ns) | 0.8031 | 1.0174 |
+| S | max capacitance (pF) | 0.020000 | 0.020000 |
+| S | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> S (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.1416 | 0.1907 |
-| CLK -> S (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.2219 | 0.2766 |
-| CLK -> S (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.5349 | 0.6127 |
-| CLK -> S (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.0511 | 0.0600 |
-| CLK -> S (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.0733 | 0.0899 |
-| CLK -> S (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.2085 | 0.2326 |
-| CLK -> S (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1989 | 0.2412 |
-| CLK -> S (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2783 | 0.3231 |
-| CLK -> S (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.6781 | 0.7378 |
-| CLK -> S (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0450 | 0.0530 |
-| CLK -> S (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0601 | 0.0775 |
-| CLK -> S (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1275 | 0.1596 |
-| A -> S (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1254 | 0.1653 |
-| A -> S (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.2073 | 0.2524 |
-| A -> S (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5890 | 0.6625 |
-| A -> S (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0501 | 0.0636 |
-| A -> S (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0807 | 0.0944 |
-| A -> S (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2123 | 0.2416 |
-| B -> S (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1228 | 0.1637 |
-| B -> S (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.2033 | 0.2483 |
-| B -> S (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5840 | 0.6563 |
-| B -> S (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0435 | 0.0589 |
-| B -> S (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0769 | 0.0900 |
-| B -> S (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2058 | 0.2321 |
-| CI -> S (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1252 | 0.1666 |
-| CI -> S (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.2055 | 0.2516 |
-| CI -> S (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.5857 | 0.6587 |
-| CI -> S (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0460 | 0.0588 |
-| CI -> S (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0773 | 0.0898 |
-| CI -> S (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2062 | 0.2334 |
-| CON -> S (combinational_rise) | cell_rise | 0.02 / 0.0005 | 0.1039 | 0.1334 |
-| CON -> S (combinational_rise) | cell_rise | 0.15 / 0.0040 | 0.1922 | 0.2277 |
-| CON -> S (combinational_rise) | cell_rise | 1.0 / 0.0200 | 0.6251 | 0.7067 |
-| CON -> S (combinational_rise) | rise_transition | 0.02 / 0.0005 | 0.0450 | 0.0582 |
-| CON -> S (combinational_rise) | rise_transition | 0.15 / 0.0040 | 0.0738 | 0.0871 |
-| CON -> S (combinational_rise) | rise_transition | 1.0 / 0.0200 | 0.2044 | 0.2306 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1371 | 0.1815 |
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2121 | 0.2638 |
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.5326 | 0.6066 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0415 | 0.0520 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.0689 | 0.0840 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.2059 | 0.2320 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1999 | 0.2424 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2789 | 0.3240 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.6780 | 0.7374 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0400 | 0.0469 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.0534 | 0.0684 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.1242 | 0.1580 |
+| A -> S (combinational_rise) | cell_rise | A=1 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.1307 | 0.1711 |
+| A -> S (combinational_rise) | cell_rise | A=1 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.2124 | 0.2594 |
+| A -> S (combinational_rise) | cell_rise | A=1 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.5965 | 0.6736 |
+| A -> S (combinational_rise) | rise_transition | A=1 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.0458 | 0.0578 |
+| A -> S (combinational_rise) | rise_transition | A=1 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.0749 | 0.0912 |
+| A -> S (combinational_rise) | rise_transition | A=1 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.2131 | 0.2439 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1241 | 0.1643 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2023 | 0.2472 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.5840 | 0.6564 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0409 | 0.0506 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.0699 | 0.0839 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.2045 | 0.2303 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1267 | 0.1679 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2046 | 0.2506 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.5857 | 0.6588 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0408 | 0.0520 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.0697 | 0.0836 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.2052 | 0.2313 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.1048 | 0.1349 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.1922 | 0.2271 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.6252 | 0.7068 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.0396 | 0.0515 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.0693 | 0.0834 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.2032 | 0.2286 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1466 | -0.1816 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2054 | 0.2621 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1466 | -0.1816 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2172 | 0.2621 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.1502 | -0.1818 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2245 | 0.2621 |
-| CON vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.15 | -0.2099 | -0.2575 |
-| CON vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.15 | 0.2463 | 0.2995 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2776 | -0.3150 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3915 | 0.4276 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2776 | -0.3150 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3915 | 0.4276 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.2780 | -0.3152 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.3915 | 0.4276 |
+| CON vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.3965 | -0.4441 |
+| CON vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.4676 | 0.5141 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001713 | -0.001695 |
-| CLK |  | fall_power | 0.15 / - | 0.001818 | 0.001854 |
-| S | CLK | rise_power | 0.15 / 0.0040 | 0.019968 | 0.019686 |
-| S | CLK | fall_power | 0.15 / 0.0040 | 0.028509 | 0.030416 |
-| S | A | rise_power | 0.15 / 0.0040 | 0.01877 | 0.018527 |
-| S | B | rise_power | 0.15 / 0.0040 | 0.01888 | 0.018812 |
-| S | CI | rise_power | 0.15 / 0.0040 | 0.018761 | 0.01859 |
-| S | CON | rise_power | 0.15 / 0.0040 | 0.019432 | 0.019565 |
+| A | (own) | rise_power | 0.15 / - | -0.00044 | -0.000298 |
+| A | (own) | fall_power | 0.15 / - | 0.001631 | 0.001652 |
+| B | (own) | rise_power | 0.15 / - | -0.000787 | -0.000784 |
+| B | (own) | fall_power | 0.15 / - | 0.000903 | 0.000944 |
+| CI | (own) | rise_power | 0.15 / - | -0.000974 | -0.000975 |
+| CI | (own) | fall_power | 0.15 / - | 0.001652 | 0.00156 |
+| CLK | when !A&!B&!CI&!CON | rise_power | 0.15 / - | -0.001593 | -0.001584 |
+| CLK | when !A&!B&!CI&!CON | fall_power | 0.15 / - | 0.00265 | 0.002931 |
+| CLK | when !A&!B&!CI&CON | rise_power | 0.15 / - | -0.001414 | -0.001397 |
+| CLK | when !A&!B&!CI&CON | fall_power | 0.15 / - | 0.002626 | 0.002911 |
+| CLK | when !A&!B&CI&!CON | rise_power | 0.15 / - | -0.001279 | -0.001287 |
+| CLK | when !A&!B&CI&!CON | fall_power | 0.15 / - | 0.005607 | 0.005962 |
+| CLK | when !A&B&!CI&!CON | rise_power | 0.15 / - | -0.001397 | -0.0014 |
+| CLK | when !A&B&!CI&!CON | fall_power | 0.15 / - | 0.00462 | 0.004878 |
+| CLK | when A&!B&!CI&!CON | rise_power | 0.15 / - | -0.001391 | -0.001383 |
+| CLK | when A&!B&!CI&!CON | fall_power | 0.15 / - | 0.004338 | 0.004648 |
+| CLK | when !A&!B&CI&CON | rise_power | 0.15 / - | -0.001768 | -0.00172 |
+| CLK | when !A&!B&CI&CON | fall_power | 0.15 / - | 0.001856 | 0.001918 |
+| CLK | when !A&B&!CI&CON | rise_power | 0.15 / - | -0.00174 | -0.001791 |
+| CLK | when !A&B&!CI&CON | fall_power | 0.15 / - | -0.000831 | -0.000949 |
+| CLK | when !A&B&CI&!CON | rise_power | 0.15 / - | -0.001024 | -0.001051 |
+| CLK | when !A&B&CI&!CON | fall_power | 0.15 / - | 0.009399 | 0.009682 |
+| CLK | when A&!B&!CI&CON | rise_power | 0.15 / - | -0.001472 | -0.001421 |
+| CLK | when A&!B&!CI&CON | fall_power | 0.15 / - | 0.002104 | 0.002173 |
+| CLK | when A&!B&CI&!CON | rise_power | 0.15 / - | -0.001113 | -0.001122 |
+| CLK | when A&!B&CI&!CON | fall_power | 0.15 / - | 0.007356 | 0.00766 |
+| CLK | when A&B&!CI&!CON | rise_power | 0.15 / - | -0.001145 | -0.001137 |
+| CLK | when A&B&!CI&!CON | fall_power | 0.15 / - | 0.005979 | 0.006208 |
+| CLK | when !A&B&CI&CON | rise_power | 0.15 / - | -0.002107 | -0.002403 |
+| CLK | when !A&B&CI&CON | fall_power | 0.15 / - | 0.006078 | 0.006181 |
+| CLK | when A&!B&CI&CON | rise_power | 0.15 / - | -0.001943 | -0.002308 |
+| CLK | when A&!B&CI&CON | fall_power | 0.15 / - | 0.006351 | 0.006499 |
+| CLK | when A&B&!CI&CON | rise_power | 0.15 / - | -0.002009 | -0.002345 |
+| CLK | when A&B&!CI&CON | fall_power | 0.15 / - | 0.006432 | 0.006597 |
+| CLK | when A&B&CI&!CON | rise_power | 0.15 / - | 0.000244 | 0.000861 |
+| CLK | when A&B&CI&!CON | fall_power | 0.15 / - | 0.006869 | 0.006988 |
+| CLK | when A&B&CI&CON | rise_power | 0.15 / - | -0.00305 | -0.003348 |
+| CLK | when A&B&CI&CON | fall_power | 0.15 / - | 0.009118 | 0.009334 |
+| CON | (own) | rise_power | 0.15 / - | 0.00264 | 0.002917 |
+| CON | (own) | fall_power | 0.15 / - | 0.000791 | 0.000772 |
+| S | CLK | rise_power | 0.15 / 0.0040 | 0.026284 | 0.026474 |
+| S | CLK | fall_power | 0.15 / 0.0040 | 0.022258 | 0.023734 |
+| S | A | rise_power | 0.15 / 0.0040 | 0.025149 | 0.025128 |
+| S | A | fall_power | 0.15 / 0.0040 | 0.022434 | 0.02392 |
+| S | B | rise_power | 0.15 / 0.0040 | 0.024834 | 0.024789 |
+| S | B | fall_power | 0.15 / 0.0040 | 0.022434 | 0.02392 |
+| S | CI | rise_power | 0.15 / 0.0040 | 0.024669 | 0.024612 |
+| S | CI | fall_power | 0.15 / 0.0040 | 0.022434 | 0.02392 |
+| S | CON | rise_power | 0.15 / 0.0040 | 0.026061 | 0.025743 |
+| S | CON | fall_power | 0.15 / 0.0040 | 0.022434 | 0.02392 |
 
 ## Leakage (nW, mean over input states)
 
@@ -135,6 +198,8 @@ defines it; at the table's middle point.
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
 | extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
 | extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

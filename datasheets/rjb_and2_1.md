@@ -17,74 +17,110 @@ X high is V_REF - Vthn, not VPWR.  CLK low: X = 0; CLK high: X = A & B.
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000951 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001164 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001692 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B` |
+| A | input | reduced swing, characterized at 1.05 V | 0.00125 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001231 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.00183 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.00165 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+1 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 0.8513 | 1.2215 |
+| CLK | CLK min pulse low (ns) | 0.3611 | 0.5391 |
+| CLK | CLK min period (ns) | 1.2124 | 1.7606 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.4546 | 0.6131 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.5103 | 0.6799 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.7192 | 0.9351 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.1294 | 0.1650 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.1628 | 0.2145 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.3370 | 0.4418 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1312 | 0.1697 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2046 | 0.2458 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.5071 | 0.5691 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0695 | 0.0913 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0817 | 0.1100 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1635 | 0.2271 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4276 | 0.5717 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6116 | 0.7598 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.7984 | 1.9614 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1250 | 0.1628 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1639 | 0.2128 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3348 | 0.4389 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4479 | 0.5996 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6470 | 0.8044 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8421 | 1.9864 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1263 | 0.1671 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1640 | 0.2137 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3331 | 0.4398 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.02 / 0.0005 | 0.4436 | 0.5969 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.15 / 0.0040 | 0.4964 | 0.6610 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 1.0 / 0.0200 | 0.7074 | 0.9210 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.02 / 0.0005 | 0.1069 | 0.1435 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.15 / 0.0040 | 0.1323 | 0.1826 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 1.0 / 0.0200 | 0.2517 | 0.3545 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.02 / 0.0005 | 0.1341 | 0.1705 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.15 / 0.0040 | 0.2073 | 0.2474 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 1.0 / 0.0200 | 0.5138 | 0.5725 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.02 / 0.0005 | 0.0546 | 0.0801 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.15 / 0.0040 | 0.0692 | 0.1008 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 1.0 / 0.0200 | 0.1491 | 0.2149 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.4213 | 0.5619 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.6051 | 0.7506 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 1.7916 | 1.9541 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1069 | 0.1432 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.1329 | 0.1826 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 0.2508 | 0.3521 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.03 / 0.0005 | 0.4433 | 0.5930 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.3 / 0.0040 | 0.6417 | 0.7977 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 2.0 / 0.0200 | 1.8362 | 1.9801 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.03 / 0.0005 | 0.1059 | 0.1444 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.3 / 0.0040 | 0.1329 | 0.1821 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 2.0 / 0.0200 | 0.2486 | 0.3517 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5047 | -0.6560 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6866 | 0.8334 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5032 | -0.6256 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.5970 | 0.8334 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5816 | -0.7416 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7557 | 0.9104 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5795 | -0.7044 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7557 | 0.9104 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001885 | -0.001888 |
-| CLK |  | fall_power | 0.15 / - | 0.001933 | 0.001957 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.017741 | 0.019392 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.018614 | 0.019472 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.017276 | 0.018987 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.016884 | 0.018873 |
+| A | (own) | rise_power | 0.3 / - | 5.8e-5 | 0.000154 |
+| A | (own) | fall_power | 0.3 / - | 0.000397 | 0.000386 |
+| B | (own) | rise_power | 0.3 / - | -0.000342 | -0.000337 |
+| B | (own) | fall_power | 0.3 / - | 0.000605 | 0.000642 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.001923 | -0.00194 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.002067 | 0.002097 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.001943 | -0.001932 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.002503 | 0.002593 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.001931 | -0.001916 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.002003 | 0.002057 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.002027 | -0.002074 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.001976 | 0.002007 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.019139 | 0.020665 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.011807 | 0.012358 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.018912 | 0.020429 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.011947 | 0.012498 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.018588 | 0.020137 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.011947 | 0.012498 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.190757 |
-| ss_100C_1v80 | 1.861517 |
+| tt_025C_1v80 | 0.190832 |
+| ss_100C_1v80 | 1.861403 |
 
 ## Devices (schematics/rjb_and2_1.spice)
 
@@ -96,7 +132,7 @@ defines it; at the table's middle point.
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N2 CLK VGND VNB |
 | MPI | pfet_01v8 | 0.65 | 0.15 | YN PRE VPWR VPB |
-| MNL1 | nfet_01v8 | 0.65 | 0.15 | YN V_REF X VNB |
+| MNL1 | nfet_01v8_lvt | 0.51 | 0.15 | YN V_REF X VNB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
 ## Sign-off
@@ -107,7 +143,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.104 .. 1.108 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.105 .. 1.111 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.194 .. 1.197 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.174 .. 1.178 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

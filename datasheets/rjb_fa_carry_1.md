@@ -12,126 +12,178 @@ CLK low: CO = 0, CON = 1.  CLK high: CO = majority (A, B, CI), CON = ~CO.
 
 | width | height | area | site |
 |---|---|---|---|
-| 3.220 um (7 sites) | 5.440 um | 17.517 um2 | nw_dbl (0.46 x 5.44 um) |
+| 3.680 um (8 sites) | 5.440 um | 20.019 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002058 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001826 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.000988 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001606 | `clock` |
-| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.50 V | - | `CLK & ((A & B) | (CI & (A | B)))` |
-| CON | output | full swing (0 .. VPWR) | - | `!(CLK (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) ((A (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) B) | (CI (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) (A | B))))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.002808 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001937 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.001428 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001684 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.001895 |  |
+| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.50 V | - | `(A & B) | (CI & (A | B))` |
+| CON | output | full swing (0 .. VPWR) | - | `!((A & B) | (CI & (A | B)))` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+1 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 1.0282 | 1.3594 |
+| CLK | CLK min pulse low (ns) | 0.3812 | 0.5463 |
+| CLK | CLK min period (ns) | 1.4094 | 1.9057 |
+| CO | max capacitance (pF) | 0.020000 | 0.020000 |
+| CO | max transition (ns) | 2.0000 | 2.0000 |
+| CON | max capacitance (pF) | 0.004000 | 0.003713 |
+| CON | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> CO (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.5157 | 0.6974 |
-| CLK -> CO (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.5833 | 0.7770 |
-| CLK -> CO (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.8124 | 1.0536 |
-| CLK -> CO (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.1351 | 0.1746 |
-| CLK -> CO (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.1711 | 0.2259 |
-| CLK -> CO (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.3438 | 0.4514 |
-| CLK -> CO (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1505 | 0.1925 |
-| CLK -> CO (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2251 | 0.2708 |
-| CLK -> CO (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.5531 | 0.6204 |
-| CLK -> CO (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0721 | 0.0942 |
-| CLK -> CO (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0834 | 0.1173 |
-| CLK -> CO (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1657 | 0.2306 |
-| A -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.5095 | 0.6809 |
-| A -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.7092 | 0.8860 |
-| A -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8993 | 2.0612 |
-| A -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1303 | 0.1753 |
-| A -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1702 | 0.2255 |
-| A -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3448 | 0.4534 |
-| B -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.5097 | 0.6840 |
-| B -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.7127 | 0.8920 |
-| B -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.9004 | 2.0659 |
-| B -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1303 | 0.1748 |
-| B -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1707 | 0.2261 |
-| B -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3416 | 0.4512 |
-| CI -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4639 | 0.6183 |
-| CI -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6492 | 0.8074 |
-| CI -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8378 | 2.0103 |
-| CI -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1324 | 0.1726 |
-| CI -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1725 | 0.2262 |
-| CI -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3428 | 0.4510 |
-| CLK -> CON (falling_edge) | cell_rise | 0.02 / 0.0001 | 0.0794 | 0.0920 |
-| CLK -> CON (falling_edge) | cell_rise | 0.15 / 0.0008 | 0.1449 | 0.1567 |
-| CLK -> CON (falling_edge) | cell_rise | 1.0 / 0.0040 | 0.4762 | 0.4897 |
-| CLK -> CON (falling_edge) | rise_transition | 0.02 / 0.0001 | 0.0990 | 0.1198 |
-| CLK -> CON (falling_edge) | rise_transition | 0.15 / 0.0008 | 0.1180 | 0.1362 |
-| CLK -> CON (falling_edge) | rise_transition | 1.0 / 0.0040 | 0.3245 | 0.3505 |
-| CLK -> CON (rising_edge) | cell_fall | 0.02 / 0.0001 | 0.3554 | 0.5160 |
-| CLK -> CON (rising_edge) | cell_fall | 0.15 / 0.0008 | 0.4311 | 0.6117 |
-| CLK -> CON (rising_edge) | cell_fall | 1.0 / 0.0040 | 0.7470 | 1.0150 |
-| CLK -> CON (rising_edge) | fall_transition | 0.02 / 0.0001 | 0.3834 | 0.5435 |
-| CLK -> CON (rising_edge) | fall_transition | 0.15 / 0.0008 | 0.4405 | 0.6188 |
-| CLK -> CON (rising_edge) | fall_transition | 1.0 / 0.0040 | 0.7321 | 0.9765 |
-| A -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3489 | 0.4997 |
-| A -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5567 | 0.7208 |
-| A -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.8111 | 2.0032 |
-| A -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.3833 | 0.5421 |
-| A -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.4390 | 0.6169 |
-| A -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.7462 | 0.9799 |
-| B -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3489 | 0.5026 |
-| B -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5597 | 0.7264 |
-| B -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.8147 | 2.0105 |
-| B -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.3838 | 0.5433 |
-| B -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.4401 | 0.6191 |
-| B -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.7477 | 0.9835 |
-| CI -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3035 | 0.4364 |
-| CI -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.4966 | 0.6417 |
-| CI -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.7329 | 1.9309 |
-| CI -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.3838 | 0.5431 |
-| CI -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.4408 | 0.6189 |
-| CI -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.8103 | 1.0252 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.4955 | 0.6658 |
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.5581 | 0.7409 |
+| CLK -> CO (rising_edge) | cell_rise | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.7852 | 1.0161 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.1141 | 0.1538 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.1419 | 0.1935 |
+| CLK -> CO (rising_edge) | rise_transition | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.2599 | 0.3653 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.1531 | 0.1935 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.2274 | 0.2720 |
+| CLK -> CO (falling_edge) | cell_fall | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.5598 | 0.6236 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 0.02 / 0.0005 | 0.0586 | 0.0834 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 0.15 / 0.0040 | 0.0720 | 0.1056 |
+| CLK -> CO (falling_edge) | fall_transition | A=1 B=0 CI=1 | 1.0 / 0.0200 | 0.1507 | 0.2178 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.5045 | 0.6733 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.7034 | 0.8788 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.8936 | 2.0552 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1145 | 0.1531 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.1418 | 0.1936 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 0.2609 | 0.3656 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.5038 | 0.6753 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.7067 | 0.8848 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.8947 | 2.0600 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1146 | 0.1534 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.1420 | 0.1937 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 0.2572 | 0.3638 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.4593 | 0.6106 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.6443 | 0.8009 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 2.0 / 0.0200 | 1.8327 | 2.0051 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.1140 | 0.1536 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.1420 | 0.1940 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 2.0 / 0.0200 | 0.2589 | 0.3643 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.3414 | 0.4937 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.4115 | 0.5834 |
+| CLK -> CON (rising_edge) | cell_fall | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.7238 | 0.9804 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.3855 | 0.5445 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.4422 | 0.6198 |
+| CLK -> CON (rising_edge) | fall_transition | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.7383 | 0.9810 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.0796 | 0.0922 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.1451 | 0.1568 |
+| CLK -> CON (falling_edge) | cell_rise | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.4760 | 0.4895 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 0.02 / 0.0001 | 0.0977 | 0.1179 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 0.15 / 0.0008 | 0.1120 | 0.1319 |
+| CLK -> CON (falling_edge) | rise_transition | A=1 B=0 CI=1 | 1.0 / 0.0040 | 0.3250 | 0.3520 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.3504 | 0.5015 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.5568 | 0.7212 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.8110 | 2.0030 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.3846 | 0.5430 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.4406 | 0.6174 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.7462 | 0.9777 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.3497 | 0.5034 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.5598 | 0.7269 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.8147 | 2.0103 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.3856 | 0.5445 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.4423 | 0.6199 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.7479 | 0.9815 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.3048 | 0.4381 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.4972 | 0.6428 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 2.0 / 0.0040 | 1.7332 | 1.9313 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.3855 | 0.5446 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.4421 | 0.6197 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 2.0 / 0.0040 | 0.8105 | 1.0231 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5679 | -0.6039 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6402 | 0.9188 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5727 | -0.6425 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6787 | 0.9188 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5778 | -0.7459 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7517 | 0.9188 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6398 | -0.6645 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7768 | 0.9874 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6467 | -0.7143 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8188 | 0.9874 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6523 | -0.8226 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8188 | 0.9874 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001676 | -0.001677 |
-| CLK |  | fall_power | 0.15 / - | 0.001725 | 0.001749 |
-| CO | CLK | rise_power | 0.15 / 0.0040 | 0.018305 | 0.020331 |
-| CO | CLK | fall_power | 0.15 / 0.0040 | 0.022995 | 0.023718 |
-| CO | A | rise_power | 0.3 / 0.0040 | 0.017607 | 0.019422 |
-| CO | B | rise_power | 0.3 / 0.0040 | 0.018151 | 0.020014 |
-| CO | CI | rise_power | 0.3 / 0.0040 | 0.01788 | 0.019861 |
-| CON | CLK | rise_power | 0.15 / 0.0008 | 0.022114 | 0.022757 |
-| CON | CLK | fall_power | 0.15 / 0.0008 | 0.021909 | 0.023875 |
-| CON | A | fall_power | 0.3 / 0.0008 | 0.020863 | 0.023026 |
-| CON | B | fall_power | 0.3 / 0.0008 | 0.021432 | 0.023593 |
-| CON | CI | fall_power | 0.3 / 0.0008 | 0.021424 | 0.023286 |
+| A | (own) | rise_power | 0.3 / - | -0.000435 | -0.00035 |
+| A | (own) | fall_power | 0.3 / - | 0.000888 | 0.000887 |
+| B | (own) | rise_power | 0.3 / - | -9.4e-5 | -9.2e-5 |
+| B | (own) | fall_power | 0.3 / - | 0.000249 | 0.00031 |
+| CI | (own) | rise_power | 0.3 / - | 0.000674 | 0.00087 |
+| CI | (own) | fall_power | 0.3 / - | 0.000572 | 0.000562 |
+| CLK | when !A&!B&!CI | rise_power | 0.15 / - | -0.001663 | -0.001689 |
+| CLK | when !A&!B&!CI | fall_power | 0.15 / - | 0.001942 | 0.002069 |
+| CLK | when !A&!B&CI | rise_power | 0.15 / - | -0.001598 | -0.001571 |
+| CLK | when !A&!B&CI | fall_power | 0.15 / - | 0.001916 | 0.002016 |
+| CLK | when !A&B&!CI | rise_power | 0.15 / - | -0.001612 | -0.001612 |
+| CLK | when !A&B&!CI | fall_power | 0.15 / - | 0.003357 | 0.003528 |
+| CLK | when A&!B&!CI | rise_power | 0.15 / - | -0.001593 | -0.001604 |
+| CLK | when A&!B&!CI | fall_power | 0.15 / - | 0.002645 | 0.002821 |
+| CLK | when !A&B&CI | rise_power | 0.15 / - | -0.00173 | -0.0016 |
+| CLK | when !A&B&CI | fall_power | 0.15 / - | 0.001696 | 0.001806 |
+| CLK | when A&!B&CI | rise_power | 0.15 / - | -0.001729 | -0.00158 |
+| CLK | when A&!B&CI | fall_power | 0.15 / - | 0.001943 | 0.002101 |
+| CLK | when A&B&!CI | rise_power | 0.15 / - | -0.001715 | -0.001606 |
+| CLK | when A&B&!CI | fall_power | 0.15 / - | 0.001978 | 0.002088 |
+| CLK | when A&B&CI | rise_power | 0.15 / - | -0.004692 | -0.005456 |
+| CLK | when A&B&CI | fall_power | 0.15 / - | 0.003034 | 0.003254 |
+| CO | CLK | rise_power | 0.15 / 0.0040 | 0.019522 | 0.021113 |
+| CO | CLK | fall_power | 0.15 / 0.0040 | 0.014958 | 0.015789 |
+| CO | A | rise_power | 0.3 / 0.0040 | 0.018754 | 0.020367 |
+| CO | A | fall_power | 0.3 / 0.0040 | 0.015123 | 0.015886 |
+| CO | B | rise_power | 0.3 / 0.0040 | 0.019351 | 0.020968 |
+| CO | B | fall_power | 0.3 / 0.0040 | 0.015123 | 0.015886 |
+| CO | CI | rise_power | 0.3 / 0.0040 | 0.019212 | 0.020791 |
+| CO | CI | fall_power | 0.3 / 0.0040 | 0.015123 | 0.015886 |
+| CON | CLK | rise_power | 0.15 / 0.0008 | 0.001271 | 0.00129 |
+| CON | CLK | fall_power | 0.15 / 0.0008 | -0.00035 | -0.000209 |
+| CON | A | rise_power | 0.3 / 0.0008 | 0.001276 | 0.001259 |
+| CON | A | fall_power | 0.3 / 0.0008 | -0.000375 | -0.000219 |
+| CON | B | rise_power | 0.3 / 0.0008 | 0.001276 | 0.001259 |
+| CON | B | fall_power | 0.3 / 0.0008 | -0.000405 | -0.000245 |
+| CON | CI | rise_power | 0.3 / 0.0008 | 0.001276 | 0.001259 |
+| CON | CI | fall_power | 0.3 / 0.0008 | -0.000414 | -0.000248 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.173998 |
-| ss_100C_1v80 | 1.643240 |
+| tt_025C_1v80 | 0.174148 |
+| ss_100C_1v80 | 1.642637 |
 
 ## Devices (schematics/rjb_fa_carry_1.spice)
 
@@ -146,7 +198,7 @@ defines it; at the table's middle point.
 | MNB2 | nfet_01v8 | 0.65 | 0.15 | N2 B NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
 | MPI | pfet_01v8 | 0.65 | 0.15 | YN CON VPWR VPB |
-| MNL1 | nfet_01v8 | 0.65 | 0.15 | YN V_REF CO VNB |
+| MNL1 | nfet_01v8_lvt | 0.51 | 0.15 | YN V_REF CO VNB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | CO CON VGND VNB |
 
 ## Sign-off
@@ -157,7 +209,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.799 .. 1.800 V; CO 1.100 .. 1.108 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.799 .. 1.800 V; CO 1.097 .. 1.111 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.800 .. 1.800 V; CO 1.191 .. 1.196 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.799 .. 1.800 V; CO 1.168 .. 1.178 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -15,100 +15,166 @@ half (rjb_fa_carry_1, settled before CLK rises) this is the sum A^B^CI.
 
 | width | height | area | site |
 |---|---|---|---|
-| 3.680 um (8 sites) | 5.440 um | 20.019 um2 | nw_dbl (0.46 x 5.44 um) |
+| 4.140 um (9 sites) | 5.440 um | 22.522 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002292 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001899 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.001921 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001864 | `clock` |
-| CON | input | reduced swing, characterized at 1.05 V | 0.001086 |  |
-| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.50 V | - | `CLK & ((A & B & CI) | ((A | B | CI) & CON))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.003165 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.002151 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.002168 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001952 | `clock` |
+| CON | input | full swing (0 .. VPWR) | 0.001507 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.001909 |  |
+| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.50 V | - | `(A & B & CI) | ((A | B | CI) & CON)` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+1 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 0.7004 | 0.9954 |
+| CLK | CLK min pulse low (ns) | 0.3463 | 0.5356 |
+| CLK | CLK min period (ns) | 1.0467 | 1.5310 |
+| S | max capacitance (pF) | 0.020000 | 0.020000 |
+| S | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> S (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.5081 | 0.6879 |
-| CLK -> S (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.5789 | 0.7721 |
-| CLK -> S (rising_edge) | cell_rise | 1.0 / 0.0200 | 0.8155 | 1.0581 |
-| CLK -> S (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.1295 | 0.1738 |
-| CLK -> S (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.1683 | 0.2206 |
-| CLK -> S (rising_edge) | rise_transition | 1.0 / 0.0200 | 0.3400 | 0.4472 |
-| CLK -> S (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.1496 | 0.1912 |
-| CLK -> S (falling_edge) | cell_fall | 0.15 / 0.0040 | 0.2240 | 0.2696 |
-| CLK -> S (falling_edge) | cell_fall | 1.0 / 0.0200 | 0.5541 | 0.6213 |
-| CLK -> S (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.0728 | 0.0957 |
-| CLK -> S (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.0834 | 0.1181 |
-| CLK -> S (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.1654 | 0.2310 |
-| A -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4975 | 0.6659 |
-| A -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6967 | 0.8702 |
-| A -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8829 | 2.0414 |
-| A -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1322 | 0.1713 |
-| A -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1682 | 0.2204 |
-| A -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3423 | 0.4482 |
-| B -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4969 | 0.6675 |
-| B -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6996 | 0.8761 |
-| B -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8831 | 2.0450 |
-| B -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1326 | 0.1723 |
-| B -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1674 | 0.2196 |
-| B -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3383 | 0.4456 |
-| CI -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4987 | 0.6703 |
-| CI -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.7005 | 0.8774 |
-| CI -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8840 | 2.0463 |
-| CI -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1320 | 0.1731 |
-| CI -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1671 | 0.2199 |
-| CI -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3384 | 0.4458 |
-| CON -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4446 | 0.5913 |
-| CON -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.6289 | 0.7802 |
-| CON -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 1.8170 | 1.9831 |
-| CON -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.1306 | 0.1725 |
-| CON -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.1666 | 0.2218 |
-| CON -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 0.3399 | 0.4475 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.3047 | 0.3949 |
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.3659 | 0.4662 |
+| CLK -> S (rising_edge) | cell_rise | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.5785 | 0.7190 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0872 | 0.1147 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.1140 | 0.1520 |
+| CLK -> S (rising_edge) | rise_transition | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.2408 | 0.3338 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1813 | 0.2290 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2547 | 0.3061 |
+| CLK -> S (falling_edge) | cell_fall | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.6153 | 0.6872 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.0575 | 0.0827 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.0719 | 0.1051 |
+| CLK -> S (falling_edge) | fall_transition | A=1 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.1480 | 0.2145 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.3122 | 0.4022 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.5039 | 0.5971 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6683 | 1.7741 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.0873 | 0.1146 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.1135 | 0.1523 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 0.2506 | 0.3383 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.3099 | 0.4003 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.5039 | 0.5979 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6674 | 1.7739 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.0875 | 0.1148 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.1133 | 0.1524 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 0.2477 | 0.3360 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.3116 | 0.4031 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.5048 | 0.5992 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6680 | 1.7747 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.0876 | 0.1148 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.1132 | 0.1524 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 0.2478 | 0.3361 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.2279 | 0.2862 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.2748 | 0.3393 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.4715 | 0.5770 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.02 / 0.0005 | 0.0871 | 0.1138 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.15 / 0.0040 | 0.1125 | 0.1513 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 1.0 / 0.0200 | 0.2316 | 0.3230 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5659 | -0.5999 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6376 | 0.8483 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5681 | -0.6194 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6419 | 0.9151 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5702 | -0.6408 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6730 | 0.9151 |
-| CON vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5753 | -0.7456 |
-| CON vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7484 | 0.9151 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4634 | -0.5606 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5619 | 0.6382 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4638 | -0.5638 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5619 | 0.6382 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4643 | -0.5685 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5619 | 0.6759 |
+| CON vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.15 | -0.3241 | -0.4037 |
+| CON vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.15 | 0.4369 | 0.6241 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.002401 | -0.002401 |
-| CLK |  | fall_power | 0.15 / - | 0.002482 | 0.002507 |
-| S | CLK | rise_power | 0.15 / 0.0040 | 0.018274 | 0.020364 |
-| S | CLK | fall_power | 0.15 / 0.0040 | 0.023446 | 0.024355 |
-| S | A | rise_power | 0.3 / 0.0040 | 0.017303 | 0.018948 |
-| S | B | rise_power | 0.3 / 0.0040 | 0.017932 | 0.019609 |
-| S | CI | rise_power | 0.3 / 0.0040 | 0.017863 | 0.019545 |
-| S | CON | rise_power | 0.3 / 0.0040 | 0.017549 | 0.019501 |
+| A | (own) | rise_power | 0.3 / - | -0.000532 | -0.00043 |
+| A | (own) | fall_power | 0.3 / - | 0.001023 | 0.001022 |
+| B | (own) | rise_power | 0.3 / - | -0.000179 | -0.000177 |
+| B | (own) | fall_power | 0.3 / - | 0.000214 | 0.000218 |
+| CI | (own) | rise_power | 0.3 / - | -0.000241 | -0.000239 |
+| CI | (own) | fall_power | 0.3 / - | 0.000277 | 0.000284 |
+| CLK | when !A&!B&!CI&!CON | rise_power | 0.15 / - | -0.002399 | -0.002392 |
+| CLK | when !A&!B&!CI&!CON | fall_power | 0.15 / - | 0.002718 | 0.002917 |
+| CLK | when !A&!B&!CI&CON | rise_power | 0.15 / - | -0.002212 | -0.00219 |
+| CLK | when !A&!B&!CI&CON | fall_power | 0.15 / - | 0.00321 | 0.003405 |
+| CLK | when !A&!B&CI&!CON | rise_power | 0.15 / - | -0.002232 | -0.002251 |
+| CLK | when !A&!B&CI&!CON | fall_power | 0.15 / - | 0.004149 | 0.004398 |
+| CLK | when !A&B&!CI&!CON | rise_power | 0.15 / - | -0.002274 | -0.002284 |
+| CLK | when !A&B&!CI&!CON | fall_power | 0.15 / - | 0.003727 | 0.003972 |
+| CLK | when A&!B&!CI&!CON | rise_power | 0.15 / - | -0.002241 | -0.002206 |
+| CLK | when A&!B&!CI&!CON | fall_power | 0.15 / - | 0.003711 | 0.003954 |
+| CLK | when !A&!B&CI&CON | rise_power | 0.15 / - | -0.002459 | -0.002413 |
+| CLK | when !A&!B&CI&CON | fall_power | 0.15 / - | 0.002444 | 0.002518 |
+| CLK | when !A&B&!CI&CON | rise_power | 0.15 / - | -0.002443 | -0.002411 |
+| CLK | when !A&B&!CI&CON | fall_power | 0.15 / - | 0.001405 | 0.001406 |
+| CLK | when !A&B&CI&!CON | rise_power | 0.15 / - | -0.002165 | -0.002189 |
+| CLK | when !A&B&CI&!CON | fall_power | 0.15 / - | 0.005538 | 0.005851 |
+| CLK | when A&!B&!CI&CON | rise_power | 0.15 / - | -0.002441 | -0.002414 |
+| CLK | when A&!B&!CI&CON | fall_power | 0.15 / - | 0.002648 | 0.002786 |
+| CLK | when A&!B&CI&!CON | rise_power | 0.15 / - | -0.002153 | -0.002156 |
+| CLK | when A&!B&CI&!CON | fall_power | 0.15 / - | 0.004922 | 0.005191 |
+| CLK | when A&B&!CI&!CON | rise_power | 0.15 / - | -0.002142 | -0.002096 |
+| CLK | when A&B&!CI&!CON | fall_power | 0.15 / - | 0.00444 | 0.004674 |
+| CLK | when !A&B&CI&CON | rise_power | 0.15 / - | -0.003213 | -0.003247 |
+| CLK | when !A&B&CI&CON | fall_power | 0.15 / - | 0.004061 | 0.004301 |
+| CLK | when A&!B&CI&CON | rise_power | 0.15 / - | -0.003243 | -0.003278 |
+| CLK | when A&!B&CI&CON | fall_power | 0.15 / - | 0.00436 | 0.004657 |
+| CLK | when A&B&!CI&CON | rise_power | 0.15 / - | -0.003241 | -0.003284 |
+| CLK | when A&B&!CI&CON | fall_power | 0.15 / - | 0.004389 | 0.004705 |
+| CLK | when A&B&CI&!CON | rise_power | 0.15 / - | 0.005368 | 0.008283 |
+| CLK | when A&B&CI&!CON | fall_power | 0.15 / - | 0.000562 | 0.000532 |
+| CLK | when A&B&CI&CON | rise_power | 0.15 / - | -0.003383 | -0.003494 |
+| CLK | when A&B&CI&CON | fall_power | 0.15 / - | 0.005457 | 0.005832 |
+| CON | (own) | rise_power | 0.15 / - | 0.002739 | 0.003016 |
+| CON | (own) | fall_power | 0.15 / - | 0.001081 | 0.001073 |
+| S | CLK | rise_power | 0.15 / 0.0040 | 0.017457 | 0.018336 |
+| S | CLK | fall_power | 0.15 / 0.0040 | 0.019526 | 0.020631 |
+| S | A | rise_power | 0.3 / 0.0040 | 0.016402 | 0.017273 |
+| S | A | fall_power | 0.3 / 0.0040 | 0.019716 | 0.020768 |
+| S | B | rise_power | 0.3 / 0.0040 | 0.017036 | 0.017896 |
+| S | B | fall_power | 0.3 / 0.0040 | 0.019716 | 0.020768 |
+| S | CI | rise_power | 0.3 / 0.0040 | 0.016944 | 0.017824 |
+| S | CI | fall_power | 0.3 / 0.0040 | 0.019716 | 0.020768 |
+| S | CON | rise_power | 0.15 / 0.0040 | 0.016421 | 0.017297 |
+| S | CON | fall_power | 0.15 / 0.0040 | 0.019716 | 0.020768 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.175095 |
-| ss_100C_1v80 | 1.646437 |
+| tt_025C_1v80 | 0.176648 |
+| ss_100C_1v80 | 1.647491 |
 
 ## Devices (schematics/rjb_fa_sum_1.spice)
 
@@ -125,7 +191,7 @@ defines it; at the table's middle point.
 | MNC2 | nfet_01v8 | 0.65 | 0.15 | N3 CI NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
 | MPI | pfet_01v8 | 0.65 | 0.15 | YN PRE VPWR VPB |
-| MNL1 | nfet_01v8 | 0.65 | 0.15 | YN V_REF S VNB |
+| MNL1 | nfet_01v8_lvt | 0.51 | 0.15 | YN V_REF S VNB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | S PRE VGND VNB |
 
 ## Sign-off
@@ -136,7 +202,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.100 .. 1.108 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.096 .. 1.111 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.192 .. 1.196 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.169 .. 1.178 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

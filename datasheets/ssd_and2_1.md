@@ -14,93 +14,129 @@ Other body variant: ssdv\_and2\_1 (PMOS bodies on VPWR, 17.517 um2).
 
 | width | height | area | site |
 |---|---|---|---|
-| 7.820 um (17 sites) | 5.440 um | 42.541 um2 | nw_dbl (0.46 x 5.44 um) |
+| 7.360 um (16 sites) | 5.440 um | 40.038 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000932 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001193 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002038 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001316 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001234 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002032 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.003011 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.0751 | 2.2696 |
+| CLK | CLK min pulse low (ns) | 2.1543 | 2.4766 |
+| CLK | CLK min period (ns) | 4.2294 | 4.7462 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.5946 | 0.7003 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.8101 | 0.8955 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 1.7106 | 1.6667 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.2093 | 0.2009 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.4736 | 0.4146 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 1.6956 | 1.4311 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.4834 | 1.5658 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.6608 | 1.7967 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.6038 | 2.8835 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2489 | 0.3107 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3516 | 0.4669 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7504 | 1.0542 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.5877 | 0.6864 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.9266 | 0.9970 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.7024 | 2.6233 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2109 | 0.2014 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4738 | 0.4146 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6953 | 1.4310 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6056 | 0.7130 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.9601 | 1.0398 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.7787 | 2.6906 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2113 | 0.2003 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4735 | 0.4147 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6953 | 1.4311 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.02 / 0.0005 | 0.6041 | 0.7391 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.15 / 0.0040 | 0.7476 | 0.8953 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 1.0 / 0.0200 | 1.3422 | 1.5022 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.02 / 0.0005 | 0.1668 | 0.1853 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.15 / 0.0040 | 0.3233 | 0.3422 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 1.0 / 0.0200 | 1.0639 | 1.0906 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.02 / 0.0005 | 1.0299 | 1.2943 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.15 / 0.0040 | 1.1996 | 1.5031 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 1.0 / 0.0200 | 2.0545 | 2.4862 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.02 / 0.0005 | 0.1960 | 0.2815 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.15 / 0.0040 | 0.2649 | 0.3994 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 1.0 / 0.0200 | 0.5525 | 0.8657 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.6030 | 0.7332 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.8715 | 1.0077 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.3563 | 2.4764 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1667 | 0.1854 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.3232 | 0.3419 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.0634 | 1.0905 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.03 / 0.0005 | 0.6191 | 0.7577 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.3 / 0.0040 | 0.9043 | 1.0498 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 2.0 / 0.0200 | 2.4250 | 2.5431 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.03 / 0.0005 | 0.1666 | 0.1856 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.3 / 0.0040 | 0.3231 | 0.3420 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 2.0 / 0.0200 | 1.0634 | 1.0905 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4890 | -0.5632 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6497 | 0.7821 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4889 | -0.5621 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6282 | 0.7647 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5020 | -0.4765 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6353 | 0.7113 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4944 | -0.4364 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6353 | 0.7046 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.000913 | -0.00091 |
-| CLK |  | fall_power | 0.15 / - | 0.000932 | 0.000933 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.009169 | 0.009462 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.012092 | 0.012848 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.009056 | 0.009429 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.008878 | 0.009254 |
+| A | (own) | rise_power | 0.3 / - | -0.000111 | -9.5e-5 |
+| A | (own) | fall_power | 0.3 / - | 0.000171 | 0.000169 |
+| B | (own) | rise_power | 0.3 / - | -0.000204 | -0.000201 |
+| B | (own) | fall_power | 0.3 / - | 0.000226 | 0.000228 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.000761 | -0.000753 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.000798 | 0.000801 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.000751 | -0.000731 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.001403 | 0.00153 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.000751 | -0.000721 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.001055 | 0.001144 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.000989 | -0.001034 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.000855 | 0.000786 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.012742 | 0.012486 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.008533 | 0.009123 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.012962 | 0.012794 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.008698 | 0.00929 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.012866 | 0.012701 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.008698 | 0.00929 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.077789 |
-| ss_100C_1v80 | 0.362938 |
+| tt_025C_1v80 | 0.084265 |
+| ss_100C_1v80 | 0.385300 |
 
 ## Devices (schematics/ssd_and2_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC XC |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N2 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -112,7 +148,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.114 .. 1.118 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.121 .. 1.126 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.202 .. 1.206 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.184 .. 1.192 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -8,7 +8,7 @@ ssd_and2_2 -- proposed small-swing domino AND2, drive 2, PMOS bodies tied to sou
 PRE and X swing 0 .. V_REF - Vthn.  CLK low: X = 0; CLK high: X = A & B.
 
 PMOS bodies: tied to their sources (n-well islands with their own taps).
-Other body variant: ssdv\_and2\_2 (PMOS bodies on VPWR, 20.019 um2).
+Other body variant: ssdv\_and2\_2 (PMOS bodies on VPWR, 22.522 um2).
 
 ## Footprint
 
@@ -20,89 +20,125 @@ Other body variant: ssdv\_and2\_2 (PMOS bodies on VPWR, 20.019 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000937 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001189 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002036 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001306 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001235 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002027 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.004062 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+5 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.1235 | 2.3348 |
+| CLK | CLK min pulse low (ns) | 2.3550 | 3.2232 |
+| CLK | CLK min period (ns) | 4.4785 | 5.5581 |
+| X | max capacitance (pF) | 0.040000 | 0.040000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0010 | 0.6495 | 0.7826 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0080 | 0.8686 | 0.9903 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0400 | 1.7741 | 1.7675 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0010 | 0.1730 | 0.1766 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0080 | 0.4294 | 0.3839 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0400 | 1.6482 | 1.3931 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0010 | 1.8284 | 1.9140 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0080 | 2.0597 | 2.1929 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0400 | 3.0422 | 3.3294 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0010 | 0.3033 | 0.3515 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0080 | 0.4115 | 0.5200 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0400 | 0.8277 | 1.1353 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0010 | 0.6457 | 0.7710 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0080 | 0.9875 | 1.0935 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0400 | 2.7796 | 2.7276 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0010 | 0.1728 | 0.1772 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0080 | 0.4290 | 0.3840 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0400 | 1.6481 | 1.3929 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0010 | 0.6623 | 0.7964 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0080 | 1.0193 | 1.1352 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0400 | 2.8468 | 2.7915 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0010 | 0.1742 | 0.1771 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0080 | 0.4289 | 0.3842 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0400 | 1.6481 | 1.3931 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.02 / 0.0010 | 0.6876 | 0.8456 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.15 / 0.0080 | 0.8366 | 1.0127 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 1.0 / 0.0400 | 1.4378 | 1.6278 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.02 / 0.0010 | 0.1567 | 0.1809 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.15 / 0.0080 | 0.3078 | 0.3326 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 1.0 / 0.0400 | 1.0427 | 1.0720 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.02 / 0.0010 | 1.2937 | 1.6046 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.15 / 0.0080 | 1.4852 | 1.8365 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 1.0 / 0.0400 | 2.3605 | 2.8452 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.02 / 0.0010 | 0.2472 | 0.3339 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.15 / 0.0080 | 0.3160 | 0.4556 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 1.0 / 0.0400 | 0.6085 | 0.9337 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0010 | 0.6875 | 0.8417 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0080 | 0.9615 | 1.1269 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0400 | 2.4529 | 2.5988 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0010 | 0.1564 | 0.1811 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0080 | 0.3078 | 0.3328 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0400 | 1.0426 | 1.0721 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.03 / 0.0010 | 0.7027 | 0.8647 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.3 / 0.0080 | 0.9932 | 1.1676 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 2.0 / 0.0400 | 2.5205 | 2.6666 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.03 / 0.0010 | 0.1563 | 0.1811 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.3 / 0.0080 | 0.3078 | 0.3328 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 2.0 / 0.0400 | 1.0425 | 1.0721 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5311 | -0.6283 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7553 | 0.8824 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5309 | -0.6267 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7460 | 0.8535 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5656 | -0.5110 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7597 | 0.8213 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5448 | -0.4961 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7252 | 0.7757 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.000916 | -0.000911 |
-| CLK |  | fall_power | 0.15 / - | 0.000935 | 0.000937 |
-| X | CLK | rise_power | 0.15 / 0.0080 | 0.012381 | 0.012905 |
-| X | CLK | fall_power | 0.15 / 0.0080 | 0.015614 | 0.016679 |
-| X | A | rise_power | 0.3 / 0.0080 | 0.0123 | 0.012857 |
-| X | B | rise_power | 0.3 / 0.0080 | 0.012107 | 0.012678 |
+| A | (own) | rise_power | 0.3 / - | -0.000111 | -9.6e-5 |
+| A | (own) | fall_power | 0.3 / - | 0.000167 | 0.000171 |
+| B | (own) | rise_power | 0.3 / - | -0.0002 | -0.000201 |
+| B | (own) | fall_power | 0.3 / - | 0.000224 | 0.000231 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.000733 | -0.0007 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.000778 | 0.000766 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.000716 | -0.000668 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.001407 | 0.001575 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.000716 | -0.000649 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.001094 | 0.001209 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.000844 | -0.000887 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.000787 | 0.000815 |
+| X | CLK | rise_power | 0.15 / 0.0080 | 0.018972 | 0.018715 |
+| X | CLK | fall_power | 0.15 / 0.0080 | 0.007219 | 0.008087 |
+| X | A | rise_power | 0.3 / 0.0080 | 0.019458 | 0.019371 |
+| X | A | fall_power | 0.3 / 0.0080 | 0.007365 | 0.008221 |
+| X | B | rise_power | 0.3 / 0.0080 | 0.019355 | 0.019272 |
+| X | B | fall_power | 0.3 / 0.0080 | 0.007365 | 0.008221 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.145418 |
-| ss_100C_1v80 | 0.700240 |
+| tt_025C_1v80 | 0.157728 |
+| ss_100C_1v80 | 0.746258 |
 
 ## Devices (schematics/ssd_and2_2.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC XC |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N2 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1C | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1D | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1C | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1D | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPIA | pfet_01v8 | 1.0 | 0.15 | X PRE YC YC |
 | MPIB | pfet_01v8 | 1.0 | 0.15 | X PRE YC YC |
 | MNIA | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
@@ -116,7 +152,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.133 .. 1.137 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.142 .. 1.148 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.220 .. 1.225 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.204 .. 1.214 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -14,104 +14,151 @@ Other body variant: ssdv\_and3\_1 (PMOS bodies on VPWR, 20.019 um2).
 
 | width | height | area | site |
 |---|---|---|---|
-| 7.820 um (17 sites) | 5.440 um | 42.541 um2 | nw_dbl (0.46 x 5.44 um) |
+| 7.360 um (16 sites) | 5.440 um | 40.038 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000926 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.00115 |  |
-| C | input | reduced swing, characterized at 1.05 V | 0.00116 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002079 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B & C` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001445 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001124 |  |
+| C | input | reduced swing, characterized at 1.05 V | 0.001198 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002022 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.003011 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B & C` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.3089 | 2.5558 |
+| CLK | CLK min pulse low (ns) | 2.2442 | 2.7271 |
+| CLK | CLK min period (ns) | 4.5531 | 5.2830 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.8094 | 0.9799 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 1.0272 | 1.1863 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 1.9205 | 1.9560 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.2294 | 0.2279 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.4860 | 0.4365 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 1.7041 | 1.4427 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.5524 | 1.6354 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.7437 | 1.8804 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.6914 | 2.9773 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2540 | 0.3181 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3582 | 0.4770 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7615 | 1.0731 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7749 | 0.9210 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1059 | 1.2330 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.8593 | 2.8245 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2282 | 0.2282 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4858 | 0.4363 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.7041 | 1.4427 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.8091 | 0.9729 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1558 | 1.3010 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9615 | 2.9351 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2283 | 0.2273 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4855 | 0.4357 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.7039 | 1.4428 |
-| C -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.8193 | 0.9896 |
-| C -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1738 | 1.3275 |
-| C -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9448 | 2.9294 |
-| C -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2289 | 0.2287 |
-| C -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4860 | 0.4365 |
-| C -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.7041 | 1.4429 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.8710 | 1.0706 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 0.15 / 0.0040 | 1.0188 | 1.2403 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 1.0 / 0.0200 | 1.6075 | 1.8497 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.1911 | 0.2182 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 0.15 / 0.0040 | 0.3428 | 0.3713 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 1.0 / 0.0200 | 1.0758 | 1.1077 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 0.02 / 0.0005 | 1.0958 | 1.3735 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 0.15 / 0.0040 | 1.2687 | 1.5871 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 1.0 / 0.0200 | 2.1237 | 2.5716 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.1998 | 0.2877 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 0.15 / 0.0040 | 0.2696 | 0.4074 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 1.0 / 0.0200 | 0.5601 | 0.8802 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 0.03 / 0.0005 | 0.8385 | 1.0165 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 0.3 / 0.0040 | 1.1029 | 1.2953 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 2.0 / 0.0200 | 2.5554 | 2.7251 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 0.03 / 0.0005 | 0.1911 | 0.2181 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 0.3 / 0.0040 | 0.3427 | 0.3713 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 2.0 / 0.0200 | 1.0758 | 1.1077 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 0.03 / 0.0005 | 0.8713 | 1.0676 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 0.3 / 0.0040 | 1.1531 | 1.3635 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 2.0 / 0.0200 | 2.6585 | 2.8422 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 0.03 / 0.0005 | 0.1910 | 0.2187 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 0.3 / 0.0040 | 0.3426 | 0.3713 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 2.0 / 0.0200 | 1.0758 | 1.1077 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 0.03 / 0.0005 | 0.8863 | 1.0893 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 0.3 / 0.0040 | 1.1745 | 1.3946 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 2.0 / 0.0200 | 2.6451 | 2.8427 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 0.03 / 0.0005 | 0.1910 | 0.2186 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 0.3 / 0.0040 | 0.3426 | 0.3713 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 2.0 / 0.0200 | 1.0757 | 1.1076 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6460 | -0.7687 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8729 | 1.0472 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6455 | -0.7665 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8616 | 0.9928 |
-| C vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6435 | -0.7611 |
-| C vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8530 | 0.9878 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6721 | -0.6092 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8806 | 0.9684 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5845 | -0.5981 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8406 | 0.8893 |
+| C vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5160 | -0.5961 |
+| C vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7996 | 0.8868 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001014 | -0.001012 |
-| CLK |  | fall_power | 0.15 / - | 0.001035 | 0.001036 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.009339 | 0.009737 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.012858 | 0.013671 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.009347 | 0.009699 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.00919 | 0.00956 |
-| X | C | rise_power | 0.3 / 0.0040 | 0.009201 | 0.00956 |
+| A | (own) | rise_power | 0.3 / - | -0.000213 | -0.000194 |
+| A | (own) | fall_power | 0.3 / - | 0.000268 | 0.000273 |
+| B | (own) | rise_power | 0.3 / - | -9.9e-5 | -9.8e-5 |
+| B | (own) | fall_power | 0.3 / - | 9.5e-5 | 9.6e-5 |
+| C | (own) | rise_power | 0.3 / - | -0.000183 | -0.000181 |
+| C | (own) | fall_power | 0.3 / - | 0.000176 | 0.00018 |
+| CLK | when !A&!B&!C | rise_power | 0.15 / - | -0.00077 | -0.000755 |
+| CLK | when !A&!B&!C | fall_power | 0.15 / - | 0.000794 | 0.000802 |
+| CLK | when !A&!B&C | rise_power | 0.15 / - | -0.000766 | -0.000739 |
+| CLK | when !A&!B&C | fall_power | 0.15 / - | 0.001139 | 0.001195 |
+| CLK | when !A&B&!C | rise_power | 0.15 / - | -0.000758 | -0.000729 |
+| CLK | when !A&B&!C | fall_power | 0.15 / - | 0.001081 | 0.001136 |
+| CLK | when A&!B&!C | rise_power | 0.15 / - | -0.000751 | -0.000715 |
+| CLK | when A&!B&!C | fall_power | 0.15 / - | 0.001098 | 0.001153 |
+| CLK | when !A&B&C | rise_power | 0.15 / - | -0.000753 | -0.000725 |
+| CLK | when !A&B&C | fall_power | 0.15 / - | 0.001622 | 0.001733 |
+| CLK | when A&!B&C | rise_power | 0.15 / - | -0.000736 | -0.000716 |
+| CLK | when A&!B&C | fall_power | 0.15 / - | 0.001257 | 0.001333 |
+| CLK | when A&B&!C | rise_power | 0.15 / - | -0.000744 | -0.000705 |
+| CLK | when A&B&!C | fall_power | 0.15 / - | 0.001191 | 0.001279 |
+| CLK | when A&B&C | rise_power | 0.15 / - | -0.000981 | -0.000999 |
+| CLK | when A&B&C | fall_power | 0.15 / - | 0.000841 | 0.000797 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.013329 | 0.01286 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.009506 | 0.01017 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.013469 | 0.013121 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.009655 | 0.010308 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.013573 | 0.013228 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.009655 | 0.010308 |
+| X | C | rise_power | 0.3 / 0.0040 | 0.013472 | 0.013132 |
+| X | C | fall_power | 0.3 / 0.0040 | 0.009655 | 0.010308 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.082961 |
-| ss_100C_1v80 | 0.404601 |
+| tt_025C_1v80 | 0.089933 |
+| ss_100C_1v80 | 0.476138 |
 
 ## Devices (schematics/ssd_and3_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC XC |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNC | nfet_01v8 | 0.65 | 0.15 | N2 C N3 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N3 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -123,7 +170,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.112 .. 1.117 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.118 .. 1.126 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.199 .. 1.206 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.178 .. 1.191 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

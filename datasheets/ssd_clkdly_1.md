@@ -22,47 +22,65 @@ Other body variant: none in this release.
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| CLK | input | full swing (0 .. VPWR) | 0.005279 |  |
-| CLKD | output | full swing (0 .. VPWR) | - | `CLK` |
+| CLK | input | full swing (0 .. VPWR) | 0.004546 |  |
+| CLKD | output | full swing (0 .. VPWR) | - | `CLK (nw_function)` |
 
 Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLKD | max capacitance (pF) | 0.020000 | 0.020000 |
+| CLKD | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> CLKD (combinational) | cell_rise | 0.02 / 0.0005 | 0.4050 | 0.4766 |
-| CLK -> CLKD (combinational) | cell_rise | 0.15 / 0.0040 | 0.4759 | 0.5471 |
-| CLK -> CLKD (combinational) | cell_rise | 1.0 / 0.0200 | 0.6157 | 0.7332 |
-| CLK -> CLKD (combinational) | cell_fall | 0.02 / 0.0005 | 0.0738 | 0.0901 |
-| CLK -> CLKD (combinational) | cell_fall | 0.15 / 0.0040 | 0.1449 | 0.1648 |
-| CLK -> CLKD (combinational) | cell_fall | 1.0 / 0.0200 | 0.3977 | 0.4252 |
-| CLK -> CLKD (combinational) | rise_transition | 0.02 / 0.0005 | 0.0447 | 0.0431 |
-| CLK -> CLKD (combinational) | rise_transition | 0.15 / 0.0040 | 0.0598 | 0.0647 |
-| CLK -> CLKD (combinational) | rise_transition | 1.0 / 0.0200 | 0.1782 | 0.1931 |
-| CLK -> CLKD (combinational) | fall_transition | 0.02 / 0.0005 | 0.0218 | 0.0276 |
-| CLK -> CLKD (combinational) | fall_transition | 0.15 / 0.0040 | 0.0404 | 0.0462 |
-| CLK -> CLKD (combinational) | fall_transition | 1.0 / 0.0200 | 0.1109 | 0.1396 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> CLKD (combinational) | cell_rise | CLK=0 | 0.02 / 0.0005 | 0.4006 | 0.4704 |
+| CLK -> CLKD (combinational) | cell_rise | CLK=0 | 0.15 / 0.0040 | 0.4631 | 0.5397 |
+| CLK -> CLKD (combinational) | cell_rise | CLK=0 | 1.0 / 0.0200 | 0.6051 | 0.7228 |
+| CLK -> CLKD (combinational) | cell_fall | CLK=0 | 0.02 / 0.0005 | 0.0735 | 0.0885 |
+| CLK -> CLKD (combinational) | cell_fall | CLK=0 | 0.15 / 0.0040 | 0.1449 | 0.1623 |
+| CLK -> CLKD (combinational) | cell_fall | CLK=0 | 1.0 / 0.0200 | 0.3923 | 0.4191 |
+| CLK -> CLKD (combinational) | rise_transition | CLK=0 | 0.02 / 0.0005 | 0.0265 | 0.0313 |
+| CLK -> CLKD (combinational) | rise_transition | CLK=0 | 0.15 / 0.0040 | 0.0505 | 0.0578 |
+| CLK -> CLKD (combinational) | rise_transition | CLK=0 | 1.0 / 0.0200 | 0.1772 | 0.1930 |
+| CLK -> CLKD (combinational) | fall_transition | CLK=0 | 0.02 / 0.0005 | 0.0179 | 0.0229 |
+| CLK -> CLKD (combinational) | fall_transition | CLK=0 | 0.15 / 0.0040 | 0.0318 | 0.0406 |
+| CLK -> CLKD (combinational) | fall_transition | CLK=0 | 1.0 / 0.0200 | 0.1064 | 0.1357 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLKD | CLK | rise_power | 0.15 / 0.0040 | 0.029786 | 0.027481 |
-| CLKD | CLK | fall_power | 0.15 / 0.0040 | 0.043786 | 0.045066 |
+| CLKD | CLK | rise_power | 0.15 / 0.0040 | 0.03435 | 0.035347 |
+| CLKD | CLK | fall_power | 0.15 / 0.0040 | 0.035933 | 0.037089 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.320452 |
-| ss_100C_1v80 | 2.572325 |
+| tt_025C_1v80 | 0.320451 |
+| ss_100C_1v80 | 2.572423 |
 
 ## Devices (schematics/ssd_clkdly_1.spice)
 
@@ -93,6 +111,8 @@ defines it; at the table's middle point.
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
 | extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CLKD 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
 | extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CLKD 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -22,127 +22,179 @@ Other body variant: ssdv\_fa\_carry\_1 (PMOS bodies on VPWR, 22.522 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002027 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001886 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.000998 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002391 | `clock` |
-| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & ((A & B) | (CI & (A | B)))` |
-| CON | output | reduced swing, high in tt_025C_1v80 1.00 .. 1.60 V; ss_100C_1v80 1.00 .. 1.65 V | - | `!(CLK (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) ((A (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) B) | (CI (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) (A | B))))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.00264 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.002026 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.001401 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002885 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.003511 |  |
+| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `(A & B) | (CI & (A | B))` |
+| CON | output | reduced swing, high in tt_025C_1v80 1.00 .. 1.60 V; ss_100C_1v80 1.00 .. 1.65 V | - | `!((A & B) | (CI & (A | B)))` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+4 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.1644 | 2.4048 |
+| CLK | CLK min pulse low (ns) | 1.4544 | 1.9906 |
+| CLK | CLK min period (ns) | 3.6187 | 4.3954 |
+| CO | max capacitance (pF) | 0.020000 | 0.020000 |
+| CO | max transition (ns) | 2.0000 | 2.0000 |
+| CON | max capacitance (pF) | 0.004000 | 0.004000 |
+| CON | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> CO (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.7613 | 0.9304 |
-| CLK -> CO (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.9859 | 1.1403 |
-| CLK -> CO (rising_edge) | cell_rise | 1.0 / 0.0200 | 1.9198 | 1.9548 |
-| CLK -> CO (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.2054 | 0.2040 |
-| CLK -> CO (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.4648 | 0.4133 |
-| CLK -> CO (rising_edge) | rise_transition | 1.0 / 0.0200 | 1.6849 | 1.4236 |
-| CLK -> CO (falling_edge) | cell_fall | 0.02 / 0.0005 | 0.9375 | 0.9533 |
-| CLK -> CO (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.1211 | 1.1876 |
-| CLK -> CO (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.0340 | 2.2355 |
-| CLK -> CO (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.1642 | 0.2125 |
-| CLK -> CO (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.2636 | 0.3628 |
-| CLK -> CO (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.6452 | 0.9265 |
-| A -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7943 | 0.9583 |
-| A -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1543 | 1.3036 |
-| A -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9952 | 2.9792 |
-| A -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2154 | 0.2204 |
-| A -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4690 | 0.4239 |
-| A -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6854 | 1.4255 |
-| B -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7715 | 0.9389 |
-| B -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1272 | 1.2733 |
-| B -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9667 | 2.9440 |
-| B -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2069 | 0.2042 |
-| B -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4648 | 0.4126 |
-| B -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6848 | 1.4236 |
-| CI -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7278 | 0.8766 |
-| CI -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.0654 | 1.1922 |
-| CI -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.8597 | 2.8249 |
-| CI -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2072 | 0.2044 |
-| CI -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4653 | 0.4129 |
-| CI -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6848 | 1.4236 |
-| CLK -> CON (falling_edge) | cell_rise | 0.02 / 0.0001 | 0.4809 | 0.4216 |
-| CLK -> CON (falling_edge) | cell_rise | 0.15 / 0.0008 | 0.5770 | 0.5142 |
-| CLK -> CON (falling_edge) | cell_rise | 1.0 / 0.0040 | 1.2988 | 1.1844 |
-| CLK -> CON (falling_edge) | rise_transition | 0.02 / 0.0001 | 0.4303 | 0.3799 |
-| CLK -> CON (falling_edge) | rise_transition | 0.15 / 0.0008 | 0.4825 | 0.4231 |
-| CLK -> CON (falling_edge) | rise_transition | 1.0 / 0.0040 | 0.7173 | 0.6147 |
-| CLK -> CON (rising_edge) | cell_fall | 0.02 / 0.0001 | 0.4165 | 0.5922 |
-| CLK -> CON (rising_edge) | cell_fall | 0.15 / 0.0008 | 0.4858 | 0.6773 |
-| CLK -> CON (rising_edge) | cell_fall | 1.0 / 0.0040 | 0.7169 | 0.9844 |
-| CLK -> CON (rising_edge) | fall_transition | 0.02 / 0.0001 | 0.2044 | 0.2723 |
-| CLK -> CON (rising_edge) | fall_transition | 0.15 / 0.0008 | 0.2324 | 0.3070 |
-| CLK -> CON (rising_edge) | fall_transition | 1.0 / 0.0040 | 0.3734 | 0.4723 |
-| A -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.4259 | 0.5976 |
-| A -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.6274 | 0.8097 |
-| A -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.7707 | 1.9727 |
-| A -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.2197 | 0.2962 |
-| A -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.2474 | 0.3317 |
-| A -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.3728 | 0.4906 |
-| B -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.4267 | 0.6009 |
-| B -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.6271 | 0.8111 |
-| B -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.7691 | 1.9732 |
-| B -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.2043 | 0.2722 |
-| B -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.2319 | 0.3075 |
-| B -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.3581 | 0.4668 |
-| CI -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3842 | 0.5394 |
-| CI -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5670 | 0.7317 |
-| CI -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.6638 | 1.8568 |
-| CI -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.2034 | 0.2713 |
-| CI -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.2320 | 0.3066 |
-| CI -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.3707 | 0.4649 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.7277 | 0.9120 |
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.8840 | 1.0867 |
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.5021 | 1.7251 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.1439 | 0.1680 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.2957 | 0.3193 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.0313 | 1.0588 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.6233 | 0.7455 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.7865 | 0.9531 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.6093 | 1.8944 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.1056 | 0.1584 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.1751 | 0.2739 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 1.0 / 0.0200 | 0.4516 | 0.7189 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.7709 | 0.9642 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 1.0715 | 1.2812 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 2.6122 | 2.8021 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1573 | 0.1856 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.3038 | 0.3336 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.0328 | 1.0624 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.7545 | 0.9504 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 1.0481 | 1.2555 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 2.5852 | 2.7683 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1442 | 0.1679 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.2957 | 0.3194 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.0312 | 1.0588 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.7126 | 0.8907 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.9868 | 1.1761 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 2.0 / 0.0200 | 2.4761 | 2.6438 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.1443 | 0.1682 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.2957 | 0.3195 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 2.0 / 0.0200 | 1.0313 | 1.0589 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.4559 | 0.6236 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.5255 | 0.7103 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.7841 | 1.0361 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.2268 | 0.2866 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.2567 | 0.3235 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.4018 | 0.4900 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.3005 | 0.3182 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.3939 | 0.4094 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 1.0 / 0.0040 | 1.0433 | 1.0378 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.2626 | 0.2815 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.2937 | 0.3128 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.4336 | 0.4520 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.4820 | 0.6593 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.6896 | 0.8772 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.8654 | 2.0742 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.2435 | 0.3128 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.2733 | 0.3494 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.4052 | 0.5128 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.4825 | 0.6621 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.6896 | 0.8791 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.8645 | 2.0752 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.2270 | 0.2868 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.2568 | 0.3235 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.3894 | 0.4877 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.4416 | 0.6037 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.6298 | 0.8016 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 2.0 / 0.0040 | 1.7500 | 1.9522 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.2258 | 0.2854 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.2557 | 0.3220 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 2.0 / 0.0040 | 0.3922 | 0.4859 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6172 | -0.7370 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8241 | 0.9583 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6174 | -0.7382 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8327 | 0.9631 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6176 | -0.7397 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8449 | 1.0513 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6052 | -0.5427 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7355 | 0.8275 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6120 | -0.5505 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7910 | 0.8694 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6168 | -0.7330 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8330 | 0.9476 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001298 | -0.001314 |
-| CLK |  | fall_power | 0.15 / - | 0.001334 | 0.001353 |
-| CO | CLK | rise_power | 0.15 / 0.0040 | 0.011331 | 0.011892 |
-| CO | CLK | fall_power | 0.15 / 0.0040 | 0.016609 | 0.017692 |
-| CO | A | rise_power | 0.3 / 0.0040 | 0.011034 | 0.011541 |
-| CO | B | rise_power | 0.3 / 0.0040 | 0.011277 | 0.011798 |
-| CO | CI | rise_power | 0.3 / 0.0040 | 0.011058 | 0.011573 |
-| CON | CLK | rise_power | 0.15 / 0.0008 | 0.015928 | 0.016995 |
-| CON | CLK | fall_power | 0.15 / 0.0008 | 0.014508 | 0.015008 |
-| CON | A | fall_power | 0.3 / 0.0008 | 0.014139 | 0.014569 |
-| CON | B | fall_power | 0.3 / 0.0008 | 0.014387 | 0.014855 |
-| CON | CI | fall_power | 0.3 / 0.0008 | 0.014163 | 0.01463 |
+| A | (own) | rise_power | 0.3 / - | -0.000381 | -0.000362 |
+| A | (own) | fall_power | 0.3 / - | 0.000524 | 0.000525 |
+| B | (own) | rise_power | 0.3 / - | -8.1e-5 | -8e-5 |
+| B | (own) | fall_power | 0.3 / - | 0.000158 | 0.000169 |
+| CI | (own) | rise_power | 0.3 / - | -1e-5 | 3.1e-5 |
+| CI | (own) | fall_power | 0.3 / - | 0.00026 | 0.000261 |
+| CLK | when !A&!B&!CI | rise_power | 0.15 / - | -0.001432 | -0.001445 |
+| CLK | when !A&!B&!CI | fall_power | 0.15 / - | 0.001785 | 0.001969 |
+| CLK | when !A&!B&CI | rise_power | 0.15 / - | -0.001404 | -0.001386 |
+| CLK | when !A&!B&CI | fall_power | 0.15 / - | 0.001991 | 0.002188 |
+| CLK | when !A&B&!CI | rise_power | 0.15 / - | -0.001364 | -0.001356 |
+| CLK | when !A&B&!CI | fall_power | 0.15 / - | 0.003349 | 0.003678 |
+| CLK | when A&!B&!CI | rise_power | 0.15 / - | -0.001369 | -0.00137 |
+| CLK | when A&!B&!CI | fall_power | 0.15 / - | 0.002776 | 0.003044 |
+| CLK | when !A&B&CI | rise_power | 0.15 / - | -0.002237 | -0.002329 |
+| CLK | when !A&B&CI | fall_power | 0.15 / - | 0.00148 | 0.001543 |
+| CLK | when A&!B&CI | rise_power | 0.15 / - | -0.002157 | -0.002279 |
+| CLK | when A&!B&CI | fall_power | 0.15 / - | 0.001721 | 0.001822 |
+| CLK | when A&B&!CI | rise_power | 0.15 / - | -0.002247 | -0.002341 |
+| CLK | when A&B&!CI | fall_power | 0.15 / - | 0.001786 | 0.001846 |
+| CLK | when A&B&CI | rise_power | 0.15 / - | -0.003065 | -0.003004 |
+| CLK | when A&B&CI | fall_power | 0.15 / - | 0.002723 | 0.002863 |
+| CO | CLK | rise_power | 0.15 / 0.0040 | 0.01523 | 0.015058 |
+| CO | CLK | fall_power | 0.15 / 0.0040 | 0.010161 | 0.010997 |
+| CO | A | rise_power | 0.3 / 0.0040 | 0.015363 | 0.015317 |
+| CO | A | fall_power | 0.3 / 0.0040 | 0.010449 | 0.011304 |
+| CO | B | rise_power | 0.3 / 0.0040 | 0.015595 | 0.015579 |
+| CO | B | fall_power | 0.3 / 0.0040 | 0.010449 | 0.011304 |
+| CO | CI | rise_power | 0.3 / 0.0040 | 0.01541 | 0.015391 |
+| CO | CI | fall_power | 0.3 / 0.0040 | 0.010449 | 0.011304 |
+| CON | CLK | rise_power | 0.15 / 0.0008 | 0.000427 | 0.000398 |
+| CON | CLK | fall_power | 0.15 / 0.0008 | -0.00107 | -0.001121 |
+| CON | A | rise_power | 0.3 / 0.0008 | 0.00042 | 0.000389 |
+| CON | A | fall_power | 0.3 / 0.0008 | -0.001175 | -0.001225 |
+| CON | B | rise_power | 0.3 / 0.0008 | 0.00042 | 0.000389 |
+| CON | B | fall_power | 0.3 / 0.0008 | -0.001169 | -0.001219 |
+| CON | CI | rise_power | 0.3 / 0.0008 | 0.00042 | 0.000389 |
+| CON | CI | fall_power | 0.3 / 0.0008 | -0.001171 | -0.00122 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.083011 |
-| ss_100C_1v80 | 0.359263 |
+| tt_025C_1v80 | 0.089875 |
+| ss_100C_1v80 | 0.339527 |
 
 ## Devices (schematics/ssd_fa_carry_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
-| MNL2B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
+| MNL2B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 1.0 | 0.15 | CON CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | CON CO XC XC |
 | MNA1 | nfet_01v8 | 0.65 | 0.15 | CON A N1 VNB |
@@ -151,8 +203,8 @@ defines it; at the table's middle point.
 | MNA2 | nfet_01v8 | 0.65 | 0.15 | N2 A NF VNB |
 | MNB2 | nfet_01v8 | 0.65 | 0.15 | N2 B NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | CO CON YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | CO CON VGND VNB |
 
@@ -164,7 +216,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.072 .. 1.581 V; CO 1.110 .. 1.119 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.076 .. 1.643 V; CO 1.114 .. 1.127 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.174 .. 1.726 V; CO 1.199 .. 1.209 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.151 .. 1.773 V; CO 1.175 .. 1.195 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

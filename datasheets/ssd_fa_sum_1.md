@@ -24,100 +24,166 @@ Other body variant: ssdv\_fa\_sum\_1 (PMOS bodies on VPWR, 22.522 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002408 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.002031 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.001855 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002556 | `clock` |
-| CON | input | reduced swing, characterized at 1.05 V | 0.000949 |  |
-| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & ((A & B & CI) | ((A | B | CI) & CON))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.003084 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.002145 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.001969 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.003172 | `clock` |
+| CON | input | reduced swing, characterized at 1.00 V | 0.001342 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.002816 |  |
+| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `(A & B & CI) | ((A | B | CI) & CON)` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.2624 | 2.5217 |
+| CLK | CLK min pulse low (ns) | 1.5207 | 2.2525 |
+| CLK | CLK min period (ns) | 3.7831 | 4.7741 |
+| S | max capacitance (pF) | 0.020000 | 0.020000 |
+| S | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> S (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.7704 | 0.9419 |
-| CLK -> S (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.9986 | 1.1567 |
-| CLK -> S (rising_edge) | cell_rise | 1.0 / 0.0200 | 1.9376 | 1.9782 |
-| CLK -> S (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.2069 | 0.2069 |
-| CLK -> S (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.4644 | 0.4142 |
-| CLK -> S (rising_edge) | rise_transition | 1.0 / 0.0200 | 1.6828 | 1.4214 |
-| CLK -> S (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.2703 | 1.2805 |
-| CLK -> S (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.4626 | 1.5364 |
-| CLK -> S (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.4219 | 2.6606 |
-| CLK -> S (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2031 | 0.2635 |
-| CLK -> S (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3174 | 0.4389 |
-| CLK -> S (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7473 | 1.0822 |
-| A -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.8038 | 0.9705 |
-| A -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1657 | 1.3176 |
-| A -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.0039 | 2.9910 |
-| A -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2162 | 0.2220 |
-| A -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4681 | 0.4251 |
-| A -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6833 | 1.4231 |
-| B -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7761 | 0.9439 |
-| B -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1343 | 1.2817 |
-| B -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9715 | 2.9504 |
-| B -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2065 | 0.2049 |
-| B -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4642 | 0.4137 |
-| B -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6827 | 1.4212 |
-| CI -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7790 | 0.9482 |
-| CI -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1361 | 1.2842 |
-| CI -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.9728 | 2.9524 |
-| CI -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2062 | 0.2047 |
-| CI -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4643 | 0.4140 |
-| CI -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6827 | 1.4212 |
-| CON -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7347 | 0.8831 |
-| CON -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.0734 | 1.2003 |
-| CON -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.8611 | 2.8271 |
-| CON -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2068 | 0.2068 |
-| CON -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4642 | 0.4140 |
-| CON -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6828 | 1.4213 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.8235 | 1.0201 |
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.9846 | 1.2022 |
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 1.6014 | 1.8418 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1525 | 0.1805 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.3001 | 0.3273 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 1.0307 | 1.0589 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.8043 | 0.9714 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.9719 | 1.1925 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 1.8239 | 2.1877 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1270 | 0.1925 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.2044 | 0.3253 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.5092 | 0.8267 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.8865 | 1.0998 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.1922 | 1.4256 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.7122 | 2.9301 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.1685 | 0.2009 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.3107 | 0.3457 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.0327 | 1.0636 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.8626 | 1.0777 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.1606 | 1.3908 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.6760 | 2.8854 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.1525 | 0.1797 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.2998 | 0.3272 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.0307 | 1.0588 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.8666 | 1.0825 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.1623 | 1.3932 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.6775 | 2.8875 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.1525 | 0.1803 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.3000 | 0.3274 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.0307 | 1.0589 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.03 / 0.0005 | 0.8256 | 1.0225 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.3 / 0.0040 | 1.1100 | 1.3201 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 2.0 / 0.0200 | 2.6298 | 2.8215 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.03 / 0.0005 | 0.1526 | 0.1804 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.3 / 0.0040 | 0.3000 | 0.3274 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 2.0 / 0.0200 | 1.0307 | 1.0589 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6261 | -0.7465 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8309 | 0.9655 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6263 | -0.7483 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8385 | 0.9723 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6264 | -0.7489 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8408 | 0.9741 |
-| CON vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.6267 | -0.7511 |
-| CON vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.8536 | 1.0650 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6622 | -0.6016 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8491 | 0.9136 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6758 | -0.6031 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8767 | 0.9754 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6799 | -0.6062 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.8852 | 0.9887 |
+| CON vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.6897 | -0.8154 |
+| CON vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.9185 | 1.0511 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001335 | -0.001341 |
-| CLK |  | fall_power | 0.15 / - | 0.001375 | 0.001385 |
-| S | CLK | rise_power | 0.15 / 0.0040 | 0.010808 | 0.011342 |
-| S | CLK | fall_power | 0.15 / 0.0040 | 0.017846 | 0.01913 |
-| S | A | rise_power | 0.3 / 0.0040 | 0.01034 | 0.010796 |
-| S | B | rise_power | 0.3 / 0.0040 | 0.010494 | 0.010967 |
-| S | CI | rise_power | 0.3 / 0.0040 | 0.010731 | 0.011204 |
-| S | CON | rise_power | 0.3 / 0.0040 | 0.010689 | 0.011154 |
+| A | (own) | rise_power | 0.3 / - | -0.000533 | -0.000525 |
+| A | (own) | fall_power | 0.3 / - | 0.000635 | 0.000614 |
+| B | (own) | rise_power | 0.3 / - | -0.000319 | -0.000322 |
+| B | (own) | fall_power | 0.3 / - | 0.000338 | 0.000328 |
+| CI | (own) | rise_power | 0.3 / - | -7.9e-5 | -7.9e-5 |
+| CI | (own) | fall_power | 0.3 / - | 0.000102 | 9.8e-5 |
+| CLK | when !A&!B&!CI&!CON | rise_power | 0.15 / - | -0.001357 | -0.001349 |
+| CLK | when !A&!B&!CI&!CON | fall_power | 0.15 / - | 0.002156 | 0.002429 |
+| CLK | when !A&!B&!CI&CON | rise_power | 0.15 / - | -0.001315 | -0.001301 |
+| CLK | when !A&!B&!CI&CON | fall_power | 0.15 / - | 0.002102 | 0.002369 |
+| CLK | when !A&!B&CI&!CON | rise_power | 0.15 / - | -0.001314 | -0.001301 |
+| CLK | when !A&!B&CI&!CON | fall_power | 0.15 / - | 0.003158 | 0.003478 |
+| CLK | when !A&B&!CI&!CON | rise_power | 0.15 / - | -0.00133 | -0.001319 |
+| CLK | when !A&B&!CI&!CON | fall_power | 0.15 / - | 0.002802 | 0.003125 |
+| CLK | when A&!B&!CI&!CON | rise_power | 0.15 / - | -0.001319 | -0.001306 |
+| CLK | when A&!B&!CI&!CON | fall_power | 0.15 / - | 0.00282 | 0.003135 |
+| CLK | when !A&!B&CI&CON | rise_power | 0.15 / - | -0.001838 | -0.001965 |
+| CLK | when !A&!B&CI&CON | fall_power | 0.15 / - | 0.001474 | 0.001409 |
+| CLK | when !A&B&!CI&CON | rise_power | 0.15 / - | -0.001824 | -0.00195 |
+| CLK | when !A&B&!CI&CON | fall_power | 0.15 / - | 0.000607 | 0.0005 |
+| CLK | when !A&B&CI&!CON | rise_power | 0.15 / - | -0.001277 | -0.001263 |
+| CLK | when !A&B&CI&!CON | fall_power | 0.15 / - | 0.004459 | 0.004826 |
+| CLK | when A&!B&!CI&CON | rise_power | 0.15 / - | -0.001774 | -0.001929 |
+| CLK | when A&!B&!CI&CON | fall_power | 0.15 / - | 0.001767 | 0.001764 |
+| CLK | when A&!B&CI&!CON | rise_power | 0.15 / - | -0.001281 | -0.001273 |
+| CLK | when A&!B&CI&!CON | fall_power | 0.15 / - | 0.004006 | 0.004357 |
+| CLK | when A&B&!CI&!CON | rise_power | 0.15 / - | -0.001274 | -0.001256 |
+| CLK | when A&B&!CI&!CON | fall_power | 0.15 / - | 0.003527 | 0.003849 |
+| CLK | when !A&B&CI&CON | rise_power | 0.15 / - | -0.002213 | -0.002245 |
+| CLK | when !A&B&CI&CON | fall_power | 0.15 / - | 0.00271 | 0.002719 |
+| CLK | when A&!B&CI&CON | rise_power | 0.15 / - | -0.002148 | -0.002203 |
+| CLK | when A&!B&CI&CON | fall_power | 0.15 / - | 0.003048 | 0.003135 |
+| CLK | when A&B&!CI&CON | rise_power | 0.15 / - | -0.002138 | -0.002205 |
+| CLK | when A&B&!CI&CON | fall_power | 0.15 / - | 0.00319 | 0.003311 |
+| CLK | when A&B&CI&!CON | rise_power | 0.15 / - | -0.001424 | -0.001688 |
+| CLK | when A&B&CI&!CON | fall_power | 0.15 / - | 0.003125 | 0.003122 |
+| CLK | when A&B&CI&CON | rise_power | 0.15 / - | -0.002648 | -0.002551 |
+| CLK | when A&B&CI&CON | fall_power | 0.15 / - | 0.004063 | 0.00422 |
+| CON | (own) | rise_power | 0.3 / - | 8.2e-5 | 0.000114 |
+| CON | (own) | fall_power | 0.3 / - | 0.000167 | 0.000163 |
+| S | CLK | rise_power | 0.15 / 0.0040 | 0.014747 | 0.014455 |
+| S | CLK | fall_power | 0.15 / 0.0040 | 0.011821 | 0.012832 |
+| S | A | rise_power | 0.3 / 0.0040 | 0.014712 | 0.014524 |
+| S | A | fall_power | 0.3 / 0.0040 | 0.012155 | 0.013156 |
+| S | B | rise_power | 0.3 / 0.0040 | 0.014857 | 0.014698 |
+| S | B | fall_power | 0.3 / 0.0040 | 0.012155 | 0.013156 |
+| S | CI | rise_power | 0.3 / 0.0040 | 0.015091 | 0.014933 |
+| S | CI | fall_power | 0.3 / 0.0040 | 0.012155 | 0.013156 |
+| S | CON | rise_power | 0.3 / 0.0040 | 0.015076 | 0.014913 |
+| S | CON | fall_power | 0.3 / 0.0040 | 0.012155 | 0.013156 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.116883 |
-| ss_100C_1v80 | 0.396798 |
+| tt_025C_1v80 | 0.099431 |
+| ss_100C_1v80 | 0.444685 |
 
 ## Devices (schematics/ssd_fa_sum_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 1.0 | 0.15 | PRE CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE S XC XC |
 | MNA1 | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
@@ -128,8 +194,8 @@ defines it; at the table's middle point.
 | MNB2 | nfet_01v8 | 0.65 | 0.15 | N3 B NF VNB |
 | MNC2 | nfet_01v8 | 0.65 | 0.15 | N3 CI NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | S PRE YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | S PRE VGND VNB |
 
@@ -141,7 +207,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.110 .. 1.119 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.115 .. 1.127 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.199 .. 1.209 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.177 .. 1.195 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -20,54 +20,75 @@ Other body variant: ssdv\_inv\_rs\_1 (PMOS bodies on VPWR, 10.010 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002759 |  |
+| A | input | reduced swing, characterized at 1.05 V | 0.003385 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.001613 |  |
 | Y | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `!A` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+2 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| Y | max capacitance (pF) | 0.020000 | 0.020000 |
+| Y | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| A -> Y (combinational) | cell_rise | 0.03 / 0.0005 | 0.2620 | 0.2469 |
-| A -> Y (combinational) | cell_rise | 0.3 / 0.0040 | 0.7890 | 0.7178 |
-| A -> Y (combinational) | cell_rise | 2.0 / 0.0200 | 3.4490 | 3.1541 |
-| A -> Y (combinational) | cell_fall | 0.03 / 0.0005 | 0.0958 | 0.1485 |
-| A -> Y (combinational) | cell_fall | 0.3 / 0.0040 | 0.3629 | 0.4823 |
-| A -> Y (combinational) | cell_fall | 2.0 / 0.0200 | 1.8369 | 2.2388 |
-| A -> Y (combinational) | rise_transition | 0.03 / 0.0005 | 0.2535 | 0.2385 |
-| A -> Y (combinational) | rise_transition | 0.3 / 0.0040 | 0.7112 | 0.6476 |
-| A -> Y (combinational) | rise_transition | 2.0 / 0.0200 | 2.7981 | 2.5177 |
-| A -> Y (combinational) | fall_transition | 0.03 / 0.0005 | 0.0476 | 0.0742 |
-| A -> Y (combinational) | fall_transition | 0.3 / 0.0040 | 0.1242 | 0.1952 |
-| A -> Y (combinational) | fall_transition | 2.0 / 0.0200 | 0.4896 | 0.7578 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.1904 | 0.2157 |
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.5414 | 0.5810 |
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 2.4508 | 2.5411 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.1062 | 0.1678 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.3861 | 0.5167 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 1.9142 | 2.3502 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.1426 | 0.1653 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.3992 | 0.4522 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 1.5709 | 1.7619 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.0460 | 0.0727 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.1242 | 0.1949 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 0.4861 | 0.7576 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| Y | A | rise_power | 0.3 / 0.0040 | 0.004142 | 0.004328 |
-| Y | A | fall_power | 0.3 / 0.0040 | 0.000181 | 0.000272 |
+| Y | A | rise_power | 0.3 / 0.0040 | 0.006598 | 0.00665 |
+| Y | A | fall_power | 0.3 / 0.0040 | -0.006301 | -0.006193 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.058906 |
-| ss_100C_1v80 | 0.431513 |
+| tt_025C_1v80 | 0.299544 |
+| ss_100C_1v80 | 1.332561 |
 
 ## Devices (schematics/ssd_inv_rs_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNLA | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNLB | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNLA | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNLB | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPIA | pfet_01v8_hvt | 0.6 | 0.15 | Y A YC YC |
 | MPIB | pfet_01v8_hvt | 0.6 | 0.15 | Y A YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | Y A VGND VNB |
@@ -80,7 +101,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: Y 1.105 .. 1.418 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: Y 1.113 .. 1.479 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: Y 1.201 .. 1.560 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: Y 1.184 .. 1.609 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

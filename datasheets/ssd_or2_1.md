@@ -14,93 +14,125 @@ Other body variant: ssdv\_or2\_1 (PMOS bodies on VPWR, 20.019 um2).
 
 | width | height | area | site |
 |---|---|---|---|
-| 7.820 um (17 sites) | 5.440 um | 42.541 um2 | nw_dbl (0.46 x 5.44 um) |
+| 7.360 um (16 sites) | 5.440 um | 40.038 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.001102 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001176 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002217 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & (A | B)` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001393 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001305 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001994 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.00302 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A | B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 1.8927 | 2.0449 |
+| CLK | CLK min pulse low (ns) | 2.1077 | 2.4516 |
+| CLK | CLK min period (ns) | 4.0003 | 4.4965 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.4132 | 0.4612 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.6399 | 0.6615 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 1.5607 | 1.4573 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.2022 | 0.1838 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.4691 | 0.4051 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 1.6919 | 1.4253 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.5007 | 1.5912 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.6780 | 1.8193 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.6318 | 2.9174 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2572 | 0.3194 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3607 | 0.4761 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7594 | 1.0638 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4213 | 0.4653 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.7749 | 0.7883 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.5599 | 2.4390 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2010 | 0.1834 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4690 | 0.4049 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6904 | 1.4241 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4203 | 0.4640 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.7739 | 0.7869 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 2.5585 | 2.4373 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.2011 | 0.1836 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.4689 | 0.4050 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 1.6904 | 1.4240 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.02 / 0.0005 | 0.3822 | 0.4547 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.15 / 0.0040 | 0.5309 | 0.6113 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 1.0 / 0.0200 | 1.1427 | 1.2362 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.02 / 0.0005 | 0.1501 | 0.1620 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.15 / 0.0040 | 0.3111 | 0.3244 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 1.0 / 0.0200 | 1.0541 | 1.0789 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.02 / 0.0005 | 1.0433 | 1.3078 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.15 / 0.0040 | 1.2100 | 1.5132 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 1.0 / 0.0200 | 2.0700 | 2.5020 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.02 / 0.0005 | 0.1957 | 0.2802 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.15 / 0.0040 | 0.2647 | 0.3977 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 1.0 / 0.0200 | 0.5509 | 0.8611 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.4031 | 0.4829 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.6863 | 0.7679 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.1864 | 2.2679 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1501 | 0.1624 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.3110 | 0.3246 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.0531 | 1.0778 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.4034 | 0.4833 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.6866 | 0.7683 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.1869 | 2.2686 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1501 | 0.1624 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.3110 | 0.3246 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.0531 | 1.0778 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3642 | -0.3946 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.4838 | 0.5460 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3642 | -0.3946 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.4870 | 0.5464 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3684 | -0.4203 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5261 | 0.5669 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3684 | -0.4199 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5258 | 0.5665 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001047 | -0.001043 |
-| CLK |  | fall_power | 0.15 / - | 0.00108 | 0.001081 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.009408 | 0.009765 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.012157 | 0.012921 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.009197 | 0.009587 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.009027 | 0.009417 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.000718 | -0.000681 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.00113 | 0.001273 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.000906 | -0.00102 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.000839 | 0.000793 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.000906 | -0.00102 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.000839 | 0.000793 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.00116 | -0.001243 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.001377 | 0.001396 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.01223 | 0.012155 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.008578 | 0.009122 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.012582 | 0.012567 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.008759 | 0.009322 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.012657 | 0.012642 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.008759 | 0.009322 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.072082 |
-| ss_100C_1v80 | 0.343265 |
+| tt_025C_1v80 | 0.079205 |
+| ss_100C_1v80 | 0.326323 |
 
 ## Devices (schematics/ssd_or2_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC XC |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC XC |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | PRE B N1 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N1 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -112,7 +144,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.116 .. 1.118 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.124 .. 1.127 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.204 .. 1.206 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.189 .. 1.192 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

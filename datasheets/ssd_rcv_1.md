@@ -19,59 +19,80 @@ Other body variant: none in this release.
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.003745 |  |
-| X | output | full swing (0 .. VPWR) | - | `A` |
+| A | input | full swing (0 .. VPWR) | 0.003762 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.001337 |  |
+| X | output | full swing (0 .. VPWR) | - | `A (nw_function)` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+2 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| A -> X (combinational) | cell_rise | 0.03 / 0.0005 | 0.1836 | 0.2371 |
-| A -> X (combinational) | cell_rise | 0.3 / 0.0040 | 0.4302 | 0.4900 |
-| A -> X (combinational) | cell_rise | 2.0 / 0.0200 | 1.8457 | 1.9258 |
-| A -> X (combinational) | cell_fall | 0.03 / 0.0005 | 1.3520 | 1.4607 |
-| A -> X (combinational) | cell_fall | 0.3 / 0.0040 | 1.5367 | 1.6453 |
-| A -> X (combinational) | cell_fall | 2.0 / 0.0200 | 2.7199 | 2.8055 |
-| A -> X (combinational) | rise_transition | 0.03 / 0.0005 | 0.0700 | 0.0825 |
-| A -> X (combinational) | rise_transition | 0.3 / 0.0040 | 0.1279 | 0.1519 |
-| A -> X (combinational) | rise_transition | 2.0 / 0.0200 | 0.3018 | 0.3473 |
-| A -> X (combinational) | fall_transition | 0.03 / 0.0005 | 0.0552 | 0.0652 |
-| A -> X (combinational) | fall_transition | 0.3 / 0.0040 | 0.0855 | 0.1072 |
-| A -> X (combinational) | fall_transition | 2.0 / 0.0200 | 0.1859 | 0.2516 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| A -> X (combinational) | cell_rise | A=1 | 0.02 / 0.0005 | 0.0496 | 0.0625 |
+| A -> X (combinational) | cell_rise | A=1 | 0.15 / 0.0040 | 0.1143 | 0.1406 |
+| A -> X (combinational) | cell_rise | A=1 | 1.0 / 0.0200 | 0.2862 | 0.3850 |
+| A -> X (combinational) | cell_fall | A=1 | 0.02 / 0.0005 | 0.8053 | 1.0181 |
+| A -> X (combinational) | cell_fall | A=1 | 0.15 / 0.0040 | 0.9080 | 1.1117 |
+| A -> X (combinational) | cell_fall | A=1 | 1.0 / 0.0200 | 1.6089 | 1.8270 |
+| A -> X (combinational) | rise_transition | A=1 | 0.02 / 0.0005 | 0.0222 | 0.0275 |
+| A -> X (combinational) | rise_transition | A=1 | 0.15 / 0.0040 | 0.0668 | 0.0784 |
+| A -> X (combinational) | rise_transition | A=1 | 1.0 / 0.0200 | 0.2676 | 0.3042 |
+| A -> X (combinational) | fall_transition | A=1 | 0.02 / 0.0005 | 0.0482 | 0.0601 |
+| A -> X (combinational) | fall_transition | A=1 | 0.15 / 0.0040 | 0.0779 | 0.1018 |
+| A -> X (combinational) | fall_transition | A=1 | 1.0 / 0.0200 | 0.1814 | 0.2479 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| X | A | rise_power | 0.3 / 0.0040 | 0.033009 | 0.033191 |
-| X | A | fall_power | 0.3 / 0.0040 | 0.052197 | 0.053878 |
+| X | A | rise_power | 0.15 / 0.0040 | 0.028465 | 0.029678 |
+| X | A | fall_power | 0.15 / 0.0040 | 0.031899 | 0.035677 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.171829 |
-| ss_100C_1v80 | 1.491051 |
+| tt_025C_1v80 | 0.133169 |
+| ss_100C_1v80 | 1.101538 |
 
 ## Devices (schematics/ssd_rcv_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNLA | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNLB | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNLA | nfet_01v8_lvt | 0.515 | 0.15 | VPWR V_REF YC VNB |
+| MNLB | nfet_01v8_lvt | 0.515 | 0.15 | VPWR V_REF YC VNB |
 | MPIA | pfet_01v8_hvt | 0.6 | 0.15 | AB A YC YC |
 | MPIB | pfet_01v8_hvt | 0.6 | 0.15 | AB A YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | AB A VGND VNB |
-| MN1 | nfet_01v8 | 0.65 | 0.15 | Q A VGND VNB |
-| MN2 | nfet_01v8 | 0.65 | 0.15 | QB AB VGND VNB |
+| MN1 | nfet_01v8_lvt | 0.59 | 0.15 | Q A VGND VNB |
+| MN2 | nfet_01v8_lvt | 0.59 | 0.15 | QB AB VGND VNB |
 | MP1 | pfet_01v8 | 0.42 | 0.5 | Q QB VPWR VPB |
 | MP2 | pfet_01v8 | 0.42 | 0.5 | QB Q VPWR VPB |
 | MNO | nfet_01v8 | 0.42 | 0.15 | X Q VGND VNB |
@@ -86,6 +107,8 @@ defines it; at the table's middle point.
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
 | extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
 | extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

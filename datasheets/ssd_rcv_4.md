@@ -13,66 +13,87 @@ Other body variant: none in this release.
 
 | width | height | area | site |
 |---|---|---|---|
-| 5.060 um (11 sites) | 5.440 um | 27.526 um2 | nw_dbl (0.46 x 5.44 um) |
+| 5.980 um (13 sites) | 5.440 um | 32.531 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.004747 |  |
-| X | output | full swing (0 .. VPWR) | - | `A` |
+| A | input | full swing (0 .. VPWR) | 0.004741 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.001338 |  |
+| X | output | full swing (0 .. VPWR) | - | `A (nw_function)` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+2 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| X | max capacitance (pF) | 0.080000 | 0.080000 |
+| X | max transition (ns) | 1.0000 | 1.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| A -> X (combinational) | cell_rise | 0.03 / 0.0020 | 0.1446 | 0.1803 |
-| A -> X (combinational) | cell_rise | 0.3 / 0.0160 | 0.3673 | 0.4088 |
-| A -> X (combinational) | cell_rise | 2.0 / 0.0800 | 1.5744 | 1.6373 |
-| A -> X (combinational) | cell_fall | 0.03 / 0.0020 | 1.4771 | 1.6193 |
-| A -> X (combinational) | cell_fall | 0.3 / 0.0160 | 1.6764 | 1.8198 |
-| A -> X (combinational) | cell_fall | 2.0 / 0.0800 | 2.9020 | 3.0251 |
-| A -> X (combinational) | rise_transition | 0.03 / 0.0020 | 0.0477 | 0.0589 |
-| A -> X (combinational) | rise_transition | 0.3 / 0.0160 | 0.0922 | 0.1063 |
-| A -> X (combinational) | rise_transition | 2.0 / 0.0800 | 0.2855 | 0.3192 |
-| A -> X (combinational) | fall_transition | 0.03 / 0.0020 | 0.0875 | 0.1025 |
-| A -> X (combinational) | fall_transition | 0.3 / 0.0160 | 0.1266 | 0.1551 |
-| A -> X (combinational) | fall_transition | 2.0 / 0.0800 | 0.2398 | 0.3141 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| A -> X (combinational) | cell_rise | A=1 | 0.02 / 0.0020 | 0.0453 | 0.0564 |
+| A -> X (combinational) | cell_rise | A=1 | 0.15 / 0.0160 | 0.1056 | 0.1295 |
+| A -> X (combinational) | cell_rise | A=1 | 1.0 / 0.0800 | 0.2384 | 0.3270 |
+| A -> X (combinational) | cell_fall | A=1 | 0.02 / 0.0020 | 1.0459 | 1.2940 |
+| A -> X (combinational) | cell_fall | A=1 | 0.15 / 0.0160 | 1.1604 | 1.4004 |
+| A -> X (combinational) | cell_fall | A=1 | 1.0 / 0.0800 | 1.8958 | 2.1555 |
+| A -> X (combinational) | rise_transition | A=1 | 0.02 / 0.0020 | 0.0182 | 0.0226 |
+| A -> X (combinational) | rise_transition | A=1 | 0.15 / 0.0160 | 0.0618 | 0.0719 |
+| A -> X (combinational) | rise_transition | A=1 | 1.0 / 0.0800 | 0.2609 | 0.2956 |
+| A -> X (combinational) | fall_transition | A=1 | 0.02 / 0.0020 | 0.0827 | 0.0971 |
+| A -> X (combinational) | fall_transition | A=1 | 0.15 / 0.0160 | 0.1226 | 0.1514 |
+| A -> X (combinational) | fall_transition | A=1 | 1.0 / 0.0800 | 0.2376 | 0.3118 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| X | A | rise_power | 0.3 / 0.0160 | 0.040031 | 0.039598 |
-| X | A | fall_power | 0.3 / 0.0160 | 0.064979 | 0.069323 |
+| X | A | rise_power | 0.15 / 0.0160 | 0.059407 | 0.060976 |
+| X | A | fall_power | 0.15 / 0.0160 | 0.028958 | 0.034347 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.490052 |
-| ss_100C_1v80 | 4.614428 |
+| tt_025C_1v80 | 0.452575 |
+| ss_100C_1v80 | 4.233106 |
 
 ## Devices (schematics/ssd_rcv_4.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNLA | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNLB | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNLA | nfet_01v8_lvt | 0.515 | 0.15 | VPWR V_REF YC VNB |
+| MNLB | nfet_01v8_lvt | 0.515 | 0.15 | VPWR V_REF YC VNB |
 | MPIA | pfet_01v8_hvt | 0.6 | 0.15 | AB A YC YC |
 | MPIB | pfet_01v8_hvt | 0.6 | 0.15 | AB A YC YC |
 | MNI | nfet_01v8 | 0.42 | 0.15 | AB A VGND VNB |
-| MN1A | nfet_01v8 | 0.65 | 0.15 | Q A VGND VNB |
-| MN1B | nfet_01v8 | 0.65 | 0.15 | Q A VGND VNB |
-| MN2 | nfet_01v8 | 0.65 | 0.15 | QB AB VGND VNB |
+| MN1A | nfet_01v8_lvt | 0.59 | 0.15 | Q A VGND VNB |
+| MN1B | nfet_01v8_lvt | 0.59 | 0.15 | Q A VGND VNB |
+| MN2 | nfet_01v8_lvt | 0.59 | 0.15 | QB AB VGND VNB |
 | MP1 | pfet_01v8 | 0.42 | 0.5 | Q QB VPWR VPB |
 | MP2 | pfet_01v8 | 0.42 | 0.5 | QB Q VPWR VPB |
 | MNOA | nfet_01v8 | 0.42 | 0.15 | X Q VGND VNB |
@@ -93,6 +114,8 @@ defines it; at the table's middle point.
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
 | extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
 | extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.800 .. 1.800 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -9,6 +9,8 @@ No logic: an analog level for the clamp gates of the ssd_/ssdv_/rjb_ cells.
 It gets a stated DC test ("@vref" lines in schematics/ssd_vref_n1.spice)
 instead of a logic check; the model gives V_REF as a constant high.
 
+**Status: not for a working block: at 1.8 V no reduced-swing cell of this library works with V_REF from this generator (n = 1, VDD - 1 Vthn; reports/n_sweep.md); use ssd_vref_n0**
+
 PMOS bodies: tied to their sources (n-well islands with their own taps).
 Other body variant: none in this release.
 
@@ -22,8 +24,23 @@ Other body variant: none in this release.
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
+| V_REF | output | full swing (0 .. VPWR) | - |  |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); dont_touch.
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| V_REF | max capacitance (pF) | 0.048179 | 0.048075 |
+| V_REF | max fanout (fanout_load units) | 48 | 48 |
 
 
 ## Leakage (nW, mean over input states)

@@ -8,7 +8,7 @@ ssdv_and2_1 -- proposed small-swing domino AND2, PMOS bodies on VPWR.
 PRE and X swing 0 .. V_REF - Vthn.  CLK low: X = 0; CLK high: X = A & B.
 
 PMOS bodies: on VPWR (VPB).
-Other body variant: ssd\_and2\_1 (PMOS bodies tied to source, 42.541 um2).
+Other body variant: ssd\_and2\_1 (PMOS bodies tied to source, 40.038 um2).
 
 ## Footprint
 
@@ -20,87 +20,123 @@ Other body variant: ssd\_and2\_1 (PMOS bodies tied to source, 42.541 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000934 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.00114 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001639 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001202 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001198 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001713 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.002007 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.8843 | 3.0799 |
+| CLK | CLK min pulse low (ns) | 2.2136 | 2.5122 |
+| CLK | CLK min period (ns) | 5.0980 | 5.5921 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.5955 | 0.6793 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.9815 | 1.0100 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 2.6377 | 2.4013 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.3508 | 0.2982 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.8717 | 0.6981 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 3.2592 | 2.5587 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.9740 | 2.0587 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 2.1523 | 2.2870 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 3.0761 | 3.3553 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2493 | 0.2850 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3426 | 0.4302 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7180 | 0.9896 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.5903 | 0.6682 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.0997 | 1.1144 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.6006 | 3.3384 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3514 | 0.2986 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8718 | 0.6980 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2592 | 2.5587 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6067 | 0.6927 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1312 | 1.1550 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.6853 | 3.4118 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3511 | 0.2973 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8717 | 0.6980 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2592 | 2.5587 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.02 / 0.0005 | 0.4965 | 0.6303 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.15 / 0.0040 | 0.7151 | 0.8666 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 1.0 / 0.0200 | 1.6397 | 1.8463 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.02 / 0.0005 | 0.1962 | 0.2166 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.15 / 0.0040 | 0.4610 | 0.4798 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 1.0 / 0.0200 | 1.7031 | 1.7382 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.02 / 0.0005 | 1.1595 | 1.4841 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.15 / 0.0040 | 1.3297 | 1.6931 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 1.0 / 0.0200 | 2.1778 | 2.6559 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.02 / 0.0005 | 0.1475 | 0.2071 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.15 / 0.0040 | 0.2150 | 0.3198 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 1.0 / 0.0200 | 0.4880 | 0.7636 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.4931 | 0.6231 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.8379 | 0.9780 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.6206 | 2.7982 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1966 | 0.2174 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.4610 | 0.4798 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.7029 | 1.7381 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.03 / 0.0005 | 0.5099 | 0.6458 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.3 / 0.0040 | 0.8707 | 1.0182 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 2.0 / 0.0200 | 2.7066 | 2.8745 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.03 / 0.0005 | 0.1964 | 0.2169 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.3 / 0.0040 | 0.4611 | 0.4798 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 2.0 / 0.0200 | 1.7029 | 1.7381 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3798 | -0.4859 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.5442 | 0.6866 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3764 | -0.4273 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.5564 | 0.6820 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3694 | -0.3888 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5361 | 0.6009 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3240 | -0.3856 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.5199 | 0.5769 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001082 | -0.001067 |
-| CLK |  | fall_power | 0.15 / - | 0.001104 | 0.001092 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.007903 | 0.008285 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.00954 | 0.010178 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.00778 | 0.008331 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.007523 | 0.008078 |
+| A | (own) | rise_power | 0.3 / - | 1e-6 | 4.6e-5 |
+| A | (own) | fall_power | 0.3 / - | 0.00021 | 0.000209 |
+| B | (own) | rise_power | 0.3 / - | -0.000281 | -0.000276 |
+| B | (own) | fall_power | 0.3 / - | 0.000402 | 0.000414 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.00096 | -0.000942 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.001045 | 0.001048 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.000942 | -0.000911 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.001542 | 0.001596 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.000937 | -0.000871 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.001143 | 0.00114 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.002343 | -0.002647 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.001047 | 0.00103 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.010962 | 0.011122 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.003726 | 0.004163 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.011258 | 0.01153 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.003864 | 0.00429 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.010949 | 0.011194 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.003864 | 0.00429 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.035261 |
-| ss_100C_1v80 | 0.123170 |
+| tt_025C_1v80 | 0.046429 |
+| ss_100C_1v80 | 0.152802 |
 
 ## Devices (schematics/ssdv_and2_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC VPB |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N2 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -112,7 +148,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.104 .. 1.107 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.112 .. 1.117 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.199 .. 1.202 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.180 .. 1.187 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -14,95 +14,131 @@ Other body variant: ssd\_and2\_2 (PMOS bodies tied to source, 45.043 um2).
 
 | width | height | area | site |
 |---|---|---|---|
-| 3.680 um (8 sites) | 5.440 um | 20.019 um2 | nw_dbl (0.46 x 5.44 um) |
+| 4.140 um (9 sites) | 5.440 um | 22.522 um2 | nw_dbl (0.46 x 5.44 um) |
 
 ## Pins
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.000913 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001156 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001929 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B` |
+| A | input | reduced swing, characterized at 1.05 V | 0.00129 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001261 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002095 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.003343 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+5 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.8648 | 3.0671 |
+| CLK | CLK min pulse low (ns) | 2.3786 | 3.2950 |
+| CLK | CLK min period (ns) | 5.2435 | 6.3620 |
+| X | max capacitance (pF) | 0.040000 | 0.040000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0010 | 0.5726 | 0.6869 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0080 | 0.9590 | 1.0237 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0400 | 2.6191 | 2.4170 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0010 | 0.2551 | 0.2354 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0080 | 0.7674 | 0.6181 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0400 | 3.1543 | 2.4758 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0010 | 2.4262 | 2.5064 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0080 | 2.6655 | 2.7955 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0400 | 3.6127 | 3.8980 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0010 | 0.3117 | 0.3260 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0080 | 0.4081 | 0.4785 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0400 | 0.7903 | 1.0533 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0010 | 0.5691 | 0.6773 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0080 | 1.0788 | 1.1301 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0400 | 3.6050 | 3.3691 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0010 | 0.2565 | 0.2368 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0080 | 0.7676 | 0.6185 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0400 | 3.1543 | 2.4758 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0010 | 0.5830 | 0.6984 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0080 | 1.1073 | 1.1670 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0400 | 3.6763 | 3.4306 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0010 | 0.2561 | 0.2349 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0080 | 0.7673 | 0.6183 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0400 | 3.1543 | 2.4757 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.02 / 0.0010 | 0.5383 | 0.6863 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 0.15 / 0.0080 | 0.7622 | 0.9332 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=0 | 1.0 / 0.0400 | 1.6912 | 1.9150 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.02 / 0.0010 | 0.1568 | 0.1832 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 0.15 / 0.0080 | 0.4087 | 0.4287 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=0 | 1.0 / 0.0400 | 1.6475 | 1.6807 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.02 / 0.0010 | 1.4238 | 1.7982 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 0.15 / 0.0080 | 1.6331 | 2.0576 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=0 | 1.0 / 0.0400 | 2.4998 | 3.0438 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.02 / 0.0010 | 0.1769 | 0.2311 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 0.15 / 0.0080 | 0.2458 | 0.3492 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=0 | 1.0 / 0.0400 | 0.5242 | 0.8047 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0010 | 0.5387 | 0.6856 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0080 | 0.8883 | 1.0512 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0400 | 2.6911 | 2.8817 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0010 | 0.1578 | 0.1840 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0080 | 0.4086 | 0.4289 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0400 | 1.6474 | 1.6807 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.03 / 0.0010 | 0.5522 | 0.7042 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 0.3 / 0.0080 | 0.9171 | 1.0856 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 | 2.0 / 0.0400 | 2.7647 | 2.9465 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.03 / 0.0010 | 0.1569 | 0.1830 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 0.3 / 0.0080 | 0.4087 | 0.4286 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 | 2.0 / 0.0400 | 1.6474 | 1.6807 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4961 | -0.5771 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6362 | 0.7956 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4374 | -0.5279 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6344 | 0.7845 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4212 | -0.4259 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6096 | 0.6871 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3645 | -0.4224 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6026 | 0.6738 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001619 | -0.001598 |
-| CLK |  | fall_power | 0.15 / - | 0.001646 | 0.001629 |
-| X | CLK | rise_power | 0.15 / 0.0080 | 0.009692 | 0.010158 |
-| X | CLK | fall_power | 0.15 / 0.0080 | 0.012166 | 0.013012 |
-| X | A | rise_power | 0.3 / 0.0080 | 0.009653 | 0.010268 |
-| X | B | rise_power | 0.3 / 0.0080 | 0.009295 | 0.009951 |
+| A | (own) | rise_power | 0.3 / - | -4e-5 | 1e-6 |
+| A | (own) | fall_power | 0.3 / - | 0.000223 | 0.000214 |
+| B | (own) | rise_power | 0.3 / - | -0.000267 | -0.000266 |
+| B | (own) | fall_power | 0.3 / - | 0.000393 | 0.000404 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.00179 | -0.001776 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.001926 | 0.001895 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.001773 | -0.001703 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.002395 | 0.002448 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.001766 | -0.001688 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.002017 | 0.002059 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.003537 | -0.003712 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.001894 | 0.001841 |
+| X | CLK | rise_power | 0.15 / 0.0080 | 0.015493 | 0.015565 |
+| X | CLK | fall_power | 0.15 / 0.0080 | 0.000208 | 0.00078 |
+| X | A | rise_power | 0.3 / 0.0080 | 0.016013 | 0.016292 |
+| X | A | fall_power | 0.3 / 0.0080 | 0.000343 | 0.000901 |
+| X | B | rise_power | 0.3 / 0.0080 | 0.015684 | 0.015946 |
+| X | B | fall_power | 0.3 / 0.0080 | 0.000343 | 0.000901 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.059952 |
-| ss_100C_1v80 | 0.221186 |
+| tt_025C_1v80 | 0.081732 |
+| ss_100C_1v80 | 0.277796 |
 
 ## Devices (schematics/ssdv_and2_2.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC VPB |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N2 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1C | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1D | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1C | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1D | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPIA | pfet_01v8 | 1.0 | 0.15 | X PRE YC VPB |
 | MPIB | pfet_01v8 | 1.0 | 0.15 | X PRE YC VPB |
 | MNIA | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
@@ -116,7 +152,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.128 .. 1.132 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.137 .. 1.142 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.220 .. 1.224 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.206 .. 1.213 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

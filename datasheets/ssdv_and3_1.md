@@ -8,7 +8,7 @@ ssdv_and3_1 -- proposed small-swing domino AND3, PMOS bodies on VPWR.
 PRE and X swing 0 .. V_REF - Vthn.  CLK low: X = 0; CLK high: X = A & B & C.
 
 PMOS bodies: on VPWR (VPB).
-Other body variant: ssd\_and3\_1 (PMOS bodies tied to source, 42.541 um2).
+Other body variant: ssd\_and3\_1 (PMOS bodies tied to source, 40.038 um2).
 
 ## Footprint
 
@@ -20,98 +20,145 @@ Other body variant: ssd\_and3\_1 (PMOS bodies tied to source, 42.541 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.00101 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.000986 |  |
-| C | input | reduced swing, characterized at 1.05 V | 0.001144 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001623 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & A & B & C` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001317 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001064 |  |
+| C | input | reduced swing, characterized at 1.05 V | 0.001188 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001706 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.002075 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A & B & C` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 3.0527 | 3.2891 |
+| CLK | CLK min pulse low (ns) | 2.3163 | 3.0470 |
+| CLK | CLK min period (ns) | 5.3690 | 6.3361 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.7877 | 0.9420 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 1.1737 | 1.2771 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 2.8278 | 2.6652 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.3639 | 0.3213 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.8786 | 0.7103 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 3.2655 | 2.5662 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 2.2003 | 2.2910 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 2.3886 | 2.5304 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 3.3142 | 3.6056 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2577 | 0.2943 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3523 | 0.4421 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7325 | 1.0113 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7513 | 0.8823 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2511 | 1.3235 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.7416 | 3.5208 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3651 | 0.3229 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8787 | 0.7105 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2655 | 2.5662 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7850 | 0.9341 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.3000 | 1.3908 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.8506 | 3.6324 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3647 | 0.3229 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8787 | 0.7101 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2656 | 2.5662 |
-| C -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.8016 | 0.9580 |
-| C -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.3248 | 1.4248 |
-| C -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.8451 | 3.6379 |
-| C -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3646 | 0.3228 |
-| C -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8785 | 0.7103 |
-| C -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2655 | 2.5662 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.7030 | 0.9053 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 0.15 / 0.0040 | 0.9271 | 1.1518 |
+| CLK -> X (rising_edge) | cell_rise | A=1 B=1 C=0 | 1.0 / 0.0200 | 1.8485 | 2.1280 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.2176 | 0.2474 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 0.15 / 0.0040 | 0.4719 | 0.4974 |
+| CLK -> X (rising_edge) | rise_transition | A=1 B=1 C=0 | 1.0 / 0.0200 | 1.7094 | 1.7463 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 0.02 / 0.0005 | 1.2703 | 1.6269 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 0.15 / 0.0040 | 1.4459 | 1.8432 |
+| CLK -> X (falling_edge) | cell_fall | A=1 B=1 C=0 | 1.0 / 0.0200 | 2.2945 | 2.8072 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 0.02 / 0.0005 | 0.1520 | 0.2133 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 0.15 / 0.0040 | 0.2201 | 0.3280 |
+| CLK -> X (falling_edge) | fall_transition | A=1 B=1 C=0 | 1.0 / 0.0200 | 0.4966 | 0.7794 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 0.03 / 0.0005 | 0.6690 | 0.8538 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 0.3 / 0.0040 | 1.0106 | 1.2097 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 C=0 | 2.0 / 0.0200 | 2.7781 | 2.9979 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 0.03 / 0.0005 | 0.2180 | 0.2486 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 0.3 / 0.0040 | 0.4719 | 0.4975 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 C=0 | 2.0 / 0.0200 | 1.7094 | 1.7463 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 0.03 / 0.0005 | 0.7025 | 0.9023 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 0.3 / 0.0040 | 1.0610 | 1.2752 |
+| B -> X (combinational_rise) | cell_rise | A=1 B=0 C=0 | 2.0 / 0.0200 | 2.8902 | 3.1150 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 0.03 / 0.0005 | 0.2178 | 0.2479 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 0.3 / 0.0040 | 0.4719 | 0.4975 |
+| B -> X (combinational_rise) | rise_transition | A=1 B=0 C=0 | 2.0 / 0.0200 | 1.7094 | 1.7463 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 0.03 / 0.0005 | 0.7167 | 0.9209 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 0.3 / 0.0040 | 1.0813 | 1.3032 |
+| C -> X (combinational_rise) | cell_rise | A=1 B=1 C=0 | 2.0 / 0.0200 | 2.8768 | 3.1120 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 0.03 / 0.0005 | 0.2174 | 0.2475 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 0.3 / 0.0040 | 0.4719 | 0.4974 |
+| C -> X (combinational_rise) | rise_transition | A=1 B=1 C=0 | 2.0 / 0.0200 | 1.7094 | 1.7463 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5181 | -0.7456 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7540 | 0.9726 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4871 | -0.5892 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7540 | 0.9556 |
-| C vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4796 | -0.5601 |
-| C vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7497 | 0.9412 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4316 | -0.5252 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6885 | 0.7930 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4207 | -0.5170 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6755 | 0.7700 |
+| C vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4180 | -0.4064 |
+| C vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6635 | 0.7481 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.00107 | -0.001054 |
-| CLK |  | fall_power | 0.15 / - | 0.001091 | 0.001078 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.007752 | 0.008329 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.010649 | 0.011373 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.007732 | 0.00826 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.007806 | 0.00835 |
-| X | C | rise_power | 0.3 / 0.0040 | 0.007647 | 0.008154 |
+| A | (own) | rise_power | 0.3 / - | -0.0002 | -0.000163 |
+| A | (own) | fall_power | 0.3 / - | 0.000397 | 0.000395 |
+| B | (own) | rise_power | 0.3 / - | -6.1e-5 | -6.1e-5 |
+| B | (own) | fall_power | 0.3 / - | 5.9e-5 | 5.9e-5 |
+| C | (own) | rise_power | 0.3 / - | -0.000239 | -0.000239 |
+| C | (own) | fall_power | 0.3 / - | 0.000233 | 0.000233 |
+| CLK | when !A&!B&!C | rise_power | 0.15 / - | -0.000971 | -0.000941 |
+| CLK | when !A&!B&!C | fall_power | 0.15 / - | 0.001021 | 0.001033 |
+| CLK | when !A&!B&C | rise_power | 0.15 / - | -0.000938 | -0.000903 |
+| CLK | when !A&!B&C | fall_power | 0.15 / - | 0.00129 | 0.001312 |
+| CLK | when !A&B&!C | rise_power | 0.15 / - | -0.000942 | -0.000888 |
+| CLK | when !A&B&!C | fall_power | 0.15 / - | 0.001227 | 0.001251 |
+| CLK | when A&!B&!C | rise_power | 0.15 / - | -0.000898 | -0.000832 |
+| CLK | when A&!B&!C | fall_power | 0.15 / - | 0.001151 | 0.001153 |
+| CLK | when !A&B&C | rise_power | 0.15 / - | -0.000921 | -0.000876 |
+| CLK | when !A&B&C | fall_power | 0.15 / - | 0.001774 | 0.001845 |
+| CLK | when A&!B&C | rise_power | 0.15 / - | -0.000901 | -0.000855 |
+| CLK | when A&!B&C | fall_power | 0.15 / - | 0.001346 | 0.001374 |
+| CLK | when A&B&!C | rise_power | 0.15 / - | -0.000877 | -0.000812 |
+| CLK | when A&B&!C | fall_power | 0.15 / - | 0.001164 | 0.0012 |
+| CLK | when A&B&C | rise_power | 0.15 / - | -0.002299 | -0.002608 |
+| CLK | when A&B&C | fall_power | 0.15 / - | 0.001105 | 0.001013 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.011062 | 0.011153 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.004777 | 0.005285 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.011215 | 0.01144 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.004897 | 0.005417 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.011333 | 0.011535 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.004897 | 0.005417 |
+| X | C | rise_power | 0.3 / 0.0040 | 0.011102 | 0.011282 |
+| X | C | fall_power | 0.3 / 0.0040 | 0.004897 | 0.005417 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.036413 |
-| ss_100C_1v80 | 0.131877 |
+| tt_025C_1v80 | 0.048455 |
+| ss_100C_1v80 | 0.162381 |
 
 ## Devices (schematics/ssdv_and3_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC VPB |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | N1 B N2 VNB |
 | MNC | nfet_01v8 | 0.65 | 0.15 | N2 C N3 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N3 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -123,7 +170,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.101 .. 1.107 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.109 .. 1.117 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.197 .. 1.202 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.176 .. 1.186 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

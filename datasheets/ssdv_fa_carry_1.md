@@ -22,127 +22,179 @@ Other body variant: ssd\_fa\_carry\_1 (PMOS bodies tied to source, 42.541 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.002025 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001888 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.000941 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002064 | `clock` |
-| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & ((A & B) | (CI & (A | B)))` |
-| CON | output | reduced swing, high in tt_025C_1v80 1.00 .. 1.60 V; ss_100C_1v80 1.00 .. 1.65 V | - | `!(CLK (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) ((A (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) B) | (CI (CLK (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) ((A (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) B) | (CI (CLK (CLK CO ((A CO B) | (CI CO (A | B)))) ((A (CLK CO ((A CO B) | (CI CO (A | B)))) B) | (CI (CLK CO ((A CO B) | (CI CO (A | B)))) (A | B)))) (A | B)))) (A | B))))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.00272 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.002075 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.001296 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002304 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.002695 |  |
+| CO | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `(A & B) | (CI & (A | B))` |
+| CON | output | reduced swing, high in tt_025C_1v80 1.00 .. 1.60 V; ss_100C_1v80 1.00 .. 1.65 V | - | `!((A & B) | (CI & (A | B)))` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+4 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.9719 | 3.2085 |
+| CLK | CLK min pulse low (ns) | 1.5042 | 2.1512 |
+| CLK | CLK min period (ns) | 4.4761 | 5.3597 |
+| CO | max capacitance (pF) | 0.020000 | 0.020000 |
+| CO | max transition (ns) | 2.0000 | 2.0000 |
+| CON | max capacitance (pF) | 0.004000 | 0.004000 |
+| CON | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> CO (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.7057 | 0.8630 |
-| CLK -> CO (rising_edge) | cell_rise | 0.15 / 0.0040 | 1.0995 | 1.2051 |
-| CLK -> CO (rising_edge) | cell_rise | 1.0 / 0.0200 | 2.7953 | 2.6414 |
-| CLK -> CO (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.3193 | 0.2852 |
-| CLK -> CO (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.8335 | 0.6715 |
-| CLK -> CO (rising_edge) | rise_transition | 1.0 / 0.0200 | 3.2210 | 2.5289 |
-| CLK -> CO (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.3562 | 1.2468 |
-| CLK -> CO (falling_edge) | cell_fall | 0.15 / 0.0040 | 1.5541 | 1.4897 |
-| CLK -> CO (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.4747 | 2.5458 |
-| CLK -> CO (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.1707 | 0.1875 |
-| CLK -> CO (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.2634 | 0.3316 |
-| CLK -> CO (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.6278 | 0.8779 |
-| A -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7496 | 0.9107 |
-| A -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2771 | 1.3856 |
-| A -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.8629 | 3.6682 |
-| A -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3277 | 0.3042 |
-| A -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8351 | 0.6780 |
-| A -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2211 | 2.5293 |
-| B -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7202 | 0.8794 |
-| B -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2453 | 1.3459 |
-| B -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.8296 | 3.6266 |
-| B -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3184 | 0.2852 |
-| B -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8337 | 0.6719 |
-| B -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2210 | 2.5290 |
-| CI -> CO (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6774 | 0.8203 |
-| CI -> CO (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1851 | 1.2695 |
-| CI -> CO (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.7213 | 3.5151 |
-| CI -> CO (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3187 | 0.2855 |
-| CI -> CO (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8336 | 0.6721 |
-| CI -> CO (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2210 | 2.5289 |
-| CLK -> CON (falling_edge) | cell_rise | 0.02 / 0.0001 | 0.7640 | 0.6594 |
-| CLK -> CON (falling_edge) | cell_rise | 0.15 / 0.0008 | 0.8934 | 0.7776 |
-| CLK -> CON (falling_edge) | cell_rise | 1.0 / 0.0040 | 1.7885 | 1.5999 |
-| CLK -> CON (falling_edge) | rise_transition | 0.02 / 0.0001 | 0.7505 | 0.6240 |
-| CLK -> CON (falling_edge) | rise_transition | 0.15 / 0.0008 | 0.8530 | 0.7034 |
-| CLK -> CON (falling_edge) | rise_transition | 1.0 / 0.0040 | 1.3169 | 1.0628 |
-| CLK -> CON (rising_edge) | cell_fall | 0.02 / 0.0001 | 0.3514 | 0.5159 |
-| CLK -> CON (rising_edge) | cell_fall | 0.15 / 0.0008 | 0.4190 | 0.5993 |
-| CLK -> CON (rising_edge) | cell_fall | 1.0 / 0.0040 | 0.6503 | 0.9013 |
-| CLK -> CON (rising_edge) | fall_transition | 0.02 / 0.0001 | 0.1638 | 0.2124 |
-| CLK -> CON (rising_edge) | fall_transition | 0.15 / 0.0008 | 0.1863 | 0.2417 |
-| CLK -> CON (rising_edge) | fall_transition | 1.0 / 0.0040 | 0.3049 | 0.3865 |
-| A -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3679 | 0.5328 |
-| A -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5686 | 0.7434 |
-| A -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.7035 | 1.8979 |
-| A -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.1731 | 0.2274 |
-| A -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.1951 | 0.2598 |
-| A -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.3084 | 0.4015 |
-| B -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3664 | 0.5335 |
-| B -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5660 | 0.7421 |
-| B -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.6995 | 1.8953 |
-| B -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.1627 | 0.2126 |
-| B -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.1861 | 0.2420 |
-| B -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.2975 | 0.3816 |
-| CI -> CON (combinational_fall) | cell_fall | 0.03 / 0.0001 | 0.3252 | 0.4768 |
-| CI -> CON (combinational_fall) | cell_fall | 0.3 / 0.0008 | 0.5081 | 0.6686 |
-| CI -> CON (combinational_fall) | cell_fall | 2.0 / 0.0040 | 1.5989 | 1.7894 |
-| CI -> CON (combinational_fall) | fall_transition | 0.03 / 0.0001 | 0.1626 | 0.2117 |
-| CI -> CON (combinational_fall) | fall_transition | 0.3 / 0.0008 | 0.1863 | 0.2407 |
-| CI -> CON (combinational_fall) | fall_transition | 2.0 / 0.0040 | 0.3161 | 0.3810 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.6476 | 0.8485 |
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.8758 | 1.0985 |
+| CLK -> CO (rising_edge) | cell_rise | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.8293 | 2.1095 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.1848 | 0.2117 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.4418 | 0.4641 |
+| CLK -> CO (rising_edge) | rise_transition | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.6815 | 1.7165 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.7828 | 0.9055 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.9552 | 1.1195 |
+| CLK -> CO (falling_edge) | cell_fall | A=0 B=0 CI=1 | 1.0 / 0.0200 | 1.7931 | 2.0690 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 0.02 / 0.0005 | 0.0998 | 0.1370 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 0.15 / 0.0040 | 0.1667 | 0.2490 |
+| CLK -> CO (falling_edge) | fall_transition | A=0 B=0 CI=1 | 1.0 / 0.0200 | 0.4336 | 0.6841 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.6956 | 0.9083 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 1.0666 | 1.2994 |
+| A -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 2.9288 | 3.1785 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1993 | 0.2342 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.4470 | 0.4746 |
+| A -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.6819 | 1.7173 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.6719 | 0.8828 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 0.3 / 0.0040 | 1.0377 | 1.2634 |
+| B -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=1 | 2.0 / 0.0200 | 2.8979 | 3.1390 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.03 / 0.0005 | 0.1850 | 0.2117 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 0.3 / 0.0040 | 0.4419 | 0.4640 |
+| B -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=1 | 2.0 / 0.0200 | 1.6814 | 1.7164 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.6324 | 0.8307 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.9799 | 1.1922 |
+| CI -> CO (combinational_rise) | cell_rise | A=0 B=0 CI=0 | 2.0 / 0.0200 | 2.7903 | 3.0245 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.03 / 0.0005 | 0.1850 | 0.2128 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 0.3 / 0.0040 | 0.4419 | 0.4643 |
+| CI -> CO (combinational_rise) | rise_transition | A=0 B=0 CI=0 | 2.0 / 0.0200 | 1.6814 | 1.7165 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.3997 | 0.5673 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.4661 | 0.6507 |
+| CLK -> CON (rising_edge) | cell_fall | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.7163 | 0.9670 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.1602 | 0.2072 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.1847 | 0.2387 |
+| CLK -> CON (rising_edge) | fall_transition | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.3082 | 0.3873 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.4127 | 0.4541 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.5228 | 0.5622 |
+| CLK -> CON (falling_edge) | cell_rise | A=0 B=0 CI=1 | 1.0 / 0.0040 | 1.2636 | 1.2946 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 0.02 / 0.0001 | 0.3900 | 0.4223 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 0.15 / 0.0008 | 0.4429 | 0.4762 |
+| CLK -> CON (falling_edge) | rise_transition | A=0 B=0 CI=1 | 1.0 / 0.0040 | 0.6818 | 0.7189 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.4256 | 0.6016 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.6300 | 0.8164 |
+| A -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.7909 | 1.9991 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.1702 | 0.2246 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.1953 | 0.2576 |
+| A -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.3114 | 0.4073 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.4240 | 0.6017 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.6279 | 0.8156 |
+| B -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=1 | 2.0 / 0.0040 | 1.7877 | 1.9972 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.03 / 0.0001 | 0.1603 | 0.2072 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 0.3 / 0.0008 | 0.1850 | 0.2388 |
+| B -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=1 | 2.0 / 0.0040 | 0.2998 | 0.3856 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.3856 | 0.5511 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.5717 | 0.7470 |
+| CI -> CON (combinational_fall) | cell_fall | A=0 B=0 CI=0 | 2.0 / 0.0040 | 1.6797 | 1.8866 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.03 / 0.0001 | 0.1600 | 0.2068 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 0.3 / 0.0008 | 0.1846 | 0.2384 |
+| CI -> CON (combinational_fall) | fall_transition | A=0 B=0 CI=0 | 2.0 / 0.0040 | 0.3072 | 0.3845 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4495 | -0.5484 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7102 | 0.8883 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4639 | -0.6047 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7135 | 0.9156 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5966 | -0.7134 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.7135 | 0.9348 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4137 | -0.5116 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6549 | 0.7396 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4166 | -0.5195 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6755 | 0.7779 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4803 | -0.5239 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6903 | 0.8015 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.002189 | -0.00218 |
-| CLK |  | fall_power | 0.15 / - | 0.002236 | 0.002233 |
-| CO | CLK | rise_power | 0.15 / 0.0040 | 0.009773 | 0.010764 |
-| CO | CLK | fall_power | 0.15 / 0.0040 | 0.012792 | 0.013746 |
-| CO | A | rise_power | 0.3 / 0.0040 | 0.009581 | 0.010516 |
-| CO | B | rise_power | 0.3 / 0.0040 | 0.009889 | 0.01084 |
-| CO | CI | rise_power | 0.3 / 0.0040 | 0.009851 | 0.010872 |
-| CON | CLK | rise_power | 0.15 / 0.0008 | 0.012153 | 0.013113 |
-| CON | CLK | fall_power | 0.15 / 0.0008 | 0.012835 | 0.013851 |
-| CON | A | fall_power | 0.3 / 0.0008 | 0.012566 | 0.013517 |
-| CON | B | fall_power | 0.3 / 0.0008 | 0.012881 | 0.013847 |
-| CON | CI | fall_power | 0.3 / 0.0008 | 0.012853 | 0.013876 |
+| A | (own) | rise_power | 0.3 / - | -0.000458 | -0.000417 |
+| A | (own) | fall_power | 0.3 / - | 0.000724 | 0.000704 |
+| B | (own) | rise_power | 0.3 / - | -0.00012 | -0.000118 |
+| B | (own) | fall_power | 0.3 / - | 0.00022 | 0.00025 |
+| CI | (own) | rise_power | 0.3 / - | 0.000339 | 0.000453 |
+| CI | (own) | fall_power | 0.3 / - | 0.000357 | 0.000342 |
+| CLK | when !A&!B&!CI | rise_power | 0.15 / - | -0.002182 | -0.00214 |
+| CLK | when !A&!B&!CI | fall_power | 0.15 / - | 0.002436 | 0.002542 |
+| CLK | when !A&!B&CI | rise_power | 0.15 / - | -0.002092 | -0.002016 |
+| CLK | when !A&!B&CI | fall_power | 0.15 / - | 0.002443 | 0.002553 |
+| CLK | when !A&B&!CI | rise_power | 0.15 / - | -0.00209 | -0.002025 |
+| CLK | when !A&B&!CI | fall_power | 0.15 / - | 0.003867 | 0.004035 |
+| CLK | when A&!B&!CI | rise_power | 0.15 / - | -0.002094 | -0.002001 |
+| CLK | when A&!B&!CI | fall_power | 0.15 / - | 0.003246 | 0.003397 |
+| CLK | when !A&B&CI | rise_power | 0.15 / - | -0.004949 | -0.005569 |
+| CLK | when !A&B&CI | fall_power | 0.15 / - | 0.002392 | 0.002365 |
+| CLK | when A&!B&CI | rise_power | 0.15 / - | -0.004888 | -0.005506 |
+| CLK | when A&!B&CI | fall_power | 0.15 / - | 0.002612 | 0.002635 |
+| CLK | when A&B&!CI | rise_power | 0.15 / - | -0.004963 | -0.005586 |
+| CLK | when A&B&!CI | fall_power | 0.15 / - | 0.002691 | 0.002672 |
+| CLK | when A&B&CI | rise_power | 0.15 / - | -0.005267 | -0.005733 |
+| CLK | when A&B&CI | fall_power | 0.15 / - | 0.003647 | 0.00372 |
+| CO | CLK | rise_power | 0.15 / 0.0040 | 0.013864 | 0.014393 |
+| CO | CLK | fall_power | 0.15 / 0.0040 | 0.006379 | 0.00709 |
+| CO | A | rise_power | 0.3 / 0.0040 | 0.013804 | 0.014463 |
+| CO | A | fall_power | 0.3 / 0.0040 | 0.006588 | 0.007299 |
+| CO | B | rise_power | 0.3 / 0.0040 | 0.014103 | 0.014785 |
+| CO | B | fall_power | 0.3 / 0.0040 | 0.006588 | 0.007299 |
+| CO | CI | rise_power | 0.3 / 0.0040 | 0.014184 | 0.014949 |
+| CO | CI | fall_power | 0.3 / 0.0040 | 0.006588 | 0.007299 |
+| CON | CLK | rise_power | 0.15 / 0.0008 | 0.000412 | 0.000377 |
+| CON | CLK | fall_power | 0.15 / 0.0008 | -0.0012 | -0.001208 |
+| CON | A | rise_power | 0.3 / 0.0008 | 0.000409 | 0.000372 |
+| CON | A | fall_power | 0.3 / 0.0008 | -0.001325 | -0.001354 |
+| CON | B | rise_power | 0.3 / 0.0008 | 0.000409 | 0.000372 |
+| CON | B | fall_power | 0.3 / 0.0008 | -0.001322 | -0.001351 |
+| CON | CI | rise_power | 0.3 / 0.0008 | 0.000409 | 0.000372 |
+| CON | CI | fall_power | 0.3 / 0.0008 | -0.001332 | -0.001358 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.046498 |
-| ss_100C_1v80 | 0.136189 |
+| tt_025C_1v80 | 0.057248 |
+| ss_100C_1v80 | 0.163493 |
 
 ## Devices (schematics/ssdv_fa_carry_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
-| MNL2B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
+| MNL2B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 1.0 | 0.15 | CON CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | CON CO XC VPB |
 | MNA1 | nfet_01v8 | 0.65 | 0.15 | CON A N1 VNB |
@@ -151,8 +203,8 @@ defines it; at the table's middle point.
 | MNA2 | nfet_01v8 | 0.65 | 0.15 | N2 A NF VNB |
 | MNB2 | nfet_01v8 | 0.65 | 0.15 | N2 B NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | CO CON YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | CO CON VGND VNB |
 
@@ -164,7 +216,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.013 .. 1.511 V; CO 1.099 .. 1.109 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.040 .. 1.595 V; CO 1.105 .. 1.118 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: CON 1.160 .. 1.665 V; CO 1.194 .. 1.204 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: CON 1.133 .. 1.738 V; CO 1.169 .. 1.189 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -24,100 +24,166 @@ Other body variant: ssd\_fa\_sum\_1 (PMOS bodies tied to source, 42.541 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.001999 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.002331 |  |
-| CI | input | reduced swing, characterized at 1.05 V | 0.002744 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.002059 | `clock` |
-| CON | input | reduced swing, characterized at 1.05 V | 0.001008 |  |
-| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & ((A & B & CI) | ((A | B | CI) & CON))` |
+| A | input | reduced swing, characterized at 1.05 V | 0.002576 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.002512 |  |
+| CI | input | reduced swing, characterized at 1.05 V | 0.003039 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.002281 | `clock` |
+| CON | input | reduced swing, characterized at 1.00 V | 0.001436 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.00208 |  |
+| S | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `(A & B & CI) | ((A | B | CI) & CON)` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.9945 | 3.2308 |
+| CLK | CLK min pulse low (ns) | 1.5467 | 2.2649 |
+| CLK | CLK min period (ns) | 4.5412 | 5.4957 |
+| S | max capacitance (pF) | 0.020000 | 0.020000 |
+| S | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> S (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.6685 | 0.8102 |
-| CLK -> S (rising_edge) | cell_rise | 0.15 / 0.0040 | 1.0653 | 1.1550 |
-| CLK -> S (rising_edge) | cell_rise | 1.0 / 0.0200 | 2.7659 | 2.5982 |
-| CLK -> S (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.3175 | 0.2811 |
-| CLK -> S (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.8322 | 0.6695 |
-| CLK -> S (rising_edge) | rise_transition | 1.0 / 0.0200 | 3.2194 | 2.5271 |
-| CLK -> S (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.8237 | 1.6622 |
-| CLK -> S (falling_edge) | cell_fall | 0.15 / 0.0040 | 2.0332 | 1.9258 |
-| CLK -> S (falling_edge) | cell_fall | 1.0 / 0.0200 | 2.9925 | 3.0470 |
-| CLK -> S (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2130 | 0.2281 |
-| CLK -> S (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3156 | 0.3922 |
-| CLK -> S (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7166 | 1.0054 |
-| A -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.7055 | 0.8508 |
-| A -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2338 | 1.3256 |
-| A -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.8147 | 3.6055 |
-| A -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3270 | 0.3026 |
-| A -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8337 | 0.6762 |
-| A -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2195 | 2.5273 |
-| B -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6774 | 0.8210 |
-| B -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2043 | 1.2891 |
-| B -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.7846 | 3.5681 |
-| B -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3168 | 0.2820 |
-| B -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8324 | 0.6696 |
-| B -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2194 | 2.5270 |
-| CI -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6848 | 0.8311 |
-| CI -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.2105 | 1.2971 |
-| CI -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.7910 | 3.5759 |
-| CI -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3174 | 0.2814 |
-| CI -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8324 | 0.6697 |
-| CI -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2194 | 2.5271 |
-| CON -> S (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.6364 | 0.7675 |
-| CON -> S (combinational_rise) | cell_rise | 0.3 / 0.0040 | 1.1448 | 1.2164 |
-| CON -> S (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.6696 | 3.4550 |
-| CON -> S (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3173 | 0.2841 |
-| CON -> S (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8323 | 0.6698 |
-| CON -> S (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2194 | 2.5271 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.6648 | 0.8629 |
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.8947 | 1.1145 |
+| CLK -> S (rising_edge) | cell_rise | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 1.8445 | 2.1228 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1873 | 0.2153 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.4422 | 0.4648 |
+| CLK -> S (rising_edge) | rise_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 1.6807 | 1.7154 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.9742 | 1.1413 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 1.1553 | 1.3715 |
+| CLK -> S (falling_edge) | cell_fall | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 2.0200 | 2.3695 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 0.02 / 0.0005 | 0.1191 | 0.1639 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 0.15 / 0.0040 | 0.1923 | 0.2902 |
+| CLK -> S (falling_edge) | fall_transition | A=0 B=0 CI=0 CON=1 | 1.0 / 0.0200 | 0.4833 | 0.7751 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.7221 | 0.9373 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.0948 | 1.3310 |
+| A -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.9347 | 3.1893 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.2058 | 0.2431 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.4488 | 0.4778 |
+| A -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6812 | 1.7164 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.6978 | 0.9114 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.0641 | 1.2940 |
+| B -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.9029 | 3.1493 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.1874 | 0.2154 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.4421 | 0.4646 |
+| B -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6807 | 1.7154 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.7044 | 0.9216 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 1.0704 | 1.3024 |
+| CI -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 2.9091 | 3.1575 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.03 / 0.0005 | 0.1875 | 0.2150 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 0.3 / 0.0040 | 0.4421 | 0.4646 |
+| CI -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=1 | 2.0 / 0.0200 | 1.6807 | 1.7154 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.03 / 0.0005 | 0.6662 | 0.8750 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 0.3 / 0.0040 | 1.0208 | 1.2428 |
+| CON -> S (combinational_rise) | cell_rise | A=0 B=0 CI=0 CON=0 | 2.0 / 0.0200 | 2.8720 | 3.1087 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.03 / 0.0005 | 0.1880 | 0.2166 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 0.3 / 0.0040 | 0.4422 | 0.4650 |
+| CON -> S (combinational_rise) | rise_transition | A=0 B=0 CI=0 CON=0 | 2.0 / 0.0200 | 1.6807 | 1.7155 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4282 | -0.5093 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6879 | 0.8286 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4320 | -0.5194 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6884 | 0.8607 |
-| CI vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.4332 | -0.5220 |
-| CI vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6884 | 0.8609 |
-| CON vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.5392 | -0.6747 |
-| CON vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.6946 | 0.8912 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4229 | -0.5175 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6729 | 0.7596 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4237 | -0.5234 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6832 | 0.7838 |
+| CI vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.4242 | -0.5244 |
+| CI vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.6851 | 0.7854 |
+| CON vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.5335 | -0.5333 |
+| CON vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.7002 | 0.8170 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.002134 | -0.002132 |
-| CLK |  | fall_power | 0.15 / - | 0.002184 | 0.002191 |
-| S | CLK | rise_power | 0.15 / 0.0040 | 0.008612 | 0.00954 |
-| S | CLK | fall_power | 0.15 / 0.0040 | 0.013243 | 0.014244 |
-| S | A | rise_power | 0.3 / 0.0040 | 0.008476 | 0.009384 |
-| S | B | rise_power | 0.3 / 0.0040 | 0.008126 | 0.009013 |
-| S | CI | rise_power | 0.3 / 0.0040 | 0.007777 | 0.00866 |
-| S | CON | rise_power | 0.3 / 0.0040 | 0.008836 | 0.009796 |
+| A | (own) | rise_power | 0.3 / - | -0.000235 | -0.000176 |
+| A | (own) | fall_power | 0.3 / - | 0.000468 | 0.000469 |
+| B | (own) | rise_power | 0.3 / - | -0.000689 | -0.000686 |
+| B | (own) | fall_power | 0.3 / - | 0.000688 | 0.000688 |
+| CI | (own) | rise_power | 0.3 / - | -0.001112 | -0.00111 |
+| CI | (own) | fall_power | 0.3 / - | 0.00111 | 0.001112 |
+| CLK | when !A&!B&!CI&!CON | rise_power | 0.15 / - | -0.002123 | -0.002077 |
+| CLK | when !A&!B&!CI&!CON | fall_power | 0.15 / - | 0.002761 | 0.002908 |
+| CLK | when !A&!B&!CI&CON | rise_power | 0.15 / - | -0.002027 | -0.001946 |
+| CLK | when !A&!B&!CI&CON | fall_power | 0.15 / - | 0.002675 | 0.002773 |
+| CLK | when !A&!B&CI&!CON | rise_power | 0.15 / - | -0.002058 | -0.002007 |
+| CLK | when !A&!B&CI&!CON | fall_power | 0.15 / - | 0.00373 | 0.003937 |
+| CLK | when !A&B&!CI&!CON | rise_power | 0.15 / - | -0.002073 | -0.002016 |
+| CLK | when !A&B&!CI&!CON | fall_power | 0.15 / - | 0.003258 | 0.00344 |
+| CLK | when A&!B&!CI&!CON | rise_power | 0.15 / - | -0.002053 | -0.001982 |
+| CLK | when A&!B&!CI&!CON | fall_power | 0.15 / - | 0.003107 | 0.003278 |
+| CLK | when !A&!B&CI&CON | rise_power | 0.15 / - | -0.00424 | -0.004794 |
+| CLK | when !A&!B&CI&CON | fall_power | 0.15 / - | 0.002247 | 0.00229 |
+| CLK | when !A&B&!CI&CON | rise_power | 0.15 / - | -0.004215 | -0.004764 |
+| CLK | when !A&B&!CI&CON | fall_power | 0.15 / - | 0.001382 | 0.001372 |
+| CLK | when !A&B&CI&!CON | rise_power | 0.15 / - | -0.002018 | -0.001952 |
+| CLK | when !A&B&CI&!CON | fall_power | 0.15 / - | 0.00504 | 0.005254 |
+| CLK | when A&!B&!CI&CON | rise_power | 0.15 / - | -0.004192 | -0.004735 |
+| CLK | when A&!B&!CI&CON | fall_power | 0.15 / - | 0.002523 | 0.002634 |
+| CLK | when A&!B&CI&!CON | rise_power | 0.15 / - | -0.002016 | -0.001935 |
+| CLK | when A&!B&CI&!CON | fall_power | 0.15 / - | 0.004425 | 0.004618 |
+| CLK | when A&B&!CI&!CON | rise_power | 0.15 / - | -0.001987 | -0.001904 |
+| CLK | when A&B&!CI&!CON | fall_power | 0.15 / - | 0.003812 | 0.003944 |
+| CLK | when !A&B&CI&CON | rise_power | 0.15 / - | -0.004388 | -0.004912 |
+| CLK | when !A&B&CI&CON | fall_power | 0.15 / - | 0.003518 | 0.003639 |
+| CLK | when A&!B&CI&CON | rise_power | 0.15 / - | -0.004338 | -0.004864 |
+| CLK | when A&!B&CI&CON | fall_power | 0.15 / - | 0.003853 | 0.004057 |
+| CLK | when A&B&!CI&CON | rise_power | 0.15 / - | -0.004319 | -0.004861 |
+| CLK | when A&B&!CI&CON | fall_power | 0.15 / - | 0.003995 | 0.004236 |
+| CLK | when A&B&CI&!CON | rise_power | 0.15 / - | -0.004158 | -0.004708 |
+| CLK | when A&B&CI&!CON | fall_power | 0.15 / - | 0.0039 | 0.004019 |
+| CLK | when A&B&CI&CON | rise_power | 0.15 / - | -0.004502 | -0.005 |
+| CLK | when A&B&CI&CON | fall_power | 0.15 / - | 0.004904 | 0.005173 |
+| CON | (own) | rise_power | 0.3 / - | 0.000452 | 0.000569 |
+| CON | (own) | fall_power | 0.3 / - | 0.000267 | 0.000268 |
+| S | CLK | rise_power | 0.15 / 0.0040 | 0.012418 | 0.012843 |
+| S | CLK | fall_power | 0.15 / 0.0040 | 0.007101 | 0.007803 |
+| S | A | rise_power | 0.3 / 0.0040 | 0.01248 | 0.013028 |
+| S | A | fall_power | 0.3 / 0.0040 | 0.007328 | 0.008005 |
+| S | B | rise_power | 0.3 / 0.0040 | 0.012103 | 0.012662 |
+| S | B | fall_power | 0.3 / 0.0040 | 0.007328 | 0.008005 |
+| S | CI | rise_power | 0.3 / 0.0040 | 0.011747 | 0.012311 |
+| S | CI | fall_power | 0.3 / 0.0040 | 0.007328 | 0.008005 |
+| S | CON | rise_power | 0.3 / 0.0040 | 0.012925 | 0.013652 |
+| S | CON | fall_power | 0.3 / 0.0040 | 0.007328 | 0.008005 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.044215 |
-| ss_100C_1v80 | 0.146920 |
+| tt_025C_1v80 | 0.056949 |
+| ss_100C_1v80 | 0.176259 |
 
 ## Devices (schematics/ssdv_fa_sum_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 1.0 | 0.15 | PRE CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE S XC VPB |
 | MNA1 | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
@@ -128,8 +194,8 @@ defines it; at the table's middle point.
 | MNB2 | nfet_01v8 | 0.65 | 0.15 | N3 B NF VNB |
 | MNC2 | nfet_01v8 | 0.65 | 0.15 | N3 CI NF VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | NF CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | S PRE YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | S PRE VGND VNB |
 
@@ -141,7 +207,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.102 .. 1.109 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.110 .. 1.119 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: S 1.198 .. 1.204 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: S 1.177 .. 1.189 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

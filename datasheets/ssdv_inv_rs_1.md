@@ -20,54 +20,75 @@ Other body variant: ssd\_inv\_rs\_1 (PMOS bodies tied to source, 27.526 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.001975 |  |
+| A | input | reduced swing, characterized at 1.05 V | 0.002323 |  |
+| V_REF | input | full swing (0 .. VPWR) | 0.001321 |  |
 | Y | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `!A` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+2 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| Y | max capacitance (pF) | 0.020000 | 0.020000 |
+| Y | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| A -> Y (combinational) | cell_rise | 0.03 / 0.0005 | 0.1490 | 0.1468 |
-| A -> Y (combinational) | cell_rise | 0.3 / 0.0040 | 0.6537 | 0.5807 |
-| A -> Y (combinational) | cell_rise | 2.0 / 0.0200 | 3.2841 | 2.8542 |
-| A -> Y (combinational) | cell_fall | 0.03 / 0.0005 | 0.0738 | 0.1276 |
-| A -> Y (combinational) | cell_fall | 0.3 / 0.0040 | 0.3415 | 0.4614 |
-| A -> Y (combinational) | cell_fall | 2.0 / 0.0200 | 1.8166 | 2.2329 |
-| A -> Y (combinational) | rise_transition | 0.03 / 0.0005 | 0.2301 | 0.1960 |
-| A -> Y (combinational) | rise_transition | 0.3 / 0.0040 | 0.7588 | 0.6047 |
-| A -> Y (combinational) | rise_transition | 2.0 / 0.0200 | 3.1449 | 2.4636 |
-| A -> Y (combinational) | fall_transition | 0.03 / 0.0005 | 0.0434 | 0.0644 |
-| A -> Y (combinational) | fall_transition | 0.3 / 0.0040 | 0.1175 | 0.1866 |
-| A -> Y (combinational) | fall_transition | 2.0 / 0.0200 | 0.4825 | 0.7468 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.1167 | 0.1264 |
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.4567 | 0.4680 |
+| A -> Y (combinational) | cell_rise | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 2.2946 | 2.2927 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.0888 | 0.1535 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.3655 | 0.5010 |
+| A -> Y (combinational) | cell_fall | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 1.8936 | 2.3469 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.1220 | 0.1320 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.3933 | 0.4072 |
+| A -> Y (combinational) | rise_transition | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 1.6433 | 1.6803 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 0.03 / 0.0005 | 0.0407 | 0.0657 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 0.3 / 0.0040 | 0.1171 | 0.1872 |
+| A -> Y (combinational) | fall_transition | rise input: A=0; fall input: A=1 | 2.0 / 0.0200 | 0.4781 | 0.7481 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| Y | A | rise_power | 0.3 / 0.0040 | 0.002935 | 0.003231 |
-| Y | A | fall_power | 0.3 / 0.0040 | 0.000744 | 0.001451 |
+| Y | A | rise_power | 0.3 / 0.0040 | 0.005471 | 0.005575 |
+| Y | A | fall_power | 0.3 / 0.0040 | -0.006315 | -0.006132 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.507143 |
-| ss_100C_1v80 | 3.069862 |
+| tt_025C_1v80 | 1.957264 |
+| ss_100C_1v80 | 7.501365 |
 
 ## Devices (schematics/ssdv_inv_rs_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNLA | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNLB | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNLA | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNLB | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | Y A YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | Y A VGND VNB |
 
@@ -79,7 +100,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: Y 1.107 .. 1.423 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: Y 1.116 .. 1.508 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: Y 1.202 .. 1.564 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: Y 1.187 .. 1.637 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

@@ -8,7 +8,7 @@ ssdv_or2_1 -- proposed small-swing domino OR2, PMOS bodies on VPWR.
 PRE and X swing 0 .. V_REF - Vthn.  CLK low: X = 0; CLK high: X = A | B.
 
 PMOS bodies: on VPWR (VPB).
-Other body variant: ssd\_or2\_1 (PMOS bodies tied to source, 42.541 um2).
+Other body variant: ssd\_or2\_1 (PMOS bodies tied to source, 40.038 um2).
 
 ## Footprint
 
@@ -20,87 +20,119 @@ Other body variant: ssd\_or2\_1 (PMOS bodies tied to source, 42.541 um2).
 
 | pin | direction | level | capacitance (tt_025C_1v80, pF) | function |
 |---|---|---|---|---|
-| A | input | reduced swing, characterized at 1.05 V | 0.001071 |  |
-| B | input | reduced swing, characterized at 1.05 V | 0.001046 |  |
-| CLK | input | full swing (0 .. VPWR) | 0.001659 | `clock` |
-| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `CLK & (A | B)` |
+| A | input | reduced swing, characterized at 1.05 V | 0.001412 |  |
+| B | input | reduced swing, characterized at 1.05 V | 0.001273 |  |
+| CLK | input | full swing (0 .. VPWR) | 0.001674 | `clock` |
+| V_REF | input | full swing (0 .. VPWR) | 0.002065 |  |
+| X | output | reduced swing, high in tt_025C_1v80 1.05 .. 1.45 V; ss_100C_1v80 1.05 .. 1.55 V | - | `A | B` |
 
-Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power), V_REF (backup_power).
+Supply pins: VGND (primary_ground), VNB (pwell), VPB (nwell), VPWR (primary_power).
+V_REF is a signal pin (the clamp gates' reference; no timing arcs), fanout_load
+3 (its clamp gates): one V_REF generator drives at most its stated number of clamp gates.
+
+Liberty: dont_use (instantiate it by name: synthesis and resizers must not choose or swap it); characterized in a steady 10 ns cycle after 1 warm-up cycle(s) (measured).
+
+## Limits
+
+Output max_transition: the last input-slew index of the pins that take that
+level; max_capacitance: the load at which a transition table reaches it. CLK:
+high = CLK rise to the output's 90 % at the largest table load; low = the
+shortest precharge after which no output strays 10 % (the Liberty header).
+
+| pin | limit | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|
+| CLK | CLK min pulse high (ns) | 2.7511 | 2.9130 |
+| CLK | CLK min pulse low (ns) | 2.0780 | 2.4364 |
+| CLK | CLK min period (ns) | 4.8292 | 5.3494 |
+| X | max capacitance (pF) | 0.020000 | 0.020000 |
+| X | max transition (ns) | 2.0000 | 2.0000 |
 
 ## Timing (ns)
 
 Delays at 50 % of each pin's own level, transitions 20-80 %; input slew and
-output load are the table's index points (slew, ns / load, pF).
+output load are the table's index points (slew, ns / load, pF).  Measured in
+a steady 10 ns cycle; the previous vector is the data of the cycles before the
+measured one that gives the largest delay (the Liberty's previous_vector).
 
-| arc | table | slew / load | tt_025C_1v80 | ss_100C_1v80 |
-|---|---|---|---|---|
-| CLK -> X (rising_edge) | cell_rise | 0.02 / 0.0005 | 0.4468 | 0.4711 |
-| CLK -> X (rising_edge) | cell_rise | 0.15 / 0.0040 | 0.8423 | 0.8100 |
-| CLK -> X (rising_edge) | cell_rise | 1.0 / 0.0200 | 2.5086 | 2.2190 |
-| CLK -> X (rising_edge) | rise_transition | 0.02 / 0.0005 | 0.3438 | 0.2852 |
-| CLK -> X (rising_edge) | rise_transition | 0.15 / 0.0040 | 0.8663 | 0.6913 |
-| CLK -> X (rising_edge) | rise_transition | 1.0 / 0.0200 | 3.2532 | 2.5517 |
-| CLK -> X (falling_edge) | cell_fall | 0.02 / 0.0005 | 1.9808 | 2.0757 |
-| CLK -> X (falling_edge) | cell_fall | 0.15 / 0.0040 | 2.1463 | 2.2881 |
-| CLK -> X (falling_edge) | cell_fall | 1.0 / 0.0200 | 3.0749 | 3.3589 |
-| CLK -> X (falling_edge) | fall_transition | 0.02 / 0.0005 | 0.2509 | 0.2860 |
-| CLK -> X (falling_edge) | fall_transition | 0.15 / 0.0040 | 0.3449 | 0.4308 |
-| CLK -> X (falling_edge) | fall_transition | 1.0 / 0.0200 | 0.7182 | 0.9862 |
-| A -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4514 | 0.4754 |
-| A -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.9754 | 0.9364 |
-| A -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.4723 | 3.1707 |
-| A -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3438 | 0.2854 |
-| A -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8661 | 0.6915 |
-| A -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2531 | 2.5516 |
-| B -> X (combinational_rise) | cell_rise | 0.03 / 0.0005 | 0.4505 | 0.4745 |
-| B -> X (combinational_rise) | cell_rise | 0.3 / 0.0040 | 0.9746 | 0.9354 |
-| B -> X (combinational_rise) | cell_rise | 2.0 / 0.0200 | 3.4710 | 3.1693 |
-| B -> X (combinational_rise) | rise_transition | 0.03 / 0.0005 | 0.3438 | 0.2854 |
-| B -> X (combinational_rise) | rise_transition | 0.3 / 0.0040 | 0.8661 | 0.6915 |
-| B -> X (combinational_rise) | rise_transition | 2.0 / 0.0200 | 3.2531 | 2.5516 |
+| arc | table | previous vector | slew / load | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|---|---|---|
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.02 / 0.0005 | 0.3195 | 0.3887 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 0.15 / 0.0040 | 0.5429 | 0.6282 |
+| CLK -> X (rising_edge) | cell_rise | A=0 B=0 | 1.0 / 0.0200 | 1.4759 | 1.6199 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.02 / 0.0005 | 0.1839 | 0.1976 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 0.15 / 0.0040 | 0.4548 | 0.4708 |
+| CLK -> X (rising_edge) | rise_transition | A=0 B=0 | 1.0 / 0.0200 | 1.6976 | 1.7314 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.02 / 0.0005 | 1.1660 | 1.4946 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 0.15 / 0.0040 | 1.3273 | 1.6926 |
+| CLK -> X (falling_edge) | cell_fall | A=0 B=0 | 1.0 / 0.0200 | 2.1794 | 2.6609 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.02 / 0.0005 | 0.1482 | 0.2075 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 0.15 / 0.0040 | 0.2159 | 0.3200 |
+| CLK -> X (falling_edge) | fall_transition | A=0 B=0 | 1.0 / 0.0200 | 0.4873 | 0.7606 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.3409 | 0.4164 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.6977 | 0.7844 |
+| A -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.4820 | 2.6206 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1840 | 0.1974 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.4548 | 0.4707 |
+| A -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.6970 | 1.7309 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.03 / 0.0005 | 0.3404 | 0.4157 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 0.3 / 0.0040 | 0.6972 | 0.7838 |
+| B -> X (combinational_rise) | cell_rise | A=0 B=0 | 2.0 / 0.0200 | 2.4813 | 2.6197 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.03 / 0.0005 | 0.1841 | 0.1974 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 0.3 / 0.0040 | 0.4548 | 0.4707 |
+| B -> X (combinational_rise) | rise_transition | A=0 B=0 | 2.0 / 0.0200 | 1.6970 | 1.7309 |
 
 Domino constraints of data against CLK (ns; related CLK slew / data slew):
 
 | pin | check | slews | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|
-| A vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3022 | -0.3311 |
-| A vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.4504 | 0.4870 |
-| B vs CLK | non_seq_setup_rising (fall_constraint) | 0.15 / 0.3 | -0.3022 | -0.3325 |
-| B vs CLK | non_seq_hold_rising (fall_constraint) | 0.15 / 0.3 | 0.4519 | 0.4870 |
+| A vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3292 | -0.3077 |
+| A vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.4327 | 0.4650 |
+| B vs CLK | non_seq_setup_rising (fall_constraint) | 1.0 / 0.3 | -0.3293 | -0.3086 |
+| B vs CLK | non_seq_hold_rising (fall_constraint) | 1.0 / 0.3 | 0.4327 | 0.4650 |
 
 ## Energy (pJ per event)
 
-From VPWR, VPB and V_REF in the window of the event, as the Liberty header
-defines it; at the table's middle point.
+internal_power as the Liberty header defines it: every supply's energy in the
+event's window counted once across the outputs, less 1/2 C VDD^2 per output
+transition (which OpenSTA adds as switching power whatever the swing), so that
+internal + switching is what the cell draws; at the table's middle point.
 
 | pin | related | event | slew / load | tt_025C_1v80 | ss_100C_1v80 |
 |---|---|---|---|---|---|
-| CLK |  | rise_power | 0.15 / - | -0.001032 | -0.001014 |
-| CLK |  | fall_power | 0.15 / - | 0.001066 | 0.00105 |
-| X | CLK | rise_power | 0.15 / 0.0040 | 0.007842 | 0.00836 |
-| X | CLK | fall_power | 0.15 / 0.0040 | 0.009555 | 0.010219 |
-| X | A | rise_power | 0.3 / 0.0040 | 0.007546 | 0.008142 |
-| X | B | rise_power | 0.3 / 0.0040 | 0.007518 | 0.008115 |
+| CLK | when !A&!B | rise_power | 0.15 / - | -0.000889 | -0.000846 |
+| CLK | when !A&!B | fall_power | 0.15 / - | 0.001192 | 0.001375 |
+| CLK | when !A&B | rise_power | 0.15 / - | -0.001885 | -0.002051 |
+| CLK | when !A&B | fall_power | 0.15 / - | 0.001042 | 0.000996 |
+| CLK | when A&!B | rise_power | 0.15 / - | -0.001885 | -0.002051 |
+| CLK | when A&!B | fall_power | 0.15 / - | 0.001042 | 0.000996 |
+| CLK | when A&B | rise_power | 0.15 / - | -0.001939 | -0.002109 |
+| CLK | when A&B | fall_power | 0.15 / - | 0.00159 | 0.001612 |
+| X | CLK | rise_power | 0.15 / 0.0040 | 0.010347 | 0.010455 |
+| X | CLK | fall_power | 0.15 / 0.0040 | 0.003754 | 0.004195 |
+| X | A | rise_power | 0.3 / 0.0040 | 0.01073 | 0.011038 |
+| X | A | fall_power | 0.3 / 0.0040 | 0.003886 | 0.004367 |
+| X | B | rise_power | 0.3 / 0.0040 | 0.010902 | 0.01121 |
+| X | B | fall_power | 0.3 / 0.0040 | 0.003886 | 0.004367 |
 
 ## Leakage (nW, mean over input states)
 
 | corner | leakage |
 |---|---|
-| tt_025C_1v80 | 0.037755 |
-| ss_100C_1v80 | 0.119245 |
+| tt_025C_1v80 | 0.047778 |
+| ss_100C_1v80 | 0.146014 |
 
 ## Devices (schematics/ssdv_or2_1.spice)
 
 | device | model | W (um) | L (um) | d g s b |
 |---|---|---|---|---|
-| MNL2 | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF XC VNB |
+| MNL2 | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF XC VNB |
 | MPC | pfet_01v8 | 0.42 | 0.15 | PRE CLK XC VPB |
 | MPK | pfet_01v8_hvt | 0.42 | 0.15 | PRE X XC VPB |
 | MNA | nfet_01v8 | 0.65 | 0.15 | PRE A N1 VNB |
 | MNB | nfet_01v8 | 0.65 | 0.15 | PRE B N1 VNB |
 | MNF | nfet_01v8 | 0.65 | 0.15 | N1 CLK VGND VNB |
-| MNL1A | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
-| MNL1B | nfet_01v8 | 0.65 | 0.15 | VPWR V_REF YC VNB |
+| MNL1A | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
+| MNL1B | nfet_01v8_lvt | 0.51 | 0.15 | VPWR V_REF YC VNB |
 | MPI | pfet_01v8 | 1.0 | 0.15 | X PRE YC VPB |
 | MNI | nfet_01v8 | 0.42 | 0.15 | X PRE VGND VNB |
 
@@ -112,7 +144,9 @@ defines it; at the table's middle point.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | PASS |
 | netgen LVS against the hand-written schematic | PASS |
 | LEF against layout and template | PASS |
-| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.106 .. 1.108 V |
-| one arc re-simulated against the Liberty, tt_025C_1v80 | PASS |
-| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.115 .. 1.118 V |
-| one arc re-simulated against the Liberty, ss_100C_1v80 | PASS |
+| extracted simulation, every vector, tt_025C_1v80 | PASS, high level reached: X 1.201 .. 1.203 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), tt_025C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), tt_025C_1v80 | PASS |
+| extracted simulation, every vector, ss_100C_1v80 | PASS, high level reached: X 1.184 .. 1.187 V |
+| a delay-table point re-simulated in a steady cycle (checks/libarc.tcl), ss_100C_1v80 | PASS |
+| OpenSTA power vs simulated energy, three patterns (checks/libpower.tcl), ss_100C_1v80 | PASS |

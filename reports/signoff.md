@@ -19,27 +19,42 @@ Site nw_dbl: 0.46 x 5.44 um.
 
 | cell | width (sites) | area (um2) | Magic DRC | KLayout DRC | LVS | LEF check |
 |---|---|---|---|---|---|---|
+| aobuf_1 | 12 | 30.03 | 0 | 0 | PASS | PASS |
+| aobuf_4 | 14 | 35.03 | 0 | 0 | PASS | PASS |
+| bleed_1 | 3 | 7.51 | 0 | 0 | PASS | PASS |
 | dom_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
-| dom_fa_carry_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
-| dom_fa_sum_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| dom_ao21_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
+| dom_fa_carry_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| dom_fa_sum_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
+| hdr_hvt_4 | 13 | 32.53 | 0 | 0 | PASS | PASS |
+| hdr_hvt_8 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| isoa_1 | 14 | 35.03 | 0 | 0 | PASS | PASS |
+| rdfrtp_1 | 29 | 72.57 | 0 | 0 | PASS | PASS |
 | rjb_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
-| rjb_fa_carry_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
-| rjb_fa_sum_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
-| ssd_and2_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| rjb_fa_carry_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| rjb_fa_sum_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
+| ssd_and2_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
 | ssd_and2_2 | 18 | 45.04 | 0 | 0 | PASS | PASS |
-| ssd_and3_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| ssd_and2l_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
+| ssd_and3_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
+| ssd_and4_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
+| ssd_ao21_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
 | ssd_clkdly_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
 | ssd_fa_carry_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
 | ssd_fa_sum_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
 | ssd_inv_rs_1 | 11 | 27.53 | 0 | 0 | PASS | PASS |
-| ssd_or2_1 | 17 | 42.54 | 0 | 0 | PASS | PASS |
+| ssd_or2_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
+| ssd_or2_2 | 18 | 45.04 | 0 | 0 | PASS | PASS |
+| ssd_or2l_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
+| ssd_or3_1 | 16 | 40.04 | 0 | 0 | PASS | PASS |
 | ssd_rcv_1 | 11 | 27.53 | 0 | 0 | PASS | PASS |
-| ssd_rcv_4 | 11 | 27.53 | 0 | 0 | PASS | PASS |
+| ssd_rcv_4 | 13 | 32.53 | 0 | 0 | PASS | PASS |
 | ssd_vref_n0 | 12 | 30.03 | 0 | 0 | PASS | PASS |
 | ssd_vref_n1 | 14 | 35.03 | 0 | 0 | PASS | PASS |
 | ssdv_and2_1 | 7 | 17.52 | 0 | 0 | PASS | PASS |
-| ssdv_and2_2 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| ssdv_and2_2 | 9 | 22.52 | 0 | 0 | PASS | PASS |
 | ssdv_and3_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
+| ssdv_ao21_1 | 8 | 20.02 | 0 | 0 | PASS | PASS |
 | ssdv_fa_carry_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
 | ssdv_fa_sum_1 | 9 | 22.52 | 0 | 0 | PASS | PASS |
 | ssdv_inv_rs_1 | 4 | 10.01 | 0 | 0 | PASS | PASS |
@@ -52,34 +67,62 @@ the band the cell's schematic header states (the check enforces it).
 
 | cell | corner | stated high band | n = 0 (sign-off) | n = 1 |
 |---|---|---|---|---|
+| aobuf_1 | tt_025C_1v80 | full swing | not run | not run |
+| aobuf_1 | ss_100C_1v80 | full swing | not run | not run |
+| aobuf_4 | tt_025C_1v80 | full swing | not run | not run |
+| aobuf_4 | ss_100C_1v80 | full swing | not run | not run |
+| bleed_1 | tt_025C_1v80 | full swing | not run | not run |
+| bleed_1 | ss_100C_1v80 | full swing | not run | not run |
 | dom_and2_1 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
 | dom_and2_1 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
-| dom_fa_carry_1 | tt_025C_1v80 | full swing | pass, CON 1.799..1.800; CO 1.800..1.800 | pass, CON 1.799..1.800; CO 1.800..1.800 |
-| dom_fa_carry_1 | ss_100C_1v80 | full swing | pass, CON 1.799..1.800; CO 1.800..1.800 | pass, CON 1.799..1.800; CO 1.800..1.800 |
+| dom_ao21_1 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
+| dom_ao21_1 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | pass, X 1.800..1.800 |
+| dom_fa_carry_1 | tt_025C_1v80 | full swing | pass, CON 1.800..1.800; CO 1.800..1.800 | pass, CON 1.800..1.800; CO 1.800..1.800 |
+| dom_fa_carry_1 | ss_100C_1v80 | full swing | pass, CON 1.800..1.800; CO 1.800..1.800 | pass, CON 1.800..1.800; CO 1.800..1.800 |
 | dom_fa_sum_1 | tt_025C_1v80 | full swing | pass, S 1.800..1.800 | pass, S 1.800..1.800 |
 | dom_fa_sum_1 | ss_100C_1v80 | full swing | pass, S 1.800..1.800 | pass, S 1.800..1.800 |
-| rjb_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.104..1.108 | FAIL, X 0.607..0.611 |
-| rjb_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.105..1.111 | FAIL, X 0.652..0.657 |
-| rjb_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45 | pass, CON 1.799..1.800; CO 1.100..1.108 | FAIL, CON 1.799..1.800; CO 0.603..0.611 |
-| rjb_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.50 | pass, CON 1.799..1.800; CO 1.097..1.111 | FAIL, CON 1.799..1.800; CO 0.644..0.657 |
-| rjb_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.100..1.108 | FAIL, S 0.603..0.611 |
-| rjb_fa_sum_1 | ss_100C_1v80 | S 1.05..1.50 | pass, S 1.096..1.111 | FAIL, S 0.643..0.657 |
-| ssd_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.114..1.118 | FAIL, X 0.057..0.791 |
-| ssd_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.121..1.126 | FAIL, X 0.419..0.808 |
-| ssd_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.133..1.137 | FAIL, X 0.131..0.810 |
-| ssd_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.142..1.148 | FAIL, X 0.626..0.828 |
-| ssd_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.112..1.117 | FAIL, X 0.078..0.825 |
-| ssd_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.118..1.126 | FAIL, X 0.417..0.847 |
+| hdr_hvt_4 | tt_025C_1v80 | full swing | not run | not run |
+| hdr_hvt_4 | ss_100C_1v80 | full swing | not run | not run |
+| hdr_hvt_8 | tt_025C_1v80 | full swing | not run | not run |
+| hdr_hvt_8 | ss_100C_1v80 | full swing | not run | not run |
+| isoa_1 | tt_025C_1v80 | full swing | not run | not run |
+| isoa_1 | ss_100C_1v80 | full swing | not run | not run |
+| rdfrtp_1 | tt_025C_1v80 | full swing | not run | not run |
+| rdfrtp_1 | ss_100C_1v80 | full swing | not run | not run |
+| rjb_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.194..1.197 | FAIL, X 0.684..0.686 |
+| rjb_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.174..1.178 | FAIL, X 0.705..0.708 |
+| rjb_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45 | pass, CON 1.800..1.800; CO 1.191..1.196 | FAIL, CON 1.800..1.800; CO 0.681..0.686 |
+| rjb_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.50 | pass, CON 1.799..1.800; CO 1.168..1.178 | FAIL, CON 1.799..1.800; CO 0.699..0.708 |
+| rjb_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.192..1.196 | FAIL, S 0.682..0.686 |
+| rjb_fa_sum_1 | ss_100C_1v80 | S 1.05..1.50 | pass, S 1.169..1.178 | FAIL, S 0.700..0.708 |
+| ssd_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.202..1.206 | FAIL, X 0.162..0.810 |
+| ssd_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.184..1.192 | FAIL, X 0.530..0.790 |
+| ssd_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.220..1.225 | FAIL, X 0.294..0.826 |
+| ssd_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.204..1.214 | FAIL, X 0.683..0.816 |
+| ssd_and2l_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.204..1.206 | FAIL, X 0.173..0.802 |
+| ssd_and2l_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.186..1.192 | FAIL, X 0.545..0.785 |
+| ssd_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.199..1.206 | FAIL, X 0.167..0.824 |
+| ssd_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.178..1.191 | FAIL, X 0.513..0.807 |
+| ssd_and4_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.194..1.205 | FAIL, X 0.165..0.844 |
+| ssd_and4_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.169..1.190 | FAIL, X 0.490..0.824 |
+| ssd_ao21_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.202..1.206 | FAIL, X 0.173..0.907 |
+| ssd_ao21_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.185..1.192 | FAIL, X 0.556..0.913 |
 | ssd_clkdly_1 | tt_025C_1v80 | full swing | pass, CLKD 1.800..1.800 | pass, CLKD 1.800..1.800 |
 | ssd_clkdly_1 | ss_100C_1v80 | full swing | pass, CLKD 1.800..1.800 | pass, CLKD 1.800..1.800 |
-| ssd_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.072..1.581; CO 1.110..1.119 | FAIL, CON -0.375..1.088; CO 0.069..0.838 |
-| ssd_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.076..1.643; CO 1.114..1.127 | FAIL, CON -0.034..1.189; CO 0.400..0.868 |
-| ssd_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.110..1.119 | FAIL, S 0.088..0.890 |
-| ssd_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.115..1.127 | FAIL, S 0.439..0.876 |
-| ssd_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.105..1.418 | FAIL, Y -0.092..0.948 |
-| ssd_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.113..1.479 | FAIL, Y 0.026..1.048 |
-| ssd_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.116..1.118 | FAIL, X 0.075..0.800 |
-| ssd_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.124..1.127 | FAIL, X 0.442..0.860 |
+| ssd_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.174..1.726; CO 1.199..1.209 | FAIL, CON -0.194..1.196; CO 0.187..0.886 |
+| ssd_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.151..1.773; CO 1.175..1.195 | FAIL, CON 0.135..1.284; CO 0.528..0.872 |
+| ssd_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.199..1.209 | FAIL, S 0.219..0.898 |
+| ssd_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.177..1.195 | FAIL, S 0.582..0.881 |
+| ssd_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.201..1.560 | FAIL, Y -0.038..1.056 |
+| ssd_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.184..1.609 | FAIL, Y 0.107..1.144 |
+| ssd_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.204..1.206 | FAIL, X 0.174..0.847 |
+| ssd_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.189..1.192 | FAIL, X 0.556..0.880 |
+| ssd_or2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.223..1.226 | FAIL, X 0.306..0.861 |
+| ssd_or2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.211..1.215 | FAIL, X 0.694..0.900 |
+| ssd_or2l_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.205..1.206 | FAIL, X 0.184..0.843 |
+| ssd_or2l_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.190..1.192 | FAIL, X 0.567..0.877 |
+| ssd_or3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.204..1.206 | FAIL, X 0.176..0.910 |
+| ssd_or3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.188..1.192 | FAIL, X 0.555..0.954 |
 | ssd_rcv_1 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
 | ssd_rcv_1 | ss_100C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
 | ssd_rcv_4 | tt_025C_1v80 | full swing | pass, X 1.800..1.800 | FAIL, X 1.800..1.800 |
@@ -88,20 +131,22 @@ the band the cell's schematic header states (the check enforces it).
 | ssd_vref_n0 | ss_100C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
 | ssd_vref_n1 | tt_025C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
 | ssd_vref_n1 | ss_100C_1v80 | full swing | no logic: DC test below | no logic: DC test below |
-| ssdv_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.104..1.107 | FAIL, X -0.014..0.793 |
-| ssdv_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.112..1.117 | FAIL, X 0.101..0.854 |
-| ssdv_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.128..1.132 | FAIL, X 0.030..0.814 |
-| ssdv_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.137..1.142 | FAIL, X 0.226..0.872 |
-| ssdv_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.101..1.107 | FAIL, X -0.001..0.847 |
-| ssdv_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.109..1.117 | FAIL, X 0.102..0.898 |
-| ssdv_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.013..1.511; CO 1.099..1.109 | FAIL, CON -0.469..1.038; CO 0.031..0.834 |
-| ssdv_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.040..1.595; CO 1.105..1.118 | FAIL, CON -0.366..1.159; CO 0.119..0.910 |
-| ssdv_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.102..1.109 | FAIL, S 0.041..0.879 |
-| ssdv_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.110..1.119 | FAIL, S 0.144..0.957 |
-| ssdv_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.107..1.423 | FAIL, Y 0.025..0.972 |
-| ssdv_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.116..1.508 | FAIL, Y 0.164..1.114 |
-| ssdv_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.106..1.108 | FAIL, X 0.013..0.789 |
-| ssdv_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.115..1.118 | FAIL, X 0.113..0.863 |
+| ssdv_and2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.199..1.202 | FAIL, X 0.042..0.827 |
+| ssdv_and2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.180..1.187 | FAIL, X 0.172..0.866 |
+| ssdv_and2_2 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.220..1.224 | FAIL, X 0.108..0.850 |
+| ssdv_and2_2 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.206..1.213 | FAIL, X 0.331..0.888 |
+| ssdv_and3_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.197..1.202 | FAIL, X 0.050..0.897 |
+| ssdv_and3_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.176..1.186 | FAIL, X 0.164..0.915 |
+| ssdv_ao21_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.199..1.203 | FAIL, X 0.056..0.907 |
+| ssdv_ao21_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.182..1.187 | FAIL, X 0.181..0.961 |
+| ssdv_fa_carry_1 | tt_025C_1v80 | CO 1.05..1.45; CON 1.00..1.60 | pass, CON 1.160..1.665; CO 1.194..1.204 | FAIL, CON -0.425..1.142; CO 0.060..0.895 |
+| ssdv_fa_carry_1 | ss_100C_1v80 | CO 1.05..1.55; CON 1.00..1.65 | pass, CON 1.133..1.738; CO 1.169..1.189 | FAIL, CON -0.274..1.263; CO 0.165..0.947 |
+| ssdv_fa_sum_1 | tt_025C_1v80 | S 1.05..1.45 | pass, S 1.198..1.204 | FAIL, S 0.081..0.957 |
+| ssdv_fa_sum_1 | ss_100C_1v80 | S 1.05..1.55 | pass, S 1.177..1.189 | FAIL, S 0.195..1.001 |
+| ssdv_inv_rs_1 | tt_025C_1v80 | Y 1.05..1.45 | pass, Y 1.202..1.564 | FAIL, Y 0.078..1.076 |
+| ssdv_inv_rs_1 | ss_100C_1v80 | Y 1.05..1.55 | pass, Y 1.187..1.637 | FAIL, Y 0.239..1.205 |
+| ssdv_or2_1 | tt_025C_1v80 | X 1.05..1.45 | pass, X 1.201..1.203 | FAIL, X 0.055..0.843 |
+| ssdv_or2_1 | ss_100C_1v80 | X 1.05..1.55 | pass, X 1.184..1.187 | FAIL, X 0.180..0.892 |
 
 ## V_REF generators: DC test on the extracted netlist
 
@@ -134,55 +179,128 @@ the band the cell's schematic header states (the check enforces it).
 
 | cell | drc_magic | drc_klayout | lvs | lefchk | sim_tt_025C_1v80 | sim_ss_100C_1v80 | vref_dc |
 |---|---|---|---|---|---|---|---|
-| dom_and2_1 | 1.4 | 6.4 | 0.0 | 0.4 | 1.8 | 1.8 | - |
-| dom_fa_carry_1 | 1.5 | 5.0 | 0.0 | 0.4 | 9.6 | 9.6 | - |
-| dom_fa_sum_1 | 1.5 | 5.3 | 0.0 | 0.4 | 49.1 | 49.1 | - |
-| rjb_and2_1 | 1.5 | 6.0 | 0.0 | 0.4 | 4.1 | 4.3 | - |
-| rjb_fa_carry_1 | 1.6 | 5.8 | 0.0 | 0.4 | 21.3 | 20.9 | - |
-| rjb_fa_sum_1 | 1.6 | 6.3 | 0.0 | 0.4 | 103.0 | 104.0 | - |
-| ssd_and2_1 | 1.6 | 6.2 | 0.0 | 0.4 | 5.0 | 5.0 | - |
-| ssd_and2_2 | 1.7 | 6.6 | 0.0 | 0.4 | 5.8 | 5.7 | - |
-| ssd_and3_1 | 1.4 | 6.5 | 0.0 | 0.3 | 23.8 | 23.8 | - |
-| ssd_clkdly_1 | 1.9 | 6.1 | 0.0 | 0.4 | 0.5 | 0.6 | - |
-| ssd_fa_carry_1 | 2.2 | 6.4 | 0.0 | 0.5 | 27.3 | 26.0 | - |
-| ssd_fa_sum_1 | 1.5 | 6.7 | 0.0 | 0.4 | 127.5 | 130.6 | - |
-| ssd_inv_rs_1 | 1.7 | 6.7 | 0.0 | 0.5 | 0.6 | 0.6 | - |
-| ssd_or2_1 | 1.4 | 6.9 | 0.0 | 0.3 | 4.4 | 4.4 | - |
-| ssd_rcv_1 | 1.4 | 6.7 | 0.0 | 0.4 | 0.9 | 0.9 | - |
-| ssd_rcv_4 | 1.5 | 6.8 | 0.0 | 0.3 | 1.2 | 1.2 | - |
-| ssd_vref_n0 | 1.3 | 6.6 | 0.0 | 0.4 | - | - | 0.7 |
-| ssd_vref_n1 | 1.4 | 6.5 | 0.0 | 0.3 | - | - | 0.6 |
-| ssdv_and2_1 | 1.3 | 7.0 | 0.0 | 0.3 | 4.2 | 4.2 | - |
-| ssdv_and2_2 | 1.4 | 7.3 | 0.0 | 0.3 | 5.6 | 5.7 | - |
-| ssdv_and3_1 | 1.4 | 7.9 | 0.0 | 0.3 | 21.8 | 21.5 | - |
-| ssdv_fa_carry_1 | 1.5 | 8.4 | 0.0 | 0.4 | 26.5 | 25.9 | - |
-| ssdv_fa_sum_1 | 1.8 | 10.1 | 0.0 | 0.4 | 134.4 | 133.4 | - |
-| ssdv_inv_rs_1 | 1.5 | 10.1 | 0.0 | 0.4 | 0.6 | 0.6 | - |
-| ssdv_or2_1 | 1.6 | 10.0 | 0.0 | 0.4 | 6.1 | 6.3 | - |
+| aobuf_1 | 0.9 | 5.9 | 0.0 | 0.5 | - | - | - |
+| aobuf_4 | 1.1 | 5.6 | 0.0 | 0.3 | - | - | - |
+| bleed_1 | 1.3 | 4.0 | 0.0 | 0.3 | - | - | - |
+| dom_and2_1 | 1.2 | 5.5 | 0.0 | 0.3 | 0.6 | 0.6 | - |
+| dom_ao21_1 | 1.6 | 6.0 | 0.1 | 0.4 | 1.5 | 1.5 | - |
+| dom_fa_carry_1 | 2.3 | 7.7 | 0.0 | 0.3 | 2.4 | 1.8 | - |
+| dom_fa_sum_1 | 1.9 | 6.1 | 0.0 | 0.4 | 7.8 | 7.8 | - |
+| hdr_hvt_4 | 1.5 | 7.1 | 0.0 | 0.3 | - | - | - |
+| hdr_hvt_8 | 1.5 | 7.3 | 0.0 | 0.5 | - | - | - |
+| isoa_1 | 1.5 | 6.4 | 0.0 | 0.4 | - | - | - |
+| rdfrtp_1 | 1.4 | 4.1 | 0.0 | 0.3 | - | - | - |
+| rjb_and2_1 | 1.1 | 6.7 | 0.0 | 0.4 | 1.0 | 1.8 | - |
+| rjb_fa_carry_1 | 1.2 | 6.1 | 0.0 | 0.4 | 3.6 | 4.3 | - |
+| rjb_fa_sum_1 | 1.5 | 6.6 | 0.0 | 0.4 | 21.4 | 18.2 | - |
+| ssd_and2_1 | 2.0 | 6.0 | 0.0 | 0.4 | 1.7 | 1.4 | - |
+| ssd_and2_2 | 1.7 | 5.7 | 0.0 | 0.4 | 2.4 | 2.2 | - |
+| ssd_and2l_1 | 2.2 | 5.8 | 0.1 | 0.6 | 2.3 | 1.8 | - |
+| ssd_and3_1 | 1.9 | 6.0 | 0.0 | 0.6 | 4.0 | 4.1 | - |
+| ssd_and4_1 | 1.8 | 5.1 | 0.0 | 0.7 | 17.1 | 14.5 | - |
+| ssd_ao21_1 | 2.3 | 5.3 | 0.0 | 0.6 | 4.7 | 4.9 | - |
+| ssd_clkdly_1 | 1.8 | 4.9 | 0.0 | 0.4 | 0.5 | 0.4 | - |
+| ssd_fa_carry_1 | 1.5 | 5.5 | 0.0 | 0.2 | 4.0 | 4.7 | - |
+| ssd_fa_sum_1 | 1.7 | 5.1 | 0.0 | 0.6 | 15.8 | 17.3 | - |
+| ssd_inv_rs_1 | 1.6 | 5.0 | 0.0 | 0.4 | 0.7 | 0.7 | - |
+| ssd_or2_1 | 1.4 | 5.1 | 0.0 | 0.6 | 2.0 | 1.6 | - |
+| ssd_or2_2 | 2.0 | 5.3 | 0.0 | 0.6 | 1.9 | 1.9 | - |
+| ssd_or2l_1 | 1.7 | 5.0 | 0.0 | 0.4 | 1.1 | 1.6 | - |
+| ssd_or3_1 | 1.4 | 5.3 | 0.0 | 0.4 | 4.2 | 3.4 | - |
+| ssd_rcv_1 | 1.2 | 5.2 | 0.0 | 0.5 | 1.0 | 0.9 | - |
+| ssd_rcv_4 | 1.5 | 5.1 | 0.1 | 0.4 | 0.9 | 0.9 | - |
+| ssd_vref_n0 | 1.7 | 5.1 | 0.0 | 0.4 | - | - | 0.9 |
+| ssd_vref_n1 | 1.2 | 5.5 | 0.0 | 0.4 | - | - | 0.7 |
+| ssdv_and2_1 | 1.5 | 4.5 | 0.0 | 0.4 | 1.1 | 1.3 | - |
+| ssdv_and2_2 | 1.4 | 4.7 | 0.0 | 0.3 | 1.5 | 1.9 | - |
+| ssdv_and3_1 | 1.7 | 4.5 | 0.0 | 0.6 | 3.1 | 3.7 | - |
+| ssdv_ao21_1 | 1.1 | 5.5 | 0.0 | 0.3 | 3.0 | 3.9 | - |
+| ssdv_fa_carry_1 | 1.3 | 4.8 | 0.0 | 0.4 | 4.8 | 5.4 | - |
+| ssdv_fa_sum_1 | 2.3 | 4.7 | 0.0 | 0.3 | 17.3 | 16.3 | - |
+| ssdv_inv_rs_1 | 1.3 | 6.3 | 0.0 | 0.3 | 0.6 | 0.8 | - |
+| ssdv_or2_1 | 1.8 | 5.8 | 0.0 | 0.4 | 1.1 | 1.2 | - |
 
 ## Library checks and damaged copies
 
 | test | result | time (s) |
 |---|---|---|
-| abut_klayout | PASS | 55.3 |
-| abut_magic | PASS | 220.9 |
-| dmg_drc_spacing_klayout | PASS | 7.6 |
-| dmg_drc_spacing_magic | PASS | 2.7 |
-| dmg_inner_cut_sim | PASS | 3.0 |
-| dmg_keeper_cut_lvs | PASS | 0.1 |
+| block_dense | PASS | 108.5 |
+| block_dense_drc | PASS | 8.4 |
+| block_dense_lvs | PASS | 3.5 |
+| block_dense_pdn2 | PASS | 92.7 |
+| block_dense_rails | PASS | 0.2 |
+| block_keep | PASS | 4.2 |
+| block_orfs | PASS | 83.0 |
+| block_vref_tools | PASS | 1.3 |
+| braun_dom | PASS | 24.0 |
+| braun_dom_drc | PASS | 7.8 |
+| braun_dom_lvs | PASS | 1.7 |
+| braun_dom_quick | PASS | 33.9 |
+| braun_dom_rails | PASS | 0.2 |
+| braun_dom_sta | PASS | 1.6 |
+| braun_hd | PASS | 25.9 |
+| braun_hd_drc | PASS | 6.9 |
+| braun_hd_lvs | PASS | 1.5 |
+| braun_hd_quick | PASS | 5.9 |
+| braun_hd_rails | PASS | 0.1 |
+| braun_hd_sta | PASS | 1.3 |
+| braun_rjb | PASS | 54.6 |
+| braun_rjb_drc | PASS | 9.0 |
+| braun_rjb_lvs | PASS | 2.0 |
+| braun_rjb_quick | PASS | 85.3 |
+| braun_rjb_rails | PASS | 0.2 |
+| braun_rjb_sta | PASS | 1.5 |
+| braun_ssd | PASS | 28.4 |
+| braun_ssd_drc | PASS | 9.1 |
+| braun_ssd_lvs | PASS | 2.2 |
+| braun_ssd_quick | PASS | 153.1 |
+| braun_ssd_rails | PASS | 0.2 |
+| braun_ssd_sta | PASS | 1.5 |
+| braun_ssdv | PASS | 47.1 |
+| braun_ssdv_drc | PASS | 8.8 |
+| braun_ssdv_lvs | PASS | 2.0 |
+| braun_ssdv_quick | PASS | 231.8 |
+| braun_ssdv_rails | PASS | 0.2 |
+| braun_ssdv_sta | PASS | 1.5 |
+| dmg_block_drc_sliver | PASS | 8.1 |
+| dmg_block_keep_bare | PASS | 10.3 |
+| dmg_block_lvs_vref_swap | PASS | 3.3 |
+| dmg_block_rails_dblrows | PASS | 0.8 |
+| dmg_block_rails_moved | PASS | 0.2 |
+| dmg_block_survive_swap | PASS | 0.1 |
+| dmg_block_vref_overload | PASS | 0.1 |
+| dmg_block_vtools_pgpin | PASS | 1.5 |
+| dmg_braun_lvs_swap | PASS | 0.8 |
+| dmg_braun_quick_swap | PASS | 36.2 |
+| dmg_drc_spacing_klayout | PASS | 5.2 |
+| dmg_drc_spacing_magic | PASS | 1.5 |
+| dmg_hdr_drain_cut_sim | PASS | 0.1 |
+| dmg_inner_cut_sim | PASS | 0.6 |
+| dmg_iso_swap_a_sleep_sim | PASS | 3.4 |
+| dmg_keeper_cut_lvs | PASS | 0.0 |
 | dmg_kit_copy | PASS | 0.7 |
-| dmg_lef_pin_moved | PASS | 0.7 |
+| dmg_lef_pin_moved | PASS | 0.3 |
 | dmg_lib_bad_attr | PASS | 0.1 |
+| dmg_lib_func_wrong | PASS | 1.4 |
 | dmg_lib_halved | PASS | 1.6 |
+| dmg_lib_nonmono | PASS | 0.1 |
+| dmg_lib_power_doubled | PASS | 3.0 |
+| dmg_lib_resize_bare | PASS | 1.9 |
 | dmg_lvs_contact | PASS | 0.0 |
-| dmg_sta_noclkdly | PASS | 0.2 |
-| dmg_sta_swapped_clk | PASS | 0.2 |
+| dmg_npc_side | PASS | 0.8 |
+| dmg_orfs_rows | PASS | 26.2 |
+| dmg_pg_swap_save_restore | PASS | 240.0 |
+| dmg_rail_met2 | PASS | 0.8 |
+| dmg_sta_swapped_clk | PASS | 0.1 |
 | dmg_swap_clk_a_lvs | PASS | 0.0 |
-| dmg_swap_clk_a_sim | PASS | 7.4 |
-| dmg_vref_cap_shrunk | PASS | 1.2 |
-| kit_xor | PASS | 1.2 |
-| smoke_drc | PASS | 16.5 |
-| smoke_lvs | PASS | 59.1 |
-| smoke_pnr | PASS | 52.7 |
-| smoke_rails | PASS | 36.9 |
+| dmg_swap_clk_a_sim | PASS | 1.3 |
+| dmg_swap_save_restore_lvs | PASS | 0.0 |
+| dmg_swap_save_restore_sim | PASS | 15.3 |
+| dmg_vref_cap_shrunk | PASS | 0.8 |
+| kit_xor | PASS | 0.8 |
+| libresize | PASS | 0.9 |
+| pg_block | PASS | 33.8 |
+| pg_drc | PASS | 10.4 |
+| pg_lvs | PASS | 2.3 |
+| pg_rails | PASS | 0.2 |
 | techlef_committed | PASS | 0.0 |
