@@ -36,6 +36,20 @@ machine allows, otherwise one line names it and the build stops. Use
 | `ssd_` | proposed small-swing domino, PMOS bodies tied to their sources (own n-well islands with their own taps) |
 | `ssdv_` | the same circuit with PMOS bodies on VPWR (no islands, smaller) |
 
+Power gating (use case 3; checked by `checks/simseq.tcl` on their extraction,
+no Liberty yet: reports/gaps.md):
+
+| cell | what |
+|---|---|
+| `hdr_hvt_4`, `hdr_hvt_8` | headers: pfet_01v8_hvt from VPWRA to the cell's VPWR rail (the switched supply), off while SLEEP is high |
+| `bleed_1` | rail bleeder: pulls the switched VPWR rail to VGND while SLEEP is high |
+| `aobuf_1`, `aobuf_4` | always-on buffers on VPWRA for SLEEP / SAVE / RESTORE |
+| `isoa_1` | isolation: X = A & !SLEEP on VPWRA (0 while asleep) |
+| `rdfrtp_1` | retention D flip-flop with reset (as hd's dfrtp), a balloon latch on VPWRA, SAVE / RESTORE (the sequence and the SAVE edge limit: schematics/rdfrtp_1.spice) |
+
+`blocks/pg/` puts them around the reduced-swing Braun multiplier; its
+README gives the sleep sequence.
+
 Drive strength is the last `_N`; an `l` after the function marks an
 nfet_01v8_lvt pull-down (`ssd_and2l_1`, `ssd_or2l_1`; the study:
 reports/sizing.md §7). The domino cells are drawn by one generator
