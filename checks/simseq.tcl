@@ -105,24 +105,27 @@ proc deckhead {f} {
     return $fh
 }
 
-# ============================ header: DC test ================================
-if {$kind eq "header"} {
+# ===================== header, bleeder: DC test ==============================
+# Two instances, on and off; the current through the meter source of each
+# (METER_on / METER_off, the supply the switch draws from: - i(source)):
+# Ron = 50 mV / I(on) with the switched node held 50 mV from its source,
+# Ioff = I(off); each against the schematic's @ron / @ioff bound.
+proc dc_switch {dv onmap offmap sources meter whaton whatoff} {
+    global work stated corner cell
     set f $work/dc.sp
     set fh [deckhead $f]
-    set dv 0.05
-    puts $fh [inst on  {SLEEP s_on VPWRA a_on VPWR v_on VPB v_on}]
-    puts $fh [inst off {SLEEP s_off VPWRA a_off VPWR v_off VPB v_off}]
-    puts $fh "Vs_on s_on 0 0\nVa_on a_on 0 $vdd\nVv_on v_on 0 [expr {$vdd-$dv}]"
-    puts $fh "Vs_off s_off 0 $vdd\nVa_off a_off 0 $vdd\nVv_off v_off 0 0"
+    puts $fh [inst on $onmap]
+    puts $fh [inst off $offmap]
+    puts $fh $sources
     puts $fh "Vgnd VGND 0 0\nVnb VNB 0 0"
-    puts $fh ".control\nop\nprint i(Va_on) i(Va_off)\n.endc\n.end"
+    puts $fh ".control\nop\nprint i(${meter}_on) i(${meter}_off)\n.endc\n.end"
     close $fh
     set o [sim::ngspice $f]
-    if {![regexp -nocase {i\(va_on\)\s*=\s*(\S+)} $o -> ion] || ![regexp -nocase {i\(va_off\)\s*=\s*(\S+)} $o -> ioff]} { sim::die "simseq $cell: no currents in $f.log" }
-    # current out of VPWRA = - i(source)
+    set m [string tolower $meter]
+    if {![regexp -nocase "i\\(${m}_on\\)\\s*=\\s*(\\S+)" $o -> ion] || ![regexp -nocase "i\\(${m}_off\\)\\s*=\\s*(\\S+)" $o -> ioff]} { sim::die "simseq $cell: no currents in $f.log" }
     set ion [expr {-$ion}]; set ioff [expr {-$ioff}]
     set ron [expr {$ion > 0 ? $dv/$ion : 1e30}]
-    foreach {k v unit what} [list ron $ron ohm "on-resistance (SLEEP 0, VPWR = VPWRA - 50 mV)" ioff $ioff A "off-leakage (SLEEP = VPWRA = $vdd V, VPWR 0)"] {
+    foreach {k v unit what} [list ron $ron ohm $whaton ioff $ioff A $whatoff] {
         set s [format "%-5s %-52s %.4g %s" $k $what $v $unit]
         if {![dict exists $stated $k $corner]} { bad "$s: the schematic states no @$k bound for $corner"; continue }
         set lim [dict get $stated $k $corner]
@@ -131,32 +134,18 @@ if {$kind eq "header"} {
     }
     finish
 }
-
-# ============================ bleeder: DC test ===============================
+set dv 0.05
+# header: the current out of VPWRA
+if {$kind eq "header"} {
+    dc_switch $dv {SLEEP s_on VPWRA a_on VPWR v_on VPB v_on} {SLEEP s_off VPWRA a_off VPWR v_off VPB v_off} \
+        "Vs_on s_on 0 0\nVa_on a_on 0 $vdd\nVv_on v_on 0 [expr {$vdd-$dv}]\nVs_off s_off 0 $vdd\nVa_off a_off 0 $vdd\nVv_off v_off 0 0" \
+        Va "on-resistance (SLEEP 0, VPWR = VPWRA - 50 mV)" "off-leakage (SLEEP = VPWRA = $vdd V, VPWR 0)"
+}
+# bleeder: the current into VPWR
 if {$kind eq "bleeder"} {
-    set f $work/dc.sp
-    set fh [deckhead $f]
-    set dv 0.05
-    puts $fh [inst on  {SLEEP s_on VPWR v_on VPB v_on}]
-    puts $fh [inst off {SLEEP s_off VPWR v_off VPB v_off}]
-    puts $fh "Vs_on s_on 0 $vdd\nVv_on v_on 0 $dv"
-    puts $fh "Vs_off s_off 0 0\nVv_off v_off 0 $vdd"
-    puts $fh "Vgnd VGND 0 0\nVnb VNB 0 0"
-    puts $fh ".control\nop\nprint i(Vv_on) i(Vv_off)\n.endc\n.end"
-    close $fh
-    set o [sim::ngspice $f]
-    if {![regexp -nocase {i\(vv_on\)\s*=\s*(\S+)} $o -> ion] || ![regexp -nocase {i\(vv_off\)\s*=\s*(\S+)} $o -> ioff]} { sim::die "simseq $cell: no currents in $f.log" }
-    # current into VPWR = - i(source)
-    set ion [expr {-$ion}]; set ioff [expr {-$ioff}]
-    set ron [expr {$ion > 0 ? $dv/$ion : 1e30}]
-    foreach {k v unit what} [list ron $ron ohm "on-resistance (SLEEP $vdd V, VPWR at 50 mV)" ioff $ioff A "off-leakage (SLEEP 0, VPWR $vdd V)"] {
-        set s [format "%-5s %-52s %.4g %s" $k $what $v $unit]
-        if {![dict exists $stated $k $corner]} { bad "$s: the schematic states no @$k bound for $corner"; continue }
-        set lim [dict get $stated $k $corner]
-        append s "  (stated max $lim)"
-        if {$v <= $lim} { note "$s  ok" } else { bad $s }
-    }
-    finish
+    dc_switch $dv {SLEEP s_on VPWR v_on VPB v_on} {SLEEP s_off VPWR v_off VPB v_off} \
+        "Vs_on s_on 0 $vdd\nVv_on v_on 0 $dv\nVs_off s_off 0 0\nVv_off v_off 0 $vdd" \
+        Vv "on-resistance (SLEEP $vdd V, VPWR at 50 mV)" "off-leakage (SLEEP 0, VPWR $vdd V)"
 }
 
 # ======================= logic kinds: event stimulus =========================
