@@ -27,7 +27,7 @@ export OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE BRAUN_STYLE=$style
 export NWB_TOP=braun_$style NWB_OUT=${NWB_OUT:-$NW_BUILD/blocks/braun_$style}
 top=$NWB_TOP out=$NWB_OUT
 pdk=$PDK_ROOT/sky130A
-magic_run() { magic -dnull -noconsole -rcfile "$pdk/libs.tech/magic/sky130A.magicrc" "$@" </dev/null; }
+. "$root/blocks/flow/magic_steps.sh"
 need() { [ -e "$1" ] || { echo "braun: missing $1${2:+ ($2)}" >&2; exit 2; }; }
 corner_libs() {
   # our Liberty (committed) and the kit's hd Liberty nearest the corner: the
@@ -40,18 +40,8 @@ corner_libs() {
 
 case $step in
   flow) exec "$root/blocks/flow/block.sh" "$here/block.cfg" "$@" ;;
-  drc)
-    "$root/blocks/flow/block.sh" "$here/block.cfg" drc; k=$?
-    [ $k -eq 2 ] && exit 2
-    magic_run "$here/drc_magic.tcl"; m=$?
-    [ $k -eq 0 ] && [ $m -eq 0 ] && exit 0
-    [ $m -eq 2 ] && exit 2
-    exit 1 ;;
-  pex)
-    need "$out/$top.gds" "run the block flow"
-    rm -f "$out/$top.pex.spice"
-    magic_run "$here/pex.tcl" > "$out/pex.log" 2>&1 || { tail -5 "$out/pex.log"; exit 1; }
-    need "$out/$top.pex.spice" ;;
+  drc) nwb_drc "$here/block.cfg"; exit $? ;;
+  pex) nwb_pex; exit $? ;;
   bench)
     [ $# -eq 4 ] || { echo "usage: run.sh STYLE bench KIND CORNER PERIOD PROGRAM" >&2; exit 2; }
     exec tclsh "$here/bench.tcl" "$style" "$1" "$2" "$3" "$4" "$out/bench/$1.$4.$2.$3" ;;

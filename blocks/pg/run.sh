@@ -22,23 +22,12 @@ case $PG_HEADER in hdr_hvt_4|hdr_hvt_8) ;; *) echo "pg: unknown header '$PG_HEAD
 export NWB_TOP=pg_braun NWB_OUT=${NWB_OUT:-$NW_BUILD/blocks/pg_braun_${PG_NHEADERS}x${PG_HEADER#hdr_hvt_}}
 top=$NWB_TOP out=$NWB_OUT
 pdk=$PDK_ROOT/sky130A
-magic_run() { magic -dnull -noconsole -rcfile "$pdk/libs.tech/magic/sky130A.magicrc" "$@" </dev/null; }
-need() { [ -e "$1" ] || { echo "pg: missing $1${2:+ ($2)}" >&2; exit 2; }; }
+. "$root/blocks/flow/magic_steps.sh"
 
 case $step in
   flow) exec "$root/blocks/flow/block.sh" "$here/block.cfg" "$@" ;;
-  drc)
-    "$root/blocks/flow/block.sh" "$here/block.cfg" drc; k=$?
-    [ $k -eq 2 ] && exit 2
-    magic_run "$root/blocks/braun/drc_magic.tcl"; m=$?
-    [ $k -eq 0 ] && [ $m -eq 0 ] && exit 0
-    [ $m -eq 2 ] && exit 2
-    exit 1 ;;
-  pex)
-    need "$out/$top.gds" "run the block flow"
-    rm -f "$out/$top.pex.spice"
-    magic_run "$root/blocks/braun/pex.tcl" > "$out/pex.log" 2>&1 || { tail -5 "$out/pex.log"; exit 1; }
-    need "$out/$top.pex.spice" ;;
+  drc) nwb_drc "$here/block.cfg"; exit $? ;;
+  pex) nwb_pex; exit $? ;;
   bench)
     [ $# -eq 2 ] || { echo "usage: blocks/pg/run.sh bench CORNER quick|full|swap" >&2; exit 2; }
     exec tclsh "$here/bench.tcl" "$out" "$1" "$2" "$out/bench/$2.$1" ;;

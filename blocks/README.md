@@ -56,7 +56,7 @@ full-width rails read VGND-VPWR-VGND and land on hd rails of the same net,
 each covered over the whole cell by a FOLLOWPIN of that net and touched by
 none of another net; every FOLLOWPIN lies on an hd rail of its own net.
 
-Other tools in `flow/`: `netlib.tcl` (Verilog/LEF/schematic parsing, clamp
+Other tools in `flow/`: `magic_steps.sh` (Magic drc(full) after the KLayout deck, and the extraction with parasitics, for the blocks' own run.sh), `netlib.tcl` (Verilog/LEF/schematic parsing, clamp
 gates, generator limit, a fixed LCG), `vref_read.sh` (Yosys with the
 Liberty, Yosys with `verilog/*.v`, OpenSTA and OpenROAD each see every V_REF
 connection), `keep.tcl`/`keep.sh` (below), `libpatch.tcl` (a test copy of
